@@ -1,0 +1,46 @@
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+SIZES := design/sizes.json
+DRAWN := input_pairs feedback_array
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: signoff test venv netlists cells layout lock clean
+
+signoff: netlists layout
+	signoff run signoff/line_driver.toml
+
+test: venv netlists layout
+	$(PY) -m pytest -q
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+netlists: venv
+	$(PY) -m geometrysizer schematics --sizes $(SIZES) --out build/cells
+
+# copy the written schematics over the committed ones after a change of sizes
+cells: netlists
+	cp $(DRAWN:%=build/cells/%.spice) cells/
+
+layout: venv
+	$(PY) -m geometrysizer check-sizes --sizes $(SIZES)
+	@for cell in $(DRAWN); do \
+	  mkdir -p build/layout/$$cell && rm -f build/layout/$$cell/$$cell.gds; \
+	  echo "magic: layout/$$cell.tcl"; \
+	  ( cd build/layout/$$cell && SIZES=$(CURDIR)/$(SIZES) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	      $(CURDIR)/layout/$$cell.tcl </dev/null >magic.log 2>&1 ) \
+	    && test -s build/layout/$$cell/$$cell.gds \
+	    || { tail -n 20 build/layout/$$cell/magic.log; echo "layout of $$cell failed"; exit 1; }; \
+	done
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+	rsync -rl --ignore-existing ../shared/lock/signoff/pending signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Sizing, netlists and layout inputs for the SKY130 line driver."""

@@ -1,0 +1,115 @@
+"""Reader of design/sizes.json, the one place where the drawn sizes live."""
+
+import json
+import math
+from pathlib import Path
+
+NATIVE_MODEL = "sky130_fd_pr__nfet_03v3_nvt"
+NATIVE_L_UM = (0.5, 0.9)
+NATIVE_W_UM = (0.42, 100.0)
+RESISTOR_MODEL = "sky130_fd_pr__res_high_po_1p41"
+RESISTOR_W_UM = 1.41
+RESISTOR_L_UM = (0.5, 50.0)
+RESISTORS = ("rin", "rf4", "rf13", "sense")
+
+
+class SizesError(ValueError):
+    pass
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizesError(f"{path}: cannot read the sizes file ({error.strerror})") from None
+    try:
+        sizes = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SizesError(f"{path}: not valid JSON at line {error.lineno}: {error.msg}") from None
+    if not isinstance(sizes, dict):
+        raise SizesError(f"{path}: the top level must be an object")
+    check_input_pairs(path, section(path, sizes, "input_pairs"))
+    check_feedback_array(path, section(path, sizes, "feedback_array"))
+    return sizes
+
+
+def section(path, sizes, name):
+    value = sizes.get(name)
+    if not isinstance(value, dict):
+        raise SizesError(f"{path}: section {name} is missing or is not an object")
+    return value
+
+
+def number(path, where, key, low=None, high=None):
+    value = where.get(key)
+    name = f"{path}: {key}"
+    if value is None:
+        raise SizesError(f"{name} is missing")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizesError(f"{name} = {value!r} is not a finite number")
+    if low is not None and value < low:
+        raise SizesError(f"{name} = {value} is below {low}")
+    if high is not None and value > high:
+        raise SizesError(f"{name} = {value} is above {high}")
+    return value
+
+
+def whole(path, key, value):
+    count = round(value)
+    if abs(value - count) > 1e-9:
+        raise SizesError(f"{path}: {key} gives {value:g} units, which is not a whole number")
+    return count
+
+
+def even_count(path, key, value):
+    count = whole(path, key, value)
+    if count <= 0 or count % 2:
+        raise SizesError(f"{path}: {key} gives {count} units; a common-centroid array needs a positive even count")
+    return count
+
+
+def check_rows(path, key, rows, total):
+    rows = even_count(path, key, rows)
+    if total % rows:
+        raise SizesError(f"{path}: {key} = {rows} does not divide the {total} units into equal rows")
+    return rows
+
+
+def model(path, where, expected):
+    value = where.get("model")
+    if value != expected:
+        raise SizesError(f"{path}: model = {value!r}, expected {expected}")
+
+
+def check_input_pairs(path, pairs):
+    model(path, pairs, NATIVE_MODEL)
+    number(path, pairs, "l_um", *NATIVE_L_UM)
+    finger = number(path, pairs, "finger_w_um", *NATIVE_W_UM)
+    total = 0
+    for key in ("w_g4_um", "w_g13_um"):
+        width = number(path, pairs, key, low=finger)
+        total += 2 * even_count(path, key, width / finger)
+    check_rows(path, "rows", number(path, pairs, "rows", low=1), total)
+
+
+def check_feedback_array(path, array):
+    model(path, array, RESISTOR_MODEL)
+    width = number(path, array, "unit_w_um")
+    if abs(width - RESISTOR_W_UM) > 1e-9:
+        raise SizesError(f"{path}: unit_w_um = {width}, the {RESISTOR_MODEL} unit is {RESISTOR_W_UM} um wide")
+    number(path, array, "unit_l_um", *RESISTOR_L_UM)
+    units = array.get("units")
+    if not isinstance(units, dict):
+        raise SizesError(f"{path}: units is missing or is not an object")
+    unknown = sorted(set(units) - set(RESISTORS))
+    if unknown:
+        raise SizesError(f"{path}: units has unknown entries {', '.join(unknown)}")
+    total = 0
+    for name in RESISTORS:
+        total += 2 * even_count(path, f"units.{name}", number(path, units, name, low=1))
+    check_rows(path, "rows", number(path, array, "rows", low=1), total)
+
+
+def fingers(pairs, key):
+    return round(pairs[key] / pairs["finger_w_um"])

@@ -1,0 +1,46 @@
+# geometrysizer
+
+A programmable-gain line driver for SKY130 (sky130A), with the Python tool that sizes it. The driver is a fully differential inverting amplifier with two gains, 4 and 13.04, selected by the CMOS input `gain_hi`. It runs from 1.2 V (1.08 to 1.32 V, -40 to 125 C) and drives 1 kOhm differential with 1 pF on each output. It is the CMOS form of the BiCMOS driver in 'Power-saving integrated line drivers for broadband home networks' (sections 5.2 and 5.3).
+
+The amplifier has two stages with Miller compensation. Two native NMOS input pairs, one for each gain, feed a folded cascode. Each pair has a tail source on each side and a degeneration resistor between its sources, bridged by a split MIM capacitor. The second stage is a class-AB push-pull stage. A common-mode loop holds the outputs at VDD/2, and the block carries its own constant-gm bias generator with a start-up circuit and its own VDD/2 reference, so it needs no external bias.
+
+The block is built from two cells so that the loop bench can break the loop between them: `amp_core` (the amplifier) and `gain_network` (input and feedback resistors, feedback switches and the common-mode sense resistors). `line_driver` joins one of each. The matched structures are cells of their own: `input_pairs` holds both native pairs and `feedback_array` holds every resistor of the gain network, each as a common-centroid array with dummies at the row ends inside a substrate guard ring.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | input | differential input, common mode at VDD/2 within 50 mV |
+| outp, outn | output | differential output, common mode held at VDD/2 |
+| gain_hi | input | 1 selects gain 13.04, 0 selects gain 4 |
+| vdd | supply | 1.2 V nominal |
+| vss | ground | substrate and ground |
+
+## Use
+
+On a fresh clone, these two commands do all the set-up. The first builds every netlist and layout from source and runs the sign-off; the second runs the tests.
+
+```
+make signoff
+make test
+```
+
+Both make a Python virtual environment under `build/` first. The flow needs ngspice, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT` and the sign-off command `signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`, each with its reason.
+
+`.ci/run` is what CI runs: it checks the tools, builds, runs `make test` and the whole sign-off, and prints the pending list.
+
+The sizes of the drawn cells live in `design/sizes.json`. The schematics of `input_pairs` and `feedback_array` are written from it by `python3 -m geometrysizer schematics` and committed in `cells/`; after a change of sizes, `make cells` refreshes them, and sign-off compares the committed files with freshly written ones. The Magic generators in `layout/` read the same file.
+
+`make lock` copies the locked specification from the shared folder into `signoff/`.
+
+## Repository
+
+| Folder | Content |
+|---|---|
+| `geometrysizer/` | the sizing tool |
+| `cells/` | netlists; those of the drawn cells are written by the tool |
+| `layout/` | Magic Tcl generators |
+| `signoff/` | the sign-off configuration, the copied limits file and the pending list |
+| `design/` | the sizes file |
+| `doc/` | the design review and the bench descriptions |
+| `tests/` | pytest cases, with their inputs in `cases/` |
