@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 signoff: netlists layout
 	signoff run signoff/line_driver.toml
 
-test: venv netlists layout
+test: venv
 	$(PY) -m pytest -q
 
 venv: $(VENV)/installed

@@ -1,10 +1,10 @@
+import os
 import re
 import shutil
 import subprocess
 from collections import defaultdict
 from pathlib import Path
 
-import os
 import pytest
 
 from geometrysizer import schematics, sizes
