@@ -1,0 +1,328 @@
+Benches
+=======
+
+The driver is judged by plain ngspice decks in ``benches/``, which signoff
+runs on the extracted cells at its corners and mismatch samples, and which the
+tool runs with its own corner header. None of these benches is built yet, and
+this document is the plan they will be built to.
+
+Every deck has a title line, instantiates the cells by name, feeds them from
+``{vdd}`` and prints its figures as ``name = value`` lines. Each run uses one
+thread and the seed that it is given. Where a figure needs an FFT, an
+interpolation or a limit, a Python post script reads what the deck wrote and
+prints it. A bench that cannot give a valid figure prints none of it and its
+post script exits non-zero, so a failure never reads as a small number.
+
+Set-up
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Setting
+   * - Device under test
+     - line_driver, except in the loop bench, which joins amp_core and
+       gain_network
+   * - Load
+     - 1 kOhm between outp and outn, and 1 pF from each output to vss
+   * - Inputs
+     - inp and inn from ideal sources at VDD/2, with any differential signal
+       split equally and in antiphase between them
+   * - Gain
+     - gain_hi at vdd for gain 13.04 and at vss for gain 4
+   * - Supply
+     - vdd from an ideal source at the corner's supply, whose current is
+       idd. The input and gain_hi sources are separate.
+
+Every bench but hd3_g4 and hd3_g13 runs both gains in one deck. A figure that
+the specification judges in each gain is printed once per gain under the
+same name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Bench
+     - Figures
+     - Runs at
+   * - closed
+     - closed.gain_g4_db, closed.gain_g13_db, closed.bw_g4_mhz,
+       closed.bw_g13_mhz
+     - five corners
+   * - loop
+     - loop.pm_g4_deg, loop.pm_g13_deg, loop.pm_cm_deg
+     - five corners
+   * - hd3_g4, hd3_g13
+     - hd3_g4.hd3_dbc, hd3_g13.hd3_dbc, each with vout_vpp
+     - five corners
+   * - supply
+     - supply.idd_ma
+     - five corners
+   * - startup
+     - startup.settle_us
+     - five corners
+   * - yield
+     - yield.rows_pass
+     - 40 mismatch samples at tt and 1.08 V
+   * - offset
+     - offset.vos_mv
+     - 40 mismatch samples at tt
+   * - psrr
+     - psrr.psrr_db, with psrr_se_db
+     - 40 mismatch samples at tt
+   * - mtpr
+     - mtpr.mtpr_db, with vout_vrms_mv and vout_vpk_mv
+     - tt
+   * - noise
+     - noise.vn_out_uvrms
+     - five corners
+
+The figures after "with" are printed for the reader and judged by no row. The
+five corners are all at 1.2 V. The crossing study runs the same decks at the
+settings that no corner covers.
+
+Closed loop
+-----------
+
+An AC analysis drives 1 V differential from 10 kHz to 1 GHz at 40 points per
+decade. The gain is 20 log10 of \|v(outp) - v(outn)\| at 100 kHz. The
+bandwidth is the first frequency above 100 kHz at which the gain has fallen
+3 dB below its 100 kHz value, interpolated between points. A response that
+does not fall by 3 dB within the sweep gives no bandwidth.
+
+Loop
+----
+
+The extracted amp_core and gain_network are joined at ap, an and cms, and
+through one probe at each output, with the load on the side of amp_core. Tian's
+method gives the loop gain from one voltage-injection and one
+current-injection AC run. The two probes inject in antiphase for the
+differential loop and in phase for the common-mode loop. The phase margin is
+180 deg plus the phase of the loop gain where its magnitude crosses unity. With
+several crossings the smallest margin is printed, and a loop gain that does
+not cross unity between 1 kHz and 10 GHz gives no figure. pm_cm_deg is
+printed in each gain.
+
+HD3
+---
+
+There is one deck per gain, so that a fault entry re-runs only its own gain.
+The deck first runs an AC point at 5 MHz and sets the amplitude of the input
+sine so that the differential output fundamental is 0.6 Vpp. The transient
+settles for 0.5 us and then records seven periods of 5 MHz (1.4 us) on 256
+points. A rectangular-window FFT puts the fundamental in bin 7 and HD3 in bin
+21, and hd3_dbc is their ratio in dB. The post script prints the output
+fundamental as vout_vpp and refuses hd3_dbc when it is more than 0.5 dB from
+0.6 Vpp.
+
+The HD3 rows run without mismatch, so the output stage must also leave room
+for a mismatched part. The output quiescent current of each side at sf_cold
+must be at least the 3-sigma output offset of gain 13.04 divided by 1 kOhm,
+plus the 0.3 mA peak output current of these benches (0.3 V across
+1 kOhm). The tool checks this on the operating point of the schematic at
+sf_cold, with the sigma from the offset bench. The crossing study runs the
+matching HD3 case on mismatch samples.
+
+Rab and Cab give the PMOS gate a time constant of about 1 us in the first cut
+(500 kOhm and 2 pF, the geometrysizer architecture, section First cut), which
+is longer than the 0.5 us of settling. The first sized netlist is therefore
+also run at tt with 2 us of settling, and hd3_dbc must agree within 1 dB.
+
+Supply
+------
+
+An operating point with no signal. idd_ma is the current drawn from the vdd
+source, in mA.
+
+Start-up
+--------
+
+vdd rises from 0 V to the corner's supply in 1 us. Every node starts at 0 V
+(``uic``), the input sources follow VDD/2 along the ramp, and gain_hi follows
+vdd in gain 13.04. The transient runs to 11 us with a maximum step of 20 ns,
+that is 10 us after the end of the ramp. Before the transient the deck takes
+an operating point at the full supply as the working point.
+
+The driver has settled when all three of the following hold, and settle_us is
+the time from the end of the ramp after which they hold to the end of the
+run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 60
+
+   * - Quantity
+     - Band
+     - Reason
+   * - output common mode
+     - VDD/2 within 20 mV
+     - The HD3 rows swing each output by 0.15 V peak about its common mode.
+       20 mV is about 13 percent of that swing, so a part inside the band
+       has the headroom those rows are judged with.
+   * - differential output
+     - working point within 5 mV
+     - 5 mV is half the 10 mV limit of the offset row, so start-up leaves
+       no static error that the offset row would register.
+   * - supply current
+     - working point within 2 percent
+     - 2 percent is 50 uA at the 2.5 mA limit of the idd row and about 22 uA
+       at tt. That is below the 40 uA of the smallest bias branch (the
+       common-mode amplifier, the geometrysizer architecture, section Current
+       budget), so a start-up that leaves a branch off does not settle.
+
+A run that is outside any band at 11 us prints no settle_us. The working point
+is refused when its supply current is below 0.5 mA, because an operating point
+caught in the zero-current state would otherwise pass a dead start-up. The
+current budget gives about 1.1 mA at tt (section Current budget), and with the
+bias factor of 0.69 at sf_cold (section Amplifier) that is about 0.75 mA by
+hand.
+
+Yield
+-----
+
+One run is one mismatch sample at tt and 1.08 V. The deck measures the
+closed-loop and loop figures of both gains as the closed and loop benches do.
+The post script compares gain, bandwidth and phase margin of both gains with
+the project's locked limits file, and prints rows_pass as 1 when every one
+holds and 0 otherwise. pm_cm counts in both gains, because it is a
+phase-margin row that holds in each gain. A figure that cannot be measured
+counts as a miss. signoff takes the mean over 40 samples.
+
+Offset
+------
+
+An operating point with both inputs at VDD/2. vos_mv is v(outp) - v(outn) in
+mV, signed, and signoff takes 3 sigma about the mean over 40 samples.
+
+PSRR
+----
+
+An AC analysis with 1 V on vdd and the input sources fixed. psrr_db is
+-20 log10 of \|v(outp) - v(outn)\| at 1 MHz. psrr_se_db is the same for
+v(outp) alone. The row is judged on every one of the 40 samples in each gain,
+because without mismatch the differential figure is numerical residue.
+
+MTPR
+----
+
+The multitone has 19 tones on a 1 MHz grid from 2 to 24 MHz, with the bins at
+6, 11, 16 and 21 MHz notched. Its differential output is
+
+.. math::
+
+   v(t) = a \sum_{n=1}^{19} \cos(2\pi f_n t + \varphi_n), \qquad
+   \varphi_n = -\frac{\pi n (n-1)}{19}
+
+with :math:`f_n` the n-th tone in rising order and Schroeder's phases. The
+peak is 0.3 V, which matches the 0.6 Vpp differential of the HD3 rows. The sum
+with these phases has a crest factor of 2.05 (6.2 dB), against 6.16 with all
+phases at zero (numpy, one 1 us period at 2.5 ps steps). The output level is
+therefore:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Quantity
+     - Value
+   * - per-tone amplitude a
+     - 47.5 mV peak
+   * - rms
+     - 146.5 mV
+   * - peak
+     - 300 mV (0.6 Vpp)
+
+The deck first runs AC at the 19 tone frequencies and divides each output
+tone by the closed-loop response to set the input tone's amplitude and phase.
+A SIN source takes :math:`\varphi_n` plus 90 deg, less the closed-loop phase.
+The transient settles for 0.5 us and records 1 us on 256 points, so bin k is
+k MHz. mtpr_db is the mean power of the 19 tone bins over the power of the
+strongest notched bin, in dB.
+
+The post script prints the output rms from the tone bins as vout_vrms_mv and
+the peak of v(outp) - v(outn) over the record, taken at the time points of the
+simulation, as vout_vpk_mv. It refuses mtpr_db when either is more than 0.5 dB
+from the values in the table.
+
+Noise
+-----
+
+A noise analysis of v(outp) - v(outn) from 10 kHz to 100 MHz at 20 points per
+decade. vn_out_uvrms is the integrated output noise in uVrms. The ideal input
+sources add no noise, so Rin counts in full.
+
+Solver tolerance
+----------------
+
+The hd3_g4, hd3_g13 and mtpr decks set reltol to 1e-5 in their own control
+block ahead of the transient. reltol 1e-4 with a maximum step of 0.2 ns may
+replace it only if it passes the same check. A test re-runs one point of each
+deck at a tenth of its reltol, and the figure must agree within 1 dB.
+
+Crossing study
+--------------
+
+The crossing study runs once, outside CI, on the extracted block. It judges
+every figure against the same locked limits, and its report lists each
+figure with the setting and the run that made it. The required benches are
+those of the binding rows other than yield: closed, loop, hd3_g4, hd3_g13,
+supply and startup.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 12 38
+
+   * - Setting
+     - Supply
+     - Benches
+   * - ss, sf and fs at -40 C, with the passives of ss_hot, sf_cold and
+       fs_hot
+     - 1.08 V
+     - every required bench
+   * - ff and fs at 125 C, low passives
+     - 1.08 V
+     - every required bench
+   * - ff at -40 C, high passives
+     - 1.2 V
+     - every required bench
+   * - ss at 125 C, low passives
+     - 1.2 V
+     - every required bench
+   * - process, temperature and passives of ff_cold, fs_hot, sf_cold and
+       ss_hot
+     - 1.32 V
+     - every required bench
+   * - the five corners, with the input common mode at VDD/2 - 50 mV and at
+       VDD/2 + 50 mV, gain 13.04
+     - 1.2 V
+     - closed, loop and hd3_g13
+   * - sf_cold, 40 mismatch samples
+     - 1.2 V
+     - hd3_g13, every sample within the limit
+
+At -40 C and 1.08 V the study also prints, from the operating point, the
+headroom of the bias branch and the window at o1 that the geometrysizer
+architecture (sections Amplifier and Headroom) names as the narrow points.
+
+Checks of the benches
+---------------------
+
+Each bench is checked before its figures are used:
+
+- The FFT and MTPR post scripts against the ``fourier`` command of ngspice at
+  one point, and against a deck with a known cubic nonlinearity whose HD3 is
+  near -55 dBc.
+- The loop bench's phase margin against the closed-loop peaking of the whole
+  block in both gains, and against a hand calculation on a two-pole
+  macromodel in a test deck.
+- The joined cells against the whole extracted block on gain and bandwidth.
+- The startup bench on a copy whose start-up circuit is disabled, which must
+  fail.
+- The MTPR post script on a record at half the stated level, which it must
+  refuse.
+- The psrr bench on the schematic at tt without mismatch, which reads above
+  200 dB, and over the 40 samples, which show a finite spread.
+- The noise bench at tt in gain 13.04 against the same deck with an ideal
+  one-pole amplifier.

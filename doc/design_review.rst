@@ -1,0 +1,253 @@
+Design review
+=============
+
+The plan of the line driver, a fully differential amplifier with two gains on
+SKY130 at 1.2 V, went through two reviews before design work began. The first
+is "Design review of the plan". Its ten findings were worked by
+hand and on copies of the first-cut netlist, and the geometrysizer architecture
+carries every fix. Rows 1 to 10 below are those findings, each numbered as its
+section in that review, and the figures in those rows come from the same
+sections.
+
+A second review read the plan and the specification for cases in which a row
+of the specification passes while the part fails. Nothing was simulated for
+it. Its four cases are rows 11 to 14. None of their rules is built yet, and
+each is given as the rule that the part and its benches must follow. The
+values that the rules leave to the benches are given in "Benches", in the
+section of each bench.
+
+A cover that does not exist yet is marked "open:" and is named by the step of
+the work that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 8 26 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Cover
+   * - 1
+     - The loop probe cannot break any loop
+     - Signed off whole, the extracted line_driver holds Rin, Rf, the sense
+       resistors and Cc. A probe can only sit at the output ports, where no
+       loop passes, so the loop gain reads zero and the phase-margin rows,
+       the yield row and the Miller faults prove nothing.
+     - serious
+     - The block is two signed-off cells. amp_core keeps Cc, gain_network
+       holds the sense resistors, and the loop bench joins their extracted
+       netlists through one Tian probe per output. The first-cut schematics
+       of amp_core, gain_network and line_driver already have this split.
+     - open: the loop bench, with the probe's phase margin compared with the
+       closed-loop peaking of the whole block in both gains, the joined cells
+       compared with the whole block on gain and bandwidth, and the Miller
+       fault entries failing through a real crossover.
+   * - 2
+     - Corners cannot be built from one ``.lib`` section
+     - The kit's ss section carries nominal passives, so a tool that loads
+       it sizes ss_hot with a GBW about 22 percent optimistic and an idd at
+       fs_hot about 25 percent low against signoff. The kit's sf and fs
+       files also skew the devices the opposite way from its header.
+     - serious
+     - The tool composes each corner from the process section's transistor
+       files and the passives' files that the corner names, as signoff does.
+       The crossing study runs both skews at -40 C and 1.08 V, and the input
+       common mode at VDD/2 - 50 mV and VDD/2 + 50 mV in gain 13.04.
+     - open: the model library step, with tests that the tt file list gives
+       the operating point of ``.lib tt``, that the tool's sf_cold header
+       gives signoff's, and that the bias current and Cc agree at all five
+       corners.
+   * - 3
+     - Yield statistics on 40 and 300 samples
+     - A true yield of 95 percent passes 38 of 40 samples only with
+       probability 0.68. At a yield of 50 percent two correct 40-sample
+       estimates differ by more than 10 points for about a third of seed
+       sets, so a pass count can neither guide the search nor check it.
+     - serious
+     - The search works on the smallest normalised margin of the six gain,
+       bandwidth and phase-margin rows over 40 fixed common seeds and aims at
+       a margin of 3. Transient benches stay out of the trial loop. The
+       comparison with an independent Monte Carlo uses 300 samples a side
+       under ``make yield300``, outside CI.
+     - open: the search step, with a pytest case on a synthetic margin of
+       known yield 0.5, and ``make yield300`` on the chosen sizing.
+   * - 4
+     - CI time does not close on 2 cores
+     - The plan's 35 minutes on 8 cores become about two hours on 2 cores,
+       and the transients of the extracted block alone need 40 to 80 CPU
+       minutes.
+     - serious
+     - The budget is counted in CPU time on 2 cores. HD3 has one bench per
+       gain, so a fault entry re-runs only its own gain. MTPR runs at tt only
+       and start-up runs on a coarse step that stops at 11 us.
+     - open: the first extracted block, with the whole ``signoff run`` timed
+       under ``taskset -c 0,1``. See the note on finding 4.
+   * - 5
+     - HD3 moves by up to 10 dB with the solver tolerance
+     - The sized first cut read -49.9, -59.9 and -58.0 dBc at reltol 1e-3,
+       1e-4 and 1e-5. A faulty copy read -44.3 dBc at 1e-3 against a true
+       -52.8 dBc, a false catch that the FFT checks cannot see because they
+       read the same waveform.
+     - serious
+     - The HD3 and MTPR decks fix reltol at 1e-5, or at 1e-4 with a maximum
+       step of 0.2 ns. The cubic check deck has an HD3 near -55 dBc.
+     - open: the HD3 and MTPR benches, with a test that re-runs one point at
+       a tenth of the deck's tolerance and requires agreement within 1 dB.
+   * - 6
+     - The class-AB fault is caught at one corner at most
+     - With the class-AB bias device at a third of its width, the first cut
+       still passed at tt (-52.8 dBc) and ss_hot (-51.0 dBc). It failed only
+       at sf_cold (-37.7 dBc), where the bias droops to 74 uA a side.
+     - serious
+     - The fault has one entry per HD3 row and runs at all five corners on
+       the first sized netlist. The design is not weakened to catch it, and
+       a miss is listed with its figures.
+     - open: the fault patches, with the HD3 benches run with and without
+       the patch at five corners in both gains.
+   * - 7
+     - Bias current and GBW spread at the skewed corners
+     - The beta multiplier gives 1.57 times the tt current at fs_hot and 0.69
+       times at sf_cold. The first cut would draw 2.13 mA at fs_hot, and at
+       sf_cold its gain-4 crossover falls near 33 MHz against the 30 MHz
+       row.
+     - moderate
+     - Every current and GBW budget is checked at fs_hot and sf_cold, and the
+       supply target is under 2.0 mA at fs_hot. A bias with less spread is
+       the designers' choice where the budget does not close.
+     - open: the first sized netlist, with the supply bench at fs_hot and the
+       closed bench at sf_cold.
+   * - 8
+     - The native model stops at W = 101 um
+     - Gain 13.04 needs about 2.3 mS from its pair, which the native device
+       reaches only near W = 100 um. A wider device stops ngspice with
+       "could not find a valid modelname", so the search loses that region.
+     - moderate
+     - The schematic writer repeats native instances of at most 100 um,
+       without ``m=``, and the gm/ID sweeps keep L within 0.5 to 0.908 um.
+     - Split: ``tests/test_schematics.py``, case
+       ``test_native_200um_simulates``. Sweep limit, open: the gm/ID tables.
+       See the note on finding 8.
+   * - 9
+     - PSRR without mismatch reads numerical residue
+     - Without mismatch the differential output moved by 1.6e-12 V/V for
+       1 V on vdd, so psrr_db read about 248 dB. The differential rejection
+       comes from mismatch, which the corner runs do not have.
+     - moderate
+     - The psrr row is judged on every one of 40 mismatch samples at tt, and
+       the bench prints the single-ended supply gain beside it.
+     - open: the psrr bench, which must read above 200 dB on the schematic
+       at tt without mismatch and show a finite spread over the 40 samples.
+   * - 10
+     - The noise and offset stretch rows are out of reach as first set
+     - In gain 13.04 the network alone gives about 0.78 mVrms up to 100 MHz
+       against the first bound of 500 uVrms. The first cut's offset sigma
+       was 33 mV in gain 4 and 86 mV in gain 13.04 against a 3-sigma limit
+       of 10 mV.
+     - moderate
+     - The noise bound is 1000 uVrms, and the tool may scale the network
+       between Rin = 0.8 and 2 kOhm. The offset limit stays, and the row is
+       reported with its best figure and the analysis that bounds it.
+     - open: the noise bench at tt in gain 13.04 against the same deck with
+       an ideal one-pole amplifier, and the offset bench over 40 samples.
+   * - 11
+     - The start-up row passes a driver that never starts
+     - With a start-up circuit too weak at some corner, the beta multiplier
+       stays at zero current after the 1 us ramp and the outputs come to
+       rest at a wrong level within a few microseconds, so settle_us reads
+       under 10 and the row passes. The other benches start from an
+       operating point that finds the conducting state, and idd has only a
+       maximum.
+     - serious
+     - Not built yet. settle_us runs until the output common mode is within
+       a stated band of VDD/2 and the differential output and the supply
+       current match the working operating point. A run that never gets
+       there fails and prints no figure.
+     - open: the startup bench, with a copy whose start-up circuit is
+       disabled, which must fail the row.
+   * - 12
+     - The accepted output offset uses up the output stage's DC current
+     - A 3-sigma part of the first cut in gain 13.04 has 258 mV of output
+       offset, which drives 258 uA through the 1 kOhm load. At DC Rab fixes
+       the PMOS gate, so the PMOS gives only its quiescent current, about
+       259 uA at sf_cold, and the high-side NMOS is left with almost no
+       current and loop gain. HD3 runs only without mismatch, and the
+       mismatch rows run at tt without HD3.
+     - serious
+     - Not built yet. The output quiescent current at sf_cold must cover the
+       3-sigma offset current plus the signal peak, and the crossing study
+       runs HD3 in gain 13.04 on mismatch samples at sf_cold. See the note on
+       finding 12.
+     - open: the sizing step's check of the quiescent current at sf_cold,
+       and the crossing study's HD3 run on mismatch samples.
+   * - 13
+     - No run covers the upper half of the supply range
+     - The operating range is 1.08 to 1.32 V, but all five corners are at
+       1.2 V, the yield row is at 1.08 V and the crossing study names only
+       1.08 V (the geometrysizer architecture, section Specification).
+       Nothing runs the block between 1.2 and 1.32 V.
+     - moderate
+     - Not built yet. The crossing study adds 1.32 V runs of every required
+       bench, at least at the process, temperature and passives of ff_cold,
+       fs_hot, sf_cold and ss_hot.
+     - open: the crossing study.
+   * - 14
+     - The MTPR row has no signal level
+     - The row states no output level, so a small signal passes it. Halving
+       the tones lowers the third-order products by 18 dB and the tones by
+       6 dB, which raises the ratio by about 12 dB, and phases with a low
+       crest factor help the same way.
+     - moderate
+     - Not built yet. The multitone's differential output level (peak and
+       rms) and its fixed tone phases are stated, and the post script checks
+       the level and prints it with the figure.
+     - open: the MTPR bench, with a test that gives its post script a record
+       at half the stated level, which it must refuse.
+
+Finding 4
+---------
+
+"Design review of the plan" (section 4) asks for the whole timed run within
+45 minutes. The CI budget in the geometrysizer architecture (section
+Verification and CI) has rows that add up to 52 minutes and a total of under
+55 minutes. The two bounds disagree, and the timed run is held to the smaller
+one until they are brought together.
+
+Finding 8
+---------
+
+The split is covered by ``test_native_200um_simulates``. The case writes a
+200 um native device as repeated instances, simulates it at one operating
+point in ngspice with the kit's tt section, and requires twice the drain
+current of one 100 um instance within one part in a million. It passed when
+run alone on the schematic writer of this step (pytest, one case, ngspice 45).
+The other split cases of ``tests/test_schematics.py`` check the widths and the
+absence of ``m=`` without simulating. The limit on L in the gm/ID sweeps has no
+test until the gm/ID tables are built.
+
+Finding 12
+----------
+
+The figures of row 12 are hand arithmetic on the first-cut offset sigma of
+86 mV in gain 13.04 (the geometrysizer architecture, section Headroom), the
+sf_cold bias factor of 0.69 (section Amplifier) and the output quiescent
+current of 375 uA a side (section First cut). The signal peak is that of the
+HD3 rows, 0.3 V across 1 kOhm, or 0.3 mA.
+
+With the first cut's offset the rule asks for about 560 uA a side at sf_cold.
+Through the plan's bias spread that is about 810 uA a side at tt and
+1.27 mA a side at fs_hot, where the two output sides alone draw more than the
+2.5 mA of the idd row. Even at zero
+offset, 300 uA at sf_cold needs about 435 uA a side at tt, and with the rest
+of the current budget (section Current budget) the supply current in gain
+13.04 at fs_hot comes to about 2.03 mA, just over the plan's target of
+2.0 mA. The rule therefore closes only with an offset well below the first
+cut's, a class-AB bias that droops less at sf_cold than the beta multiplier, or
+both.
+
+At 5 MHz Cab drives the PMOS gate, so the PMOS can supply more than its
+quiescent current on signal peaks and the signal-peak term of the rule is
+conservative. The DC offset current has no such help. The HD3 run on mismatch
+samples at sf_cold shows whether the sized part, with the offset it actually
+has, still meets the HD3 rows.
