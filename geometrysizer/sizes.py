@@ -6,10 +6,12 @@ from pathlib import Path
 
 NATIVE_MODEL = "sky130_fd_pr__nfet_03v3_nvt"
 NATIVE_L_UM = (0.5, 0.9)
-NATIVE_W_UM = (0.42, 100.0)
+# fingers wider than 20 um put diffusion more than 15 um from the taps between rows (LU.2)
+NATIVE_FINGER_W_UM = (0.42, 20.0)
 RESISTOR_MODEL = "sky130_fd_pr__res_high_po_1p41"
 RESISTOR_W_UM = 1.41
-RESISTOR_L_UM = (0.5, 50.0)
+# below 0.51 um the kit generator draws a body that breaks poly.1a
+RESISTOR_L_UM = (0.51, 50.0)
 RESISTORS = ("rin", "rf4", "rf13", "sense")
 
 
@@ -85,12 +87,14 @@ def model(path, where, expected):
 def check_input_pairs(path, pairs):
     model(path, pairs, NATIVE_MODEL)
     number(path, pairs, "l_um", *NATIVE_L_UM)
-    finger = number(path, pairs, "finger_w_um", *NATIVE_W_UM)
+    finger = number(path, pairs, "finger_w_um", *NATIVE_FINGER_W_UM)
     total = 0
     for key in ("w_g4_um", "w_g13_um"):
         width = number(path, pairs, key, low=finger)
         total += 2 * even_count(path, key, width / finger)
-    check_rows(path, "rows", number(path, pairs, "rows", low=1), total)
+    rows = check_rows(path, "rows", number(path, pairs, "rows", low=1), total)
+    if (total // rows) % 2:
+        raise SizesError(f"{path}: rows = {rows} gives {total // rows} fingers a row; the mirrored ap and an halves need an even count")
 
 
 def check_feedback_array(path, array):
@@ -105,10 +109,11 @@ def check_feedback_array(path, array):
     unknown = sorted(set(units) - set(RESISTORS))
     if unknown:
         raise SizesError(f"{path}: units has unknown entries {', '.join(unknown)}")
-    total = 0
+    side = 0
     for name in RESISTORS:
-        total += 2 * even_count(path, f"units.{name}", number(path, units, name, low=1))
-    check_rows(path, "rows", number(path, array, "rows", low=1), total)
+        side += even_count(path, f"units.{name}", number(path, units, name, low=1))
+    # the n half mirrors the p half, so every row holds the same share of each side
+    check_rows(path, "rows", number(path, array, "rows", low=1), side)
 
 
 def fingers(pairs, key):
