@@ -1,44 +1,12 @@
-import os
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-GENERATOR = ROOT / "layout" / "input_pairs.tcl"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+from generators import CASES, ROOT, assert_refused, generate
 
 pytestmark = pytest.mark.magic
 
 
-def generate(folder, sizes):
-    environment = dict(os.environ, SIZES=str(sizes), PDK_ROOT=str(PDK_ROOT))
-    return subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(GENERATOR)],
-        cwd=folder,
-        env=environment,
-        stdin=subprocess.DEVNULL,
-        capture_output=True,
-        text=True,
-        errors="replace",
-    )
-
-
-def assert_refused(folder, sizes, message):
-    # a stale GDS from an earlier run must not survive a refused one
-    (folder / "input_pairs.gds").write_text("stale")
-    result = generate(folder, sizes)
-    assert result.returncode != 0
-    assert not (folder / "input_pairs.gds").exists()
-    assert not (folder / "input_pairs_partial.gds").exists()
-    assert f"error: input_pairs: sizes file {sizes}" in result.stderr
-    assert message in result.stderr
-
-
 def test_design_sizes_build(tmp_path):
-    result = generate(tmp_path, ROOT / "design" / "sizes.json")
+    result = generate("input_pairs", tmp_path, ROOT / "design" / "sizes.json")
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "input_pairs.gds").stat().st_size > 0
     assert "input_pairs: " in result.stdout
@@ -67,8 +35,8 @@ def test_design_sizes_build(tmp_path):
     ],
 )
 def test_case_refused(tmp_path, case, message):
-    assert_refused(tmp_path, CASES / f"input_pairs_{case}.json", message)
+    assert_refused("input_pairs", tmp_path, CASES / f"input_pairs_{case}.json", message)
 
 
 def test_missing_sizes_file_refused(tmp_path):
-    assert_refused(tmp_path, tmp_path / "absent.json", "cannot be read")
+    assert_refused("input_pairs", tmp_path, tmp_path / "absent.json", "cannot be read")
