@@ -40,3 +40,10 @@ def test_case_refused(tmp_path, case, message):
 
 def test_missing_sizes_file_refused(tmp_path):
     assert_refused("input_pairs", tmp_path, tmp_path / "absent.json", "cannot be read")
+
+
+@pytest.mark.parametrize("sizes", ["sizes_first_cut.json", "sizes_g4_wider.json"])
+def test_either_pair_may_be_wider(tmp_path, sizes):
+    result = generate("input_pairs", tmp_path, CASES / sizes)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "input_pairs.gds").stat().st_size > 0
