@@ -1,0 +1,212 @@
+"""Batch ngspice runs: one folder and one thread a run, fixed seeds, figures from name = value lines."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+NGSPICE = "ngspice"
+SEED = 1
+# analysis points a single dc, ac or tran may take before ngspice's own breakpoint stops it
+MAX_POINTS = 200_000
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+set numdgt=10
+"""
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(.*?)\s*$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+ERRORS = (
+    re.compile(r"^\s*error\b", re.IGNORECASE),
+    re.compile(r"\berror:", re.IGNORECASE),
+    re.compile(r"simulation interrupted due to error", re.IGNORECASE),
+    re.compile(r"could not find a valid modelname", re.IGNORECASE),
+    re.compile(r"can't find model", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"unknown subckt", re.IGNORECASE),
+    re.compile(r"solution failed", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"iteration limit reached", re.IGNORECASE),
+)
+LIMIT_HIT = re.compile(r"condition met: stop\s+after", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass
+class Result:
+    deck: Path
+    figures: dict = field(default_factory=dict)
+    log: str = ""
+
+    def values(self, name):
+        if name not in self.figures:
+            raise SpiceError(f"{self.deck}: no figure {name}")
+        return self.figures[name]
+
+    def one(self, name):
+        values = self.values(name)
+        if len(values) != 1:
+            raise SpiceError(f"{self.deck}: figure {name} printed {len(values)} times, expected once")
+        return values[0]
+
+
+def deck(title, header, body, temp=None, vdd=None, seed=SEED):
+    """A whole deck: title line, model header, seed, temperature, supply parameter and body.
+
+    A deck that loops over mismatch samples takes seed=None, because ngspice's reset reapplies
+    a seed option and would repeat the first sample.
+    """
+    lines = [f"* {title}", *header]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd:g}")
+    lines.extend(body)
+    if not lines[-1].lower().startswith(".end"):
+        lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+SEED_OPTION = re.compile(r"^\s*\.options?\b.*\bseed\s*=", re.IGNORECASE | re.MULTILINE)
+SETSEED = re.compile(r"^\s*setseed\b", re.IGNORECASE | re.MULTILINE)
+
+
+def check_seeds(text):
+    if SEED_OPTION.search(text) and SETSEED.search(text):
+        raise SpiceError("the deck sets a seed option and also calls setseed; reset would reapply the option and repeat one sample")
+
+
+def with_limit(text, max_points):
+    """The deck with ngspice's own point-count breakpoint first in its control section."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.strip().lower() == ".control":
+            lines.insert(index + 1, f"stop after {int(max_points)}")
+            return "\n".join(lines) + "\n"
+    raise SpiceError("the deck has no .control section, so the runner cannot limit its analysis points")
+
+
+def check_log(deck_path, log):
+    """Raise on the first line where ngspice reports an error or stops at the point limit."""
+    lines = log.splitlines()
+    for number, line in enumerate(lines, start=1):
+        if LIMIT_HIT.search(line):
+            raise SpiceError(f"{deck_path}: log line {number}: an analysis reached the point limit ({line.strip()})")
+        for pattern in ERRORS:
+            if pattern.search(line):
+                # the line after an error usually names its cause
+                following = [text.strip()[:120] for text in lines[number:number + 3] if text.strip()]
+                context = " / ".join([line.strip()] + following[:2])
+                raise SpiceError(f"{deck_path}: log line {number}: ngspice reported: {context}")
+
+
+def parse(deck_path, log, expected=()):
+    check_log(deck_path, log)
+    figures = {}
+    for number, line in enumerate(log.splitlines(), start=1):
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        if not NUMBER.match(text):
+            raise SpiceError(f"{deck_path}: log line {number}: cannot read figure line {line.strip()!r}")
+        value = float(text)
+        if not math.isfinite(value):
+            raise SpiceError(f"{deck_path}: log line {number}: figure {name} is not finite")
+        figures.setdefault(name, []).append(value)
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        raise SpiceError(f"{deck_path}: no figure {', '.join(missing)} in the log")
+    return figures
+
+
+def run(text, folder, name="run", expected=(), max_points=MAX_POINTS):
+    """Run one deck in its own folder and return its figures."""
+    if shutil.which(NGSPICE) is None:
+        raise SpiceError(f"{NGSPICE} is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck_path = folder / f"{name}.sp"
+    check_seeds(text)
+    deck_path.write_text(with_limit(text, max_points))
+    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
+    process = subprocess.run(
+        [NGSPICE, "-b", deck_path.name],
+        cwd=folder,
+        env=environment,
+        stdin=subprocess.DEVNULL,
+        capture_output=True,
+        text=True,
+        errors="replace",
+    )
+    log = process.stdout + process.stderr
+    (folder / f"{name}.log").write_text(log)
+    check_log(deck_path, log)
+    if process.returncode != 0:
+        tail = " | ".join(log.strip().splitlines()[-3:])
+        raise SpiceError(f"{deck_path}: ngspice exited with {process.returncode}: {tail}")
+    return Result(deck_path, parse(deck_path, log, expected), log)
+
+
+def samples_loop(seeds, analyses):
+    """Control lines that redraw the mismatch of every device for each seed and repeat the analyses."""
+    seeds = [int(seed) for seed in seeds]
+    if not seeds:
+        raise SpiceError("no seeds given for the mismatch loop")
+    return [
+        f"foreach sample_seed {' '.join(str(seed) for seed in seeds)}",
+        "  setseed $sample_seed",
+        "  reset",
+        *(f"  {line}" for line in analyses),
+        '  echo "sample = $sample_seed"',
+        "end",
+    ]
+
+
+def _call(task):
+    function, arguments = task
+    return function(*arguments)
+
+
+def pool_map(function, argument_lists, jobs=1, progress=None):
+    """function(*arguments) for each entry, on up to jobs worker processes, results in order."""
+    argument_lists = list(argument_lists)
+    results = [None] * len(argument_lists)
+    done = 0
+    if jobs <= 1:
+        for index, arguments in enumerate(argument_lists):
+            results[index] = function(*arguments)
+            done += 1
+            if progress:
+                progress(done, len(argument_lists))
+        return results
+    with ProcessPoolExecutor(max_workers=jobs) as executor:
+        futures = {executor.submit(_call, (function, arguments)): index for index, arguments in enumerate(argument_lists)}
+        for future in as_completed(futures):
+            results[futures[future]] = future.result()
+            done += 1
+            if progress:
+                progress(done, len(argument_lists))
+    return results
+
+
+def print_progress(label):
+    def report(done, total):
+        print(f"{label}: {done}/{total}", file=sys.stderr, flush=True)
+
+    return report
