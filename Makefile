@@ -4,8 +4,13 @@ PY := $(VENV)/bin/python
 SIZES := design/sizes.json
 DRAWN := input_pairs feedback_array
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LIMITS := signoff/line_driver.limits.toml
+JOBS ?= $(shell nproc)
+TABLES := build/gmid
+GMID_REPORT ?= doc/gmid_check.md
+TOOL := $(wildcard geometrysizer/*.py)
 
-.PHONY: signoff test venv netlists cells layout lock clean
+.PHONY: signoff test venv netlists cells layout lock clean tables check-tables fixture performance
 
 signoff: netlists layout
 	signoff run signoff/line_driver.toml
@@ -37,6 +42,21 @@ layout: venv
 	    && test -s build/layout/$$cell/$$cell.gds \
 	    || { tail -n 20 build/layout/$$cell/magic.log; echo "layout of $$cell failed"; exit 1; }; \
 	done
+
+# gm/ID tables of every device at every corner of the limits file
+tables: $(TABLES)/built
+
+$(TABLES)/built: $(TOOL) $(LIMITS) $(VENV)/installed
+	$(PY) -m geometrysizer tables --limits $(LIMITS) --tables $(TABLES) --runs build/runs/gmid --jobs $(JOBS)
+	touch $@
+
+check-tables: tables
+	$(PY) -m geometrysizer check-tables --limits $(LIMITS) --tables $(TABLES) --runs build/runs/gmid_check \
+	  --jobs $(JOBS) --report $(GMID_REPORT)
+
+# the small table that the tests read, committed in tests/cases
+fixture: tables
+	$(PY) -m geometrysizer fixture --tables $(TABLES) --out tests/cases/gmid_nfet_01v8_lvt_tt.npz
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

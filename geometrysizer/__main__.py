@@ -1,10 +1,95 @@
 import argparse
+import datetime
 import sys
+from pathlib import Path
 
-from . import schematics, sizes
+from . import gmid, kit, schematics, sizes, spice
+
+LIMITS = "signoff/line_driver.limits.toml"
+
+
+def add_corner_options(parser):
+    parser.add_argument("--limits", default=LIMITS, help="limits file whose corners are used")
+    parser.add_argument(
+        "--corner",
+        action="append",
+        default=[],
+        help="a corner of the limits file by name, or one given as process=sf,temp=-40,vdd=1.08,res=high,cap=high; repeatable",
+    )
+    parser.add_argument("--device", action="append", choices=sorted(gmid.DEVICES), help="repeatable; default every device")
+    parser.add_argument("--tables", default="build/gmid", help="folder of the tables")
+    parser.add_argument("--runs", default="build/runs/gmid", help="folder of the ngspice run folders")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
+
+
+def chosen_corners(arguments):
+    corners = kit.corners_from_limits(arguments.limits)
+    if not arguments.corner:
+        return corners
+    chosen = []
+    for text in arguments.corner:
+        chosen.append(kit.parse_corner(text) if "=" in text else kit.find_corner(corners, text))
+    return chosen
+
+
+def tables(arguments):
+    corners = chosen_corners(arguments)
+    count = len(corners) * len(arguments.device or gmid.DEVICES)
+    print(f"sweeping {count} tables into {arguments.tables} with {arguments.jobs} jobs", file=sys.stderr)
+    paths = gmid.build(
+        corners,
+        arguments.tables,
+        arguments.runs,
+        devices=arguments.device,
+        jobs=arguments.jobs,
+        progress=spice.print_progress("tables"),
+    )
+    for path in paths:
+        print(f"wrote {path}")
+    return 0
+
+
+def check_tables(arguments):
+    corners = chosen_corners(arguments)
+    rows = gmid.check(
+        corners,
+        arguments.tables,
+        arguments.runs,
+        devices=arguments.device,
+        jobs=arguments.jobs,
+        progress=spice.print_progress("check-tables"),
+        count=arguments.points,
+    )
+    for row in rows:
+        verdict = "pass" if row["passed"] else "FAIL"
+        print(
+            f"{row['device']:14} {row['corner']:8} {gmid.QUANTITY_NAMES[row['quantity']]:7}"
+            f" largest {row['largest']:7.3f} %  median {row['median']:7.3f} %  bound {row['limit']:g} %  {verdict}"
+        )
+    if arguments.report:
+        command = "geometrysizer check-tables " + " ".join(arguments.command_line)
+        Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.report).write_text(gmid.report(rows, command.strip(), datetime.date.today().isoformat()))
+        print(f"wrote {arguments.report}")
+    failed = [row for row in rows if not row["passed"]]
+    if failed:
+        print(f"check-tables: {len(failed)} entries exceed their bound", file=sys.stderr)
+        return 1
+    print("check-tables: every table is within its bounds")
+    return 0
+
+
+def fixture(arguments):
+    corner = kit.find_corner(kit.corners_from_limits(LIMITS), "tt")
+    device = gmid.DEVICES["nfet_01v8_lvt"]
+    table = gmid.load(gmid.table_path(arguments.tables, corner, device))
+    gmid.sliced(table, (0.5, 4.0), 2, 2, 8).save(arguments.out)
+    print(f"wrote {arguments.out}")
+    return 0
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="geometrysizer")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -15,15 +100,34 @@ def main(argv=None):
     write.add_argument("--sizes", default="design/sizes.json")
     write.add_argument("--out", default="build/cells")
 
+    sweep = commands.add_parser("tables", help="sweep the gm/ID tables from the kit models")
+    add_corner_options(sweep)
+
+    verify = commands.add_parser("check-tables", help="compare the tables with direct operating points")
+    add_corner_options(verify)
+    verify.add_argument("--points", type=int, default=gmid.CHECK_POINTS, help="operating points per device and corner")
+    verify.add_argument("--report", help="write the report page here")
+
+    small = commands.add_parser("fixture", help="write the small table that the tests read")
+    small.add_argument("--tables", default="build/gmid")
+    small.add_argument("--out", default="tests/cases/gmid_nfet_01v8_lvt_tt.npz")
+
     arguments = parser.parse_args(argv)
+    arguments.command_line = argv[1:]
     try:
         if arguments.command == "check-sizes":
             sizes.load(arguments.sizes)
             print(f"{arguments.sizes}: sizes are within the generators' limits")
-        else:
+        elif arguments.command == "schematics":
             for path in schematics.write(arguments.sizes, arguments.out):
                 print(f"wrote {path}")
-    except sizes.SizesError as error:
+        elif arguments.command == "tables":
+            return tables(arguments)
+        elif arguments.command == "fixture":
+            return fixture(arguments)
+        else:
+            return check_tables(arguments)
+    except (sizes.SizesError, kit.KitError, spice.SpiceError, gmid.GmidError) as error:
         print(f"geometrysizer: {error}", file=sys.stderr)
         return 2
     return 0

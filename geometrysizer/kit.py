@@ -1,5 +1,6 @@
 """Model headers of the kit's corners, composed from sky130.lib.spice as signoff composes them."""
 
+import math
 import os
 import re
 import tomllib
@@ -10,6 +11,8 @@ DEFAULT_KIT = "sky130A"
 LIBRARY = Path("libs.tech") / "combined" / "sky130.lib.spice"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("nominal", "high", "low")
+# signoff spells the nominal passives "typ"
+PASSIVE_ALIASES = {"typ": "nominal"}
 
 # the passives' names in the parameter files and in the rescap files
 PARAMETER_NAME = {"nominal": "nom", "high": "high", "low": "low"}
@@ -30,6 +33,14 @@ class Corner:
     cap: str = "nominal"
 
     def __post_init__(self):
+        for kind in ("res", "cap"):
+            value = getattr(self, kind)
+            if value in PASSIVE_ALIASES:
+                object.__setattr__(self, kind, PASSIVE_ALIASES[value])
+        for kind in ("temp", "vdd"):
+            value = getattr(self, kind)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise KitError(f"corner {self.name}: {kind} {value!r} is not a finite number")
         if self.process not in PROCESSES:
             raise KitError(f"corner {self.name}: process {self.process!r} is not one of {', '.join(PROCESSES)}")
         for kind in ("res", "cap"):
@@ -134,6 +145,8 @@ def corners_from_limits(path):
         raise KitError(f"{path}: no [[corner]] entries")
     corners = []
     for entry in entries:
+        if not isinstance(entry, dict):
+            raise KitError(f"{path}: a [[corner]] entry is not a table")
         try:
             corners.append(
                 Corner(
@@ -147,6 +160,8 @@ def corners_from_limits(path):
             )
         except KeyError as error:
             raise KitError(f"{path}: a [[corner]] has no {error.args[0]}") from None
+        except (TypeError, ValueError) as error:
+            raise KitError(f"{path}: corner {entry.get('name', '?')}: {error}") from None
     return corners
 
 
@@ -155,9 +170,12 @@ def parse_corner(text):
     fields = {}
     for item in text.split(","):
         key, equals, value = item.partition("=")
-        if not equals or key.strip() not in ("name", "process", "temp", "vdd", "res", "cap"):
+        key = key.strip()
+        if not equals or key not in ("name", "process", "temp", "vdd", "res", "cap"):
             raise KitError(f"corner {text!r}: cannot read {item!r}; give name=, process=, temp=, vdd=, res=, cap=")
-        fields[key.strip()] = value.strip()
+        if key in fields:
+            raise KitError(f"corner {text!r}: {key}= is given twice")
+        fields[key] = value.strip()
     for key in ("process", "temp", "vdd"):
         if key not in fields:
             raise KitError(f"corner {text!r}: {key}= is missing")

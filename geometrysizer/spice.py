@@ -21,10 +21,13 @@ set ngbehavior=hsa
 set numdgt=10
 """
 
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(.*?)\s*$")
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(.*?)\s*$", re.IGNORECASE)
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+NOT_FINITE = re.compile(r"^[-+]?(nan|inf|infinity)$", re.IGNORECASE)
+# ngspice's measure lines add positions after the value, such as "at= 7.0e-09"
+POSITION = re.compile(r"^[a-z]+\s*=\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$", re.IGNORECASE)
 ERRORS = (
-    re.compile(r"^\s*error\b", re.IGNORECASE),
+    re.compile(r"^\s*error\b(?!\s*=)", re.IGNORECASE),
     re.compile(r"\berror:", re.IGNORECASE),
     re.compile(r"simulation interrupted due to error", re.IGNORECASE),
     re.compile(r"could not find a valid modelname", re.IGNORECASE),
@@ -72,9 +75,9 @@ def deck(title, header, body, temp=None, vdd=None, seed=SEED):
     if seed is not None:
         lines.append(f".option seed={int(seed)}")
     if temp is not None:
-        lines.append(f".temp {temp:g}")
+        lines.append(f".temp {float(temp):.12g}")
     if vdd is not None:
-        lines.append(f".param vdd={vdd:g}")
+        lines.append(f".param vdd={float(vdd):.12g}")
     lines.extend(body)
     if not lines[-1].lower().startswith(".end"):
         lines.append(".end")
@@ -91,13 +94,39 @@ def check_seeds(text):
 
 
 def with_limit(text, max_points):
-    """The deck with ngspice's own point-count breakpoint first in its control section."""
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
-        if line.strip().lower() == ".control":
-            lines.insert(index + 1, f"stop after {int(max_points)}")
-            return "\n".join(lines) + "\n"
-    raise SpiceError("the deck has no .control section, so the runner cannot limit its analysis points")
+    """The deck with ngspice's own point-count breakpoint at the start of its control section.
+
+    ngspice stops on the Nth point, so the breakpoint is one past the limit, and reset clears
+    every breakpoint, so it is set again after each reset.
+    """
+    breakpoint = f"stop after {int(max_points) + 1}"
+    lines = []
+    found = False
+    for line in text.splitlines():
+        lines.append(line)
+        word = line.strip().lower()
+        if word == ".control" and not found:
+            found = True
+            lines.append(breakpoint)
+        elif found and word == "reset":
+            lines.append(line[: len(line) - len(line.lstrip())] + breakpoint)
+    if not found:
+        raise SpiceError("the deck has no .control section, so the runner cannot limit its analysis points")
+    return "\n".join(lines) + "\n"
+
+
+def figure_value(text):
+    """The number of a figure line, allowing measure positions after it; None if it cannot be read."""
+    value, _, rest = text.partition(" ")
+    if not NUMBER.match(value):
+        return None
+    rest = rest.strip()
+    while rest:
+        match = re.match(r"^([a-z]+\s*=\s*\S+)\s*(.*)$", rest, re.IGNORECASE)
+        if not match or not POSITION.match(match.group(1)):
+            return None
+        rest = match.group(2)
+    return float(value)
 
 
 def check_log(deck_path, log):
@@ -122,12 +151,16 @@ def parse(deck_path, log, expected=()):
         if not match:
             continue
         name, text = match.groups()
-        if not NUMBER.match(text):
+        value = figure_value(text)
+        if value is None:
+            if NOT_FINITE.match(text.split()[0] if text.split() else ""):
+                raise SpiceError(f"{deck_path}: log line {number}: figure {name} is not finite ({text})")
             raise SpiceError(f"{deck_path}: log line {number}: cannot read figure line {line.strip()!r}")
-        value = float(text)
         if not math.isfinite(value):
             raise SpiceError(f"{deck_path}: log line {number}: figure {name} is not finite")
-        figures.setdefault(name, []).append(value)
+        figures.setdefault(name.lower(), []).append(value)
+    if not figures:
+        raise SpiceError(f"{deck_path}: the log holds no figure")
     missing = [name for name in expected if name not in figures]
     if missing:
         raise SpiceError(f"{deck_path}: no figure {', '.join(missing)} in the log")
@@ -150,11 +183,12 @@ def run(text, folder, name="run", expected=(), max_points=MAX_POINTS):
         cwd=folder,
         env=environment,
         stdin=subprocess.DEVNULL,
-        capture_output=True,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
         text=True,
         errors="replace",
     )
-    log = process.stdout + process.stderr
+    log = process.stdout
     (folder / f"{name}.log").write_text(log)
     check_log(deck_path, log)
     if process.returncode != 0:
