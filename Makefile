@@ -58,6 +58,10 @@ check-tables: tables
 fixture: tables
 	$(PY) -m geometrysizer fixture --tables $(TABLES) --out tests/cases/gmid_nfet_01v8_lvt_tt.npz
 
+# timings of the ngspice runner, each process pinned to one core
+performance: venv
+	$(PY) -m geometrysizer performance --out doc/performance.md --folder build/performance/run
+
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 	rsync -rl --ignore-existing ../shared/lock/signoff/pending signoff/pending

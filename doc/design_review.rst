@@ -55,10 +55,13 @@ the work that builds it.
        files and the passives' files that the corner names, as signoff does.
        The crossing study runs both skews at -40 C and 1.08 V, and the input
        common mode at VDD/2 - 50 mV and VDD/2 + 50 mV in gain 13.04.
-     - open: the model library step, with tests that the tt file list gives
-       the operating point of ``.lib tt``, that the tool's sf_cold header
-       gives signoff's, and that the bias current and Cc agree at all five
-       corners.
+     - ``tests/test_kit.py``: ``test_tt_include_list_matches_lib`` (the tt
+       file list against ``.lib tt``, within one part in a million on an
+       LVT NMOS, an LVT PMOS, a native device, a res_high_po resistor and a
+       MIM capacitor) and ``test_sf_cold_matches_signoff`` (the tool's
+       sf_cold header against ``signoff sim`` on the same deck, within one
+       part in a million). Open: the bias current and Cc at all five
+       corners, which need the bias generator of the netlist writer.
    * - 3
      - Yield statistics on 40 and 300 samples
      - A true yield of 95 percent passes 38 of 40 samples only with
@@ -127,7 +130,12 @@ the work that builds it.
      - The schematic writer repeats native instances of at most 100 um,
        without ``m=``, and the gm/ID sweeps keep L within 0.5 to 0.908 um.
      - Split: ``tests/test_schematics.py``, case
-       ``test_native_200um_simulates``. Sweep limit, open: the gm/ID tables.
+       ``test_native_200um_simulates``, and ``tests/test_gmid.py``, case
+       ``test_wide_native_is_two_instances``. Sweep limit:
+       ``tests/test_gmid.py``, cases
+       ``test_native_length_past_the_model_fails`` and
+       ``test_native_length_inside_the_model_passes``, and
+       ``tests/test_spice.py``, case ``test_native_past_its_longest_bin_fails``.
        See the note on finding 8.
    * - 9
      - PSRR without mismatch reads numerical residue
@@ -219,12 +227,18 @@ Finding 8
 
 The split is covered by ``test_native_200um_simulates``. The case writes a
 200 um native device as repeated instances, simulates it at one operating
-point in ngspice with the kit's tt section, and requires twice the drain
-current of one 100 um instance within one part in a million. It passed when
-run alone on the schematic writer of this step (pytest, one case, ngspice 45).
-The other split cases of ``tests/test_schematics.py`` check the widths and the
-absence of ``m=`` without simulating. The limit on L in the gm/ID sweeps has no
-test until the gm/ID tables are built.
+point in ngspice with the tool's composed tt header, and requires twice the
+drain current of one 100 um instance within one part in a million. The other
+split cases of ``tests/test_schematics.py`` check the widths and the absence
+of ``m=`` without simulating. The gm/ID sweep writes a wide native device the
+same way, and ``test_wide_native_is_two_instances`` sweeps a 200 um device as
+two 100 um instances, which must give twice the current, gm and gds of one
+100 um device within one part in a million.
+
+The gm/ID tables sweep the native device at L of 0.5, 0.6, 0.7, 0.8 and 0.9 um
+only. The table code refuses a native L outside 0.5 to 0.9 um before any
+simulation, and the runner reports ngspice's "could not find a valid
+modelname" for L = 0.95 um as an error. The cases named in row 8 cover both.
 
 Finding 12
 ----------

@@ -1,9 +1,10 @@
 import argparse
 import datetime
+import shlex
 import sys
 from pathlib import Path
 
-from . import gmid, kit, schematics, sizes, spice
+from . import gmid, kit, performance, schematics, sizes, spice
 
 LIMITS = "signoff/line_driver.limits.toml"
 
@@ -59,6 +60,7 @@ def check_tables(arguments):
         jobs=arguments.jobs,
         progress=spice.print_progress("check-tables"),
         count=arguments.points,
+        seed=arguments.seed,
     )
     for row in rows:
         verdict = "pass" if row["passed"] else "FAIL"
@@ -69,7 +71,8 @@ def check_tables(arguments):
     if arguments.report:
         command = "geometrysizer check-tables " + " ".join(arguments.command_line)
         Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(arguments.report).write_text(gmid.report(rows, command.strip(), datetime.date.today().isoformat()))
+        page = gmid.report(rows, command.strip(), datetime.date.today().isoformat(), arguments.seed)
+        Path(arguments.report).write_text(page)
         print(f"wrote {arguments.report}")
     failed = [row for row in rows if not row["passed"]]
     if failed:
@@ -106,11 +109,18 @@ def main(argv=None):
     verify = commands.add_parser("check-tables", help="compare the tables with direct operating points")
     add_corner_options(verify)
     verify.add_argument("--points", type=int, default=gmid.CHECK_POINTS, help="operating points per device and corner")
+    verify.add_argument("--seed", type=int, default=gmid.CHECK_SEED, help="seed of the operating points")
     verify.add_argument("--report", help="write the report page here")
 
     small = commands.add_parser("fixture", help="write the small table that the tests read")
     small.add_argument("--tables", default="build/gmid")
     small.add_argument("--out", default="tests/cases/gmid_nfet_01v8_lvt_tt.npz")
+
+    timing = commands.add_parser("performance", help="time the ngspice runner and write its page")
+    timing.add_argument("--out", default="doc/performance.md")
+    timing.add_argument("--folder", default="build/performance/run")
+    timing.add_argument("--cell", default=str(performance.CELL))
+    timing.add_argument("--core", type=int, help="the core every ngspice process is pinned to")
 
     arguments = parser.parse_args(argv)
     arguments.command_line = argv[1:]
@@ -125,9 +135,12 @@ def main(argv=None):
             return tables(arguments)
         elif arguments.command == "fixture":
             return fixture(arguments)
+        elif arguments.command == "performance":
+            command = shlex.join(["geometrysizer", *argv])
+            performance.report(arguments.out, arguments.folder, command, arguments.cell, arguments.core)
         else:
             return check_tables(arguments)
-    except (sizes.SizesError, kit.KitError, spice.SpiceError, gmid.GmidError) as error:
+    except (sizes.SizesError, kit.KitError, spice.SpiceError, gmid.GmidError, performance.PerformanceError) as error:
         print(f"geometrysizer: {error}", file=sys.stderr)
         return 2
     return 0

@@ -2,6 +2,7 @@
 
 import json
 import math
+import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,8 +26,9 @@ class GmidError(ValueError):
     pass
 
 
-# start, stop and step in volts; the table check showed the vds step sets most of the error
-VDS = (0.025, 1.2, 0.025)
+# start, stop and step in volts; the table check showed the vds step sets most of the error, and
+# below 0.1 V, deep in triode, the drain current bends too fast for this grid
+VDS = (0.1, 1.2, 0.025)
 VSB = (0.0, 0.6, 0.1)
 # quantities that add up over repeated instances of one wide native device
 ADDITIVE = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd")
@@ -110,6 +112,9 @@ def sweep(device, corner, folder, kit=None):
     kit = kit or kit_module.Kit()
     text, (vsb, vgs, vds) = sweep_deck(device, corner, kit.header(corner))
     folder = Path(folder)
+    # a file left by an earlier run must never stand in for one this run failed to write
+    for stale in folder.glob("sweep_*.txt"):
+        stale.unlink()
     result = spice.run(text, folder, "sweep", expected=["sweep_points"])
     expected = len(vsb) * len(vgs) * len(vds)
     if result.one("sweep_points") != expected:
@@ -123,8 +128,11 @@ def sweep(device, corner, folder, kit=None):
         except (OSError, ValueError) as error:
             raise GmidError(f"{path}: cannot read the sweep ({error})") from None
         rows = len(vgs) * len(vds)
-        if columns.shape != (rows, 1 + len(QUANTITIES) * sum(counts)):
-            raise GmidError(f"{path}: {columns.shape[0]} rows of {columns.shape[1]} columns, expected {rows} rows")
+        columns_expected = 1 + len(QUANTITIES) * sum(counts)
+        if columns.shape != (rows, columns_expected):
+            raise GmidError(
+                f"{path}: {columns.shape[0]} rows of {columns.shape[1]} columns, expected {rows} rows of {columns_expected}"
+            )
         start = 1
         for plane, count in enumerate(counts):
             block = columns[:, start:start + count * len(QUANTITIES)].reshape(rows, count, len(QUANTITIES))
@@ -166,11 +174,17 @@ class Table:
         shape = (len(QUANTITIES), len(self.lengths), len(self.vsb), len(self.vgs), len(self.vds))
         if self.data.shape != shape:
             raise GmidError(f"{self.device.name} at {self.corner.name}: table shape {self.data.shape}, expected {shape}")
+        where = f"{self.device.name} at {self.corner.name}"
+        for name in ("lengths", "vsb", "vgs", "vds"):
+            axis = getattr(self, name)
+            if len(axis) < 1 or not np.all(np.diff(axis) > 0):
+                raise GmidError(f"{where}: the {name} axis does not rise")
         if not np.all(np.isfinite(self.data)):
-            raise GmidError(f"{self.device.name} at {self.corner.name}: the table holds values that are not finite")
-        current = self.data[QUANTITIES.index("id")]
-        if np.any(current <= 0):
-            raise GmidError(f"{self.device.name} at {self.corner.name}: the table holds a drain current of zero")
+            raise GmidError(f"{where}: the table holds values that are not finite")
+        # these are interpolated in log
+        for name, words in (("id", "drain current"), ("gm", "gm"), ("gds", "gds")):
+            if np.any(self.quantity(name) <= 0):
+                raise GmidError(f"{where}: the table holds a {words} of zero or below")
 
     def quantity(self, name):
         return self.data[QUANTITIES.index(name)]
@@ -248,6 +262,8 @@ def bracket(axis, value, name, device):
     low, high = axis[0], axis[-1]
     if not low - 1e-9 <= value <= high + 1e-9:
         raise GmidError(f"{device}: {name} = {value:g} V is outside the table's {low:g} to {high:g} V")
+    if len(axis) == 1:
+        return ((0, 1.0),)
     upper = int(np.searchsorted(axis, value, side="right"))
     upper = min(max(upper, 1), len(axis) - 1)
     lower = upper - 1
@@ -262,16 +278,25 @@ def load(path):
         with np.load(path) as stored:
             meta = json.loads(str(stored["meta"]))
             arrays = {key: stored[key] for key in ("lengths", "vsb", "vgs", "vds", "data")}
-    except (OSError, KeyError, ValueError) as error:
-        raise GmidError(f"{path}: cannot read the table ({error})") from None
-    if meta.get("quantities") != list(QUANTITIES):
-        raise GmidError(f"{path}: the table holds {meta.get('quantities')}, expected {list(QUANTITIES)}")
+    except (OSError, KeyError, ValueError, TypeError, EOFError, zipfile.BadZipFile) as error:
+        raise GmidError(f"{path}: cannot read the table ({type(error).__name__}: {error})") from None
+    if not isinstance(meta, dict) or meta.get("quantities") != list(QUANTITIES):
+        held = meta.get("quantities") if isinstance(meta, dict) else None
+        raise GmidError(f"{path}: the table holds {held}, expected {list(QUANTITIES)}")
     name = meta.get("device")
     if name not in DEVICES:
         raise GmidError(f"{path}: unknown device {name!r}")
-    corner = kit_module.Corner(**meta["corner"])
+    device = DEVICES[name]
+    if meta.get("w_um") != device.w_um:
+        raise GmidError(f"{path}: the table was swept at W = {meta.get('w_um')} um, the tool's {name} is {device.w_um:g} um")
+    if not set(np.round(arrays["lengths"], 6)) <= set(device.lengths):
+        raise GmidError(f"{path}: the table's lengths are not among the tool's {name} lengths")
+    try:
+        corner = kit_module.Corner(**meta["corner"])
+    except (KeyError, TypeError, kit_module.KitError) as error:
+        raise GmidError(f"{path}: cannot read the table's corner ({error})") from None
     table = Table(
-        DEVICES[name],
+        device,
         corner,
         arrays["lengths"],
         arrays["vsb"],
@@ -280,7 +305,10 @@ def load(path):
         arrays["data"],
         generator=meta.get("generator", GENERATOR),
     )
-    table.check_sane()
+    try:
+        table.check_sane()
+    except GmidError as error:
+        raise GmidError(f"{path}: {error}") from None
     return table
 
 
@@ -318,15 +346,12 @@ def build(corners, folder, runs, devices=None, jobs=1, progress=None):
 
 
 def draw_points(table, count, seed):
-    """Operating points spread over the table, off the grid, in the region the sizing uses."""
+    """Operating points spread over the whole table at its lengths, almost all between grid points."""
     generator = np.random.default_rng(seed)
     points = []
-    vgs_low = table.vgs[0]
     for _ in range(count):
         length = float(generator.choice(table.lengths))
-        vgs = float(generator.uniform(vgs_low, table.vgs[-1]))
-        vds = float(generator.uniform(0.1, table.vds[-1]))
-        vsb = float(generator.uniform(table.vsb[0], 0.5))
+        vgs, vds, vsb = (float(generator.uniform(axis[0], axis[-1])) for axis in (table.vgs, table.vds, table.vsb))
         points.append((length, round(vgs, 4), round(vds, 4), round(vsb, 4)))
     return points
 
@@ -379,12 +404,16 @@ def check_one(device_name, corner, folder, runs, count=CHECK_POINTS, seed=CHECK_
 
 def summarise(results):
     """Largest and median error per quantity, device and corner, and whether each is within its bound."""
+    if not results:
+        raise GmidError("no table was checked")
     rows = []
     for result in results:
         for name, limit in CHECK_LIMITS.items():
             values = result["errors"][name]
             if not values:
                 raise GmidError(f"{result['device']} at {result['corner']}: no points were checked for {name}")
+            if not all(math.isfinite(value) for value in values):
+                raise GmidError(f"{result['device']} at {result['corner']}: an error of {name} is not finite")
             largest = max(values)
             rows.append(
                 {
@@ -404,16 +433,16 @@ def summarise(results):
 QUANTITY_NAMES = {"gm_id": "gm/ID", "id_w": "ID/W", "gm_gds": "gm/gds"}
 
 
-def report(rows, command, date):
+def report(rows, command, date, seed=CHECK_SEED):
     lines = [
         "# gm/ID table check",
         "",
         f"This page is written by `{CHECKER}` and is regenerated by `{command}` on {date}.",
         "",
         "The tables of `geometrysizer tables` are interpolated at operating points drawn at random",
-        f"(seed {CHECK_SEED}, {rows[0]['points'] if rows else 0} points for each device and corner) and compared with a direct",
+        f"(seed {seed}, {rows[0]['points'] if rows else 0} points for each device and corner) and compared with a direct",
         "operating-point run of the same device at the same corner. The points lie between grid points,",
-        "at the tables' lengths, with vgs over the whole table, vds from 0.1 to 1.2 V and vsb from 0 to 0.5 V.",
+        "at the tables' lengths, with vgs, vds and vsb drawn evenly over the whole of each table.",
         "An error is the relative difference from the direct run, in percent.",
         "",
         "| Device | Corner | Quantity | Points | Largest error, % | Median error, % | Bound, % | Result |",
@@ -427,7 +456,10 @@ def report(rows, command, date):
         )
     failed = [row for row in rows if not row["passed"]]
     lines.append("")
-    lines.append("Every quantity is within its bound." if not failed else f"{len(failed)} entries exceed their bound.")
+    if not failed:
+        lines.append("Every quantity is within its bound.")
+    else:
+        lines.append(f"{len(failed)} {'entry exceeds its' if len(failed) == 1 else 'entries exceed their'} bound.")
     return "\n".join(lines) + "\n"
 
 

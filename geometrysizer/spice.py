@@ -58,6 +58,13 @@ class Result:
             raise SpiceError(f"{self.deck}: no figure {name}")
         return self.figures[name]
 
+    def per_sample(self, name, seeds):
+        """The values of a figure printed once in each sample of a mismatch loop."""
+        values = self.values(name)
+        if len(values) != len(seeds):
+            raise SpiceError(f"{self.deck}: figure {name} printed {len(values)} times for {len(seeds)} samples")
+        return values
+
     def one(self, name):
         values = self.values(name)
         if len(values) != 1:

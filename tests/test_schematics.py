@@ -1,13 +1,12 @@
-import os
 import re
-import shutil
-import subprocess
 from collections import defaultdict
 from pathlib import Path
 
 import pytest
 
-from geometrysizer import schematics, sizes
+from geometrysizer import kit, schematics, sizes, spice
+
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "line_driver.limits.toml"
 
 
 def test_split_keeps_narrow_device_whole():
@@ -108,39 +107,15 @@ def test_written_files_name_their_generator(cases, tmp_path):
 
 @pytest.mark.ngspice
 def test_native_200um_simulates(tmp_path):
-    lib = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
+    corner = kit.find_corner(kit.corners_from_limits(LIMITS), "tt")
+    header = kit.Kit().header(corner)
 
     def drain_current(body_lines, name):
-        deck = tmp_path / f"{name}.sp"
-        deck.write_text(
-            "\n".join(
-                [
-                    f"* native width {name}",
-                    f".lib {lib} tt",
-                    "vd d 0 0.6",
-                    "vg g 0 0.6",
-                    *body_lines,
-                    ".control",
-                    "set num_threads=1",
-                    "op",
-                    "print -i(vd)",
-                    ".endc",
-                    ".end",
-                ]
-            )
-            + "\n"
-        )
-        run = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300
-        )
-        match = re.search(r"^-i\(vd\) = (\S+)", run.stdout, re.MULTILINE)
-        return run, float(match.group(1)) if match else None
+        body = ["vd d 0 0.6", "vg g 0 0.6", *body_lines, ".control", "op", "let id_a = -i(vd)", "print id_a", ".endc"]
+        text = spice.deck(f"native width {name}", header, body, temp=corner.temp, vdd=corner.vdd)
+        return spice.run(text, tmp_path / name, expected=["id_a"]).one("id_a")
 
-    split_run, split = drain_current(schematics.native_lines("m1", "d", "g", "0", "0", 200.0, 0.9), "split")
-    assert split is not None, split_run.stdout + split_run.stderr
-    one_run, one = drain_current([schematics.native_line("m1", "d", "g", "0", "0", 100.0, 0.9)], "one")
-    assert one is not None, one_run.stdout + one_run.stderr
+    split = drain_current(schematics.native_lines("m1", "d", "g", "0", "0", 200.0, 0.9), "split")
+    one = drain_current([schematics.native_line("m1", "d", "g", "0", "0", 100.0, 0.9)], "one")
     assert split == pytest.approx(2 * one, rel=1e-6)
     assert one > 1e-6

@@ -218,3 +218,12 @@ def test_deck_keeps_supply_digits():
     text = spice.deck("supply", [], DIVIDER, vdd=1.2345678, temp=-40)
     assert ".param vdd=1.2345678\n" in text
     assert ".temp -40\n" in text
+
+
+def test_per_sample_count_must_match_the_seeds():
+    result = spice.Result(Path("loop.sp"), {"gain": [1.0, 2.0, 3.0]})
+    assert result.per_sample("gain", [1, 2, 3]) == [1.0, 2.0, 3.0]
+    with pytest.raises(spice.SpiceError, match="printed 3 times for 4 samples"):
+        result.per_sample("gain", [1, 2, 3, 4])
+    with pytest.raises(spice.SpiceError, match="printed 3 times for 2 samples"):
+        result.per_sample("gain", [1, 2])

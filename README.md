@@ -31,6 +31,17 @@ Both make a Python virtual environment under `build/` first. The flow needs ngsp
 
 The sizes of the drawn cells live in `design/sizes.json`. The schematics of `input_pairs` and `feedback_array` are written from it by `python3 -m geometrysizer schematics` and committed in `cells/`; after a change of sizes, `make cells` refreshes them, and sign-off compares the committed files with freshly written ones. The Magic generators in `layout/` read the same file.
 
+The sizing tool composes each corner of the limits file from the kit's `libs.tech/combined/sky130.lib.spice`, taking the process section's transistor files and the corner's resistor and capacitor files, the way signoff composes it. Every ngspice run has a folder and one thread of its own, a fixed seed, and a limit on the points of each analysis.
+
+| Command | Result |
+|---|---|
+| `make tables` | gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at every corner, under `build/gmid/` |
+| `make check-tables` | the tables against direct operating points, with the report `doc/gmid_check.md` |
+| `make fixture` | the small table that the tests read, `tests/cases/gmid_nfet_01v8_lvt_tt.npz` |
+| `make performance` | the runner's timings, `doc/performance.md` |
+
+`JOBS` sets the number of ngspice processes (default: the number of cores).
+
 `make lock` copies the locked specification from the shared folder into `signoff/`.
 
 ## Repository
@@ -42,5 +53,5 @@ The sizes of the drawn cells live in `design/sizes.json`. The schematics of `inp
 | `layout/` | Magic Tcl generators |
 | `signoff/` | the sign-off configuration, the copied limits file and the pending list |
 | `design/` | the sizes file |
-| `doc/` | the design review and the bench descriptions |
+| `doc/` | the design review, the bench descriptions and the tool's reports |
 | `tests/` | pytest cases, with their inputs in `cases/` |

@@ -1,0 +1,45 @@
+# Performance
+
+## ngspice runner
+
+Two costs of the batch ngspice runner are measured: the start of one ngspice process with each form of the tt model header, and the rate of mismatch samples when one process runs all of them against one process per sample. Every ngspice process is pinned to one core, and one runs at a time.
+
+The figures below come from `geometrysizer performance --out doc/performance.md --folder build/performance/run`, run on 2026-12-21 20:23 UTC.
+
+| Machine | Value |
+|---|---|
+| CPU (model name in /proc/cpuinfo) | AMD EPYC, 8 cores |
+| Core of every run | 7 |
+| ngspice | 45 |
+| Load average at the start | 1.10 1.36 0.85 |
+
+### Start time
+
+The deck holds one native NMOS, one LVT NMOS, one LVT PMOS and one res_high_po, and runs one operating point. The same deck is run with `.lib sky130.lib.spice tt` and with the include list that the kit module composes from that section. The time is that of the whole process, from start to exit.
+
+| Model header | Runs | Median wall time | Median CPU time |
+|---|---|---|---|
+| `.lib sky130.lib.spice tt` | 3 | 6.42 s | 6.41 s |
+| include list | 5 | 0.234 s | 0.23 s |
+
+The include list starts 27.5 times faster (ratio of the median wall times). Both headers give the same operating point in all 10 printed digits:
+
+| Figure | .lib | include list |
+|---|---|---|
+| id_native_ua | -219.9109132 | -219.9109132 |
+| id_nmos_ua | -18.58048206 | -18.58048206 |
+| id_pmos_ua | -41.43161176 | -41.43161176 |
+| i_res_ua | -464.9430203 | -464.9430203 |
+
+### Mismatch samples
+
+The deck is the drawn input_pairs cell (both native pairs and the dummies, 56 devices) with ideal 50 uA tails, ideal degeneration resistors of 4 kOhm and 1 kOhm, the inputs at 0.6 V and the drains at 0.93 V. Each sample runs one operating point and an AC sweep of 31 points, and prints the drain current difference (idiff_ua) and the transconductance at 100 kHz (gm_us). The header is the tt mismatch header at 27 C. The loop runs seeds 1 to 40 with setseed and reset in one process, and the separate runs give each seed to its own process as a seed option.
+
+| Way | Processes | Wall time | CPU time | Samples per second |
+|---|---|---|---|---|
+| one process, setseed and reset | 1 | 2.56 s | 2.54 s | 15.6 |
+| one process per sample | 40 | 10.3 s | 10.2 s | 3.89 |
+
+The loop evaluates 4.0 times as many samples per second. Every one of the 40 values of both figures is the same in both ways, in all 10 printed digits. Over the samples, idiff_ua runs from -1.45622 to 2.80223 uA and gm_us from 854.89 to 855.13 uS.
+
+This section is written by geometrysizer.performance from the run above.
