@@ -413,6 +413,65 @@ def test_sweep_matches_operating_points(tmp_path, name):
     assert all(upper > 1.001 * lower for lower, upper in zip(ordered, ordered[1:]))
 
 
+@pytest.mark.ngspice
+@pytest.mark.parametrize("name", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+def test_every_quantity_matches_its_operating_point(tmp_path, name):
+    device = tiny(gmid.DEVICES[name], vgs=(0.5, 0.9, 0.4), vds=(0.3, 0.6, 0.3), vsb=(0.0, 0.2, 0.2))
+    table = gmid.sweep(device, TT, tmp_path / "sweep")
+    sign = device.polarity
+    terminal = device.terminals(0, 0.5)[0]
+    body = ["vd d 0 0", "vg g 0 0", "vb b 0 0", *device.instance(0, 0.5), ".control"]
+    cells = [(0, 1, 0), (1, 0, 1)]
+    for i, j, k in cells:
+        body += [
+            f"alter vg dc = {sign * table.vgs[j]:g}",
+            f"alter vd dc = {sign * table.vds[k]:g}",
+            f"alter vb dc = {-sign * table.vsb[i]:g}",
+            "op",
+        ]
+        for quantity in gmid.QUANTITIES:
+            body += [f"let op_{quantity} = {terminal}[{quantity}]", f"print op_{quantity}"]
+    body.append(".endc")
+    text = spice.deck("every quantity", kit.Kit().header(TT), body, temp=TT.temp, vdd=TT.vdd)
+    result = spice.run(text, tmp_path / "op", "op")
+
+    for quantity in gmid.QUANTITIES:
+        direct = result.values(f"op_{quantity}")
+        if quantity.startswith("c"):
+            direct = [abs(value) for value in direct]
+        swept = [table.quantity(quantity)[0, i, j, k] for i, j, k in cells]
+        np.testing.assert_allclose(swept, direct, rtol=1e-6, err_msg=quantity)
+
+
+@pytest.mark.ngspice
+def test_ft_and_cgg_against_an_ac_run(tmp_path):
+    # the gate is driven by an AC voltage and the drain is held by a source, so the ratio of the
+    # drain and gate currents falls to one at fT, and the gate current sets Cgg at low frequency
+    vgs, vds, length = 0.7, 0.6, 0.5
+    device = tiny(NFET, vgs=(0.6, 0.8, 0.1), vds=(0.5, 0.7, 0.1), vsb=(0.0, 0.1, 0.1))
+    point = gmid.sweep(device, TT, tmp_path / "sweep").lookup(length, vgs, vds, 0.0)
+
+    body = [
+        f"vg g 0 dc {vgs} ac 1",
+        f"vd d 0 {vds}",
+        *device.instance(0, length),
+        ".control",
+        "ac dec 200 1meg 100g",
+        "let gain = mag(i(vd) / i(vg))",
+        "meas ac ft_hz when gain=1",
+        "let cgg_f = real(mag(i(vg)[0]) / (2 * pi * real(frequency[0])))",
+        "print cgg_f",
+        ".endc",
+    ]
+    text = spice.deck("fT by AC", kit.Kit().header(TT), body, temp=TT.temp, vdd=TT.vdd)
+    result = spice.run(text, tmp_path / "ac", "ac", expected=["ft_hz", "cgg_f"])
+
+    assert point["cgg"] == pytest.approx(result.one("cgg_f"), rel=0.02)
+    # the drain current of the AC run also carries the drain charge's own response to the gate,
+    # which lifts its crossing 10 to 15 percent above gm/(2 pi Cgg) at this point
+    assert point["ft"] < result.one("ft_hz") < 1.2 * point["ft"]
+
+
 # command line
 
 def test_check_tables_without_corners_fails(cases, tmp_path, capsys):
