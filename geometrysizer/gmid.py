@@ -1,5 +1,7 @@
 """gm/ID tables swept from the kit models, and their check against direct operating points."""
 
+import dataclasses
+import functools
 import json
 import math
 import zipfile
@@ -189,6 +191,11 @@ class Table:
     def quantity(self, name):
         return self.data[QUANTITIES.index(name)]
 
+    @functools.cached_property
+    def logs(self):
+        """Currents and conductances move exponentially in weak inversion, so they are interpolated in log."""
+        return {name: np.log(self.quantity(name)) for name in ("id", "gm", "gds")}
+
     def length_index(self, length):
         matches = np.flatnonzero(np.isclose(self.lengths, length, rtol=0, atol=1e-6))
         if not len(matches):
@@ -213,8 +220,7 @@ class Table:
                         total += wi * wj * wk * values[plane, i, j, k]
             return total
 
-        # currents and conductances move exponentially in weak inversion, so they are interpolated in log
-        logs = {name: np.log(self.quantity(name)) for name in ("id", "gm", "gds")}
+        logs = self.logs
         current = math.exp(interpolate(logs["id"]))
         gm = math.exp(interpolate(logs["gm"]))
         gds = math.exp(interpolate(logs["gds"]))
@@ -240,20 +246,12 @@ class Table:
         )
 
     def meta(self):
-        corner = self.corner
         return {
             "generator": self.generator,
             "device": self.device.name,
             "w_um": self.device.w_um,
             "quantities": list(QUANTITIES),
-            "corner": {
-                "name": corner.name,
-                "process": corner.process,
-                "temp": corner.temp,
-                "vdd": corner.vdd,
-                "res": corner.res,
-                "cap": corner.cap,
-            },
+            "corner": dataclasses.asdict(self.corner),
         }
 
 

@@ -22,23 +22,29 @@ set numdgt=10
 """
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(.*?)\s*$", re.IGNORECASE)
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+NUMBER_TEXT = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = re.compile(rf"^{NUMBER_TEXT}$")
 NOT_FINITE = re.compile(r"^[-+]?(nan|inf|infinity)$", re.IGNORECASE)
 # ngspice's measure lines add positions after the value, such as "at= 7.0e-09"
-POSITION = re.compile(r"^[a-z]+\s*=\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$", re.IGNORECASE)
-ERRORS = (
-    re.compile(r"^\s*error\b(?!\s*=)", re.IGNORECASE),
-    re.compile(r"\berror:", re.IGNORECASE),
-    re.compile(r"simulation interrupted due to error", re.IGNORECASE),
-    re.compile(r"could not find a valid modelname", re.IGNORECASE),
-    re.compile(r"can't find model", re.IGNORECASE),
-    re.compile(r"timestep too small", re.IGNORECASE),
-    re.compile(r"singular matrix", re.IGNORECASE),
-    re.compile(r"no such vector", re.IGNORECASE),
-    re.compile(r"unknown subckt", re.IGNORECASE),
-    re.compile(r"solution failed", re.IGNORECASE),
-    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
-    re.compile(r"iteration limit reached", re.IGNORECASE),
+POSITIONS = re.compile(rf"^(?:\s*[a-z]+\s*=\s*{NUMBER_TEXT})*\s*$", re.IGNORECASE)
+ERROR = re.compile(
+    "|".join(
+        (
+            r"^\s*error\b(?!\s*=)",
+            r"\berror:",
+            r"simulation interrupted due to error",
+            r"could not find a valid modelname",
+            r"can't find model",
+            r"timestep too small",
+            r"singular matrix",
+            r"no such vector",
+            r"unknown subckt",
+            r"solution failed",
+            r"simulation\(s\) aborted",
+            r"iteration limit reached",
+        )
+    ),
+    re.IGNORECASE,
 )
 LIMIT_HIT = re.compile(r"condition met: stop\s+after", re.IGNORECASE)
 
@@ -125,14 +131,8 @@ def with_limit(text, max_points):
 def figure_value(text):
     """The number of a figure line, allowing measure positions after it; None if it cannot be read."""
     value, _, rest = text.partition(" ")
-    if not NUMBER.match(value):
+    if not NUMBER.match(value) or not POSITIONS.match(rest):
         return None
-    rest = rest.strip()
-    while rest:
-        match = re.match(r"^([a-z]+\s*=\s*\S+)\s*(.*)$", rest, re.IGNORECASE)
-        if not match or not POSITION.match(match.group(1)):
-            return None
-        rest = match.group(2)
     return float(value)
 
 
@@ -142,16 +142,19 @@ def check_log(deck_path, log):
     for number, line in enumerate(lines, start=1):
         if LIMIT_HIT.search(line):
             raise SpiceError(f"{deck_path}: log line {number}: an analysis reached the point limit ({line.strip()})")
-        for pattern in ERRORS:
-            if pattern.search(line):
-                # the line after an error usually names its cause
-                following = [text.strip()[:120] for text in lines[number:number + 3] if text.strip()]
-                context = " / ".join([line.strip()] + following[:2])
-                raise SpiceError(f"{deck_path}: log line {number}: ngspice reported: {context}")
+        if ERROR.search(line):
+            # the line after an error usually names its cause
+            following = [text.strip()[:120] for text in lines[number:number + 3] if text.strip()]
+            context = " / ".join([line.strip()] + following[:2])
+            raise SpiceError(f"{deck_path}: log line {number}: ngspice reported: {context}")
 
 
 def parse(deck_path, log, expected=()):
     check_log(deck_path, log)
+    return read_figures(deck_path, log, expected)
+
+
+def read_figures(deck_path, log, expected):
     figures = {}
     for number, line in enumerate(log.splitlines(), start=1):
         match = FIGURE.match(line)
@@ -201,7 +204,7 @@ def run(text, folder, name="run", expected=(), max_points=MAX_POINTS):
     if process.returncode != 0:
         tail = " | ".join(log.strip().splitlines()[-3:])
         raise SpiceError(f"{deck_path}: ngspice exited with {process.returncode}: {tail}")
-    return Result(deck_path, parse(deck_path, log, expected), log)
+    return Result(deck_path, read_figures(deck_path, log, expected), log)
 
 
 def samples_loop(seeds, analyses):
@@ -219,11 +222,6 @@ def samples_loop(seeds, analyses):
     ]
 
 
-def _call(task):
-    function, arguments = task
-    return function(*arguments)
-
-
 def pool_map(function, argument_lists, jobs=1, progress=None):
     """function(*arguments) for each entry, on up to jobs worker processes, results in order."""
     argument_lists = list(argument_lists)
@@ -237,7 +235,7 @@ def pool_map(function, argument_lists, jobs=1, progress=None):
                 progress(done, len(argument_lists))
         return results
     with ProcessPoolExecutor(max_workers=jobs) as executor:
-        futures = {executor.submit(_call, (function, arguments)): index for index, arguments in enumerate(argument_lists)}
+        futures = {executor.submit(function, *arguments): index for index, arguments in enumerate(argument_lists)}
         for future in as_completed(futures):
             results[futures[future]] = future.result()
             done += 1
