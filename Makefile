@@ -3,6 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SIZES := design/sizes.json
 DRAWN := input_pairs feedback_array
+CELLS := line_driver amp_core gain_network $(DRAWN)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIMITS := signoff/line_driver.limits.toml
 JOBS ?= $(shell nproc)
@@ -10,7 +11,7 @@ TABLES := build/gmid
 GMID_REPORT ?= doc/gmid_check.md
 TOOL := $(wildcard geometrysizer/*.py)
 
-.PHONY: signoff test venv netlists cells layout lock clean tables check-tables fixture performance
+.PHONY: signoff test venv netlists cells layout lock clean tables check-tables fixture performance design crossings
 
 signoff: netlists layout
 	signoff run signoff/line_driver.toml
@@ -26,11 +27,19 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 netlists: venv
-	$(PY) -m geometrysizer schematics --sizes $(SIZES) --out build/cells
+	$(PY) -m geometrysizer netlist --sizes $(SIZES) --out build/cells
 
-# copy the written schematics over the committed ones after a change of sizes
+# copy the written netlists over the committed ones after a change of sizes
 cells: netlists
-	cp $(DRAWN:%=build/cells/%.spice) cells/
+	cp $(CELLS:%=build/cells/%.spice) cells/
+
+# the first sizing, from the targets and the gm/ID tables
+design: tables
+	$(PY) -m geometrysizer design --tables $(TABLES) --runs build/runs/design --out $(SIZES)
+
+# closed and supply benches at the corners and the range crossings
+crossings: venv
+	$(PY) -m geometrysizer crossings $(SIZES) --jobs $(JOBS) --runs build/runs/crossings --report build/crossings.md
 
 layout: venv
 	$(PY) -m geometrysizer check-sizes --sizes $(SIZES)

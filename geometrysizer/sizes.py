@@ -33,6 +33,7 @@ def load(path):
         raise SizesError(f"{path}: the top level must be an object")
     check_input_pairs(path, section(path, sizes, "input_pairs"))
     check_feedback_array(path, section(path, sizes, "feedback_array"))
+    check_driver(path, sizes)
     return sizes
 
 
@@ -43,9 +44,9 @@ def section(path, sizes, name):
     return value
 
 
-def number(path, where, key, low=None, high=None):
+def number(path, where, key, low=None, high=None, label=None):
     value = where.get(key)
-    name = f"{path}: {key}"
+    name = f"{path}: {label or key}"
     if value is None:
         raise SizesError(f"{name} is missing")
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -118,3 +119,54 @@ def check_feedback_array(path, array):
 
 def fingers(pairs, key):
     return round(pairs[key] / pairs["finger_w_um"])
+
+
+# kit limits of what the netlist writer draws, per model: width, length (um) and MIM sides
+LVT_W_UM = (0.42, 500.0)
+LVT_L_UM = (0.35, 50.0)
+NATIVE_W_UM = (0.42, 100.0)
+MIM_SIDE_UM = (2.0, 40.0)
+DRIVER_RESISTOR_L_UM = (0.51, 500.0)
+
+
+def check_driver(path, sizes):
+    from . import netlist
+
+    amp = section(path, sizes, "amp")
+    if amp.get("tail") not in netlist.TAILS:
+        raise SizesError(f"{path}: amp.tail = {amp.get('tail')!r}, expected one of {', '.join(netlist.TAILS)}")
+    section(path, sizes, "network")
+    for where, entries in netlist.expected_entries(sizes).items():
+        part, table_name = where.split(".")
+        table = sizes[part].get(table_name)
+        if not isinstance(table, dict):
+            raise SizesError(f"{path}: {where} is missing or is not an object")
+        missing = sorted(set(entries) - set(table))
+        if missing:
+            raise SizesError(f"{path}: {where} has no entry for {', '.join(missing)}")
+        unknown = sorted(set(table) - set(entries))
+        if unknown:
+            raise SizesError(f"{path}: {where} has unknown entries {', '.join(unknown)}")
+        for name, terminals in entries.items():
+            entry = table[name]
+            key = f"{where}.{name}"
+            if not isinstance(entry, dict):
+                raise SizesError(f"{path}: {key} is not an object")
+            if table_name == "devices":
+                native = terminals[4] == NATIVE_MODEL
+                number(path, entry, "w_um", *(NATIVE_W_UM if native else LVT_W_UM), label=f"{key}.w_um")
+                number(path, entry, "l_um", *(NATIVE_L_UM if native else LVT_L_UM), label=f"{key}.l_um")
+                count(path, entry, "m", key)
+            elif table_name == "resistors":
+                number(path, entry, "l_um", *DRIVER_RESISTOR_L_UM, label=f"{key}.l_um")
+                count(path, entry, "series", key)
+            else:
+                number(path, entry, "w_um", *MIM_SIDE_UM, label=f"{key}.w_um")
+                number(path, entry, "l_um", *MIM_SIDE_UM, label=f"{key}.l_um")
+
+
+def count(path, entry, key, where):
+    value = entry.get(key)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise SizesError(f"{path}: {where}.{key} = {value!r} is not a whole number of at least 1")
+    return value

@@ -1,0 +1,262 @@
+"""Netlists of amp_core, gain_network and line_driver, written from the sizes file."""
+
+import re
+from pathlib import Path
+
+from . import schematics
+from . import sizes as sizes_file
+
+GENERATOR = "python3 -m geometrysizer netlist"
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8_lvt"
+NATIVE = sizes_file.NATIVE_MODEL
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# drain, gate, source and body of every transistor of amp_core; the tails depend on the arrangement
+AMP_DEVICES = {
+    # tail select; the idle pair's tails are held off
+    "select_inv_p": ("gain_lo", "gain_hi", "vdd", "vdd", PFET),
+    "select_inv_n": ("gain_lo", "gain_hi", "vss", "vss", NFET),
+    "select4_n": ("vb_tail", "gain_lo", "g4", "vss", NFET),
+    "select4_p": ("vb_tail", "gain_hi", "g4", "vdd", PFET),
+    "select4_off": ("g4", "gain_hi", "vss", "vss", NFET),
+    "select13_n": ("vb_tail", "gain_hi", "g13", "vss", NFET),
+    "select13_p": ("vb_tail", "gain_lo", "g13", "vdd", PFET),
+    "select13_off": ("g13", "gain_lo", "vss", "vss", NFET),
+    # folded cascode; the p side folds at dn and drives outp, so a rise of ap lowers outp
+    "fold_p": ("dn", "vb_fold", "vdd", "vdd", PFET),
+    "pcas_p": ("o1p", "vb_pcas", "dn", "vdd", PFET),
+    "ncas_p": ("o1p", "vb_ncas", "sink_p", "vss", NFET),
+    "sink_p": ("sink_p", "vb_sink", "vss", "vss", NFET),
+    "steer_p": ("sink_p", "vb_cmfb", "vss", "vss", NFET),
+    "fold_n": ("dp", "vb_fold", "vdd", "vdd", PFET),
+    "pcas_n": ("o1n", "vb_pcas", "dp", "vdd", PFET),
+    "ncas_n": ("o1n", "vb_ncas", "sink_n", "vss", NFET),
+    "sink_n": ("sink_n", "vb_sink", "vss", "vss", NFET),
+    "steer_n": ("sink_n", "vb_cmfb", "vss", "vss", NFET),
+    # class-AB output stage
+    "nout_p": ("outp", "o1p", "vss", "vss", NFET),
+    "pout_p": ("outp", "gate_p", "vdd", "vdd", PFET),
+    "ref_p": ("ref_p", "ref_p", "vdd", "vdd", PFET),
+    "classab_p": ("ref_p", "vb_tail", "vss", "vss", NFET),
+    "nout_n": ("outn", "o1n", "vss", "vss", NFET),
+    "pout_n": ("outn", "gate_n", "vdd", "vdd", PFET),
+    "ref_n": ("ref_n", "ref_n", "vdd", "vdd", PFET),
+    "classab_n": ("ref_n", "vb_tail", "vss", "vss", NFET),
+    # common-mode amplifier; the sense device draws its current out of the steering diode's
+    # feed, so a high output common mode turns the steered part of the sinks down
+    # The sense device works into a folded node near vdd, so it stays saturated when cms rises
+    # and can take the whole tail. With its drain on the steering diode, a native pair, which
+    # conducts at zero VGS, held the block with its outputs at vdd.
+    "cm_sense": ("cm_fold", "cms", "cm_source", "vss", NATIVE),
+    "cm_ref": ("vdd", "vref", "cm_source", "vss", NATIVE),
+    "cm_tail": ("cm_source", "vb_tail", "vss", "vss", NFET),
+    "cm_feed": ("cm_fold", "vb_p", "vdd", "vdd", PFET),
+    "cm_cascode": ("vb_cmfb", "vb_pcas", "cm_fold", "vdd", PFET),
+    "cm_out": ("vb_cmfb", "vb_cmfb", "vss", "vss", NFET),
+    # constant-gm bias
+    "beta_diode": ("vb_n", "vb_n", "vss", "vss", NFET),
+    "beta_wide": ("vb_p", "vb_n", "beta_source", "vss", NFET),
+    "beta_pdiode": ("vb_p", "vb_p", "vdd", "vdd", PFET),
+    "beta_pmirror": ("vb_n", "vb_p", "vdd", "vdd", PFET),
+    # start-up: the kick pulls vb_p down until the bias current lifts vb_n and the sense
+    # device takes start low; it never joins vb_p to vb_n, which needs two gate voltages
+    "start_pull": ("start", "vss", "vdd", "vdd", PFET),
+    "start_sense": ("start", "vb_n", "vss", "vss", NFET),
+    "start_kick": ("vb_p", "start", "vss", "vss", NFET),
+    # bias lines; the fold and sink lines copy their device with its cascode, so each copy
+    # sits at the drain voltage of the device it biases
+    "tail_feed": ("vb_tail", "vb_p", "vdd", "vdd", PFET),
+    "tail_diode": ("vb_tail", "vb_tail", "vss", "vss", NFET),
+    "sink_feed": ("vb_sink", "vb_p", "vdd", "vdd", PFET),
+    "sink_replica": ("sink_copy", "vb_sink", "vss", "vss", NFET),
+    "sink_cascode": ("vb_sink", "vb_ncas", "sink_copy", "vss", NFET),
+    "ncas_feed": ("vb_ncas", "vb_p", "vdd", "vdd", PFET),
+    "ncas_diode": ("vb_ncas", "vb_ncas", "ncas_source", "vss", NFET),
+    # the pulls from vb_n are cascoded, so their current does not follow the fold bias voltage
+    "fold_pull": ("fold_pull_drain", "vb_n", "vss", "vss", NFET),
+    "fold_pull_cascode": ("vb_fold", "vb_ncas", "fold_pull_drain", "vss", NFET),
+    "fold_replica": ("fold_copy", "vb_fold", "vdd", "vdd", PFET),
+    "fold_cascode": ("vb_fold", "vb_pcas", "fold_copy", "vdd", PFET),
+    "pcas_pull": ("pcas_pull_drain", "vb_n", "vss", "vss", NFET),
+    "pcas_pull_cascode": ("vb_pcas", "vb_ncas", "pcas_pull_drain", "vss", NFET),
+    "pcas_diode": ("vb_pcas", "vb_pcas", "pcas_source", "vdd", PFET),
+}
+SPLIT_TAILS = {
+    "tail4_p": ("s4p", "g4", "vss", "vss", NFET),
+    "tail4_n": ("s4n", "g4", "vss", "vss", NFET),
+    "tail13_p": ("s13p", "g13", "vss", "vss", NFET),
+    "tail13_n": ("s13n", "g13", "vss", "vss", NFET),
+}
+COMMON_TAILS = {
+    "tail4": ("t4", "g4", "vss", "vss", NFET),
+    "tail13": ("t13", "g13", "vss", "vss", NFET),
+}
+# resistors: the two ends, the model and the body terminal
+AMP_RESISTORS = {
+    "rz_p": ("o1p", "zero_p", "sky130_fd_pr__res_high_po_1p41"),
+    "rz_n": ("o1n", "zero_n", "sky130_fd_pr__res_high_po_1p41"),
+    "rab_p": ("gate_p", "ref_p", "sky130_fd_pr__res_xhigh_po_0p35"),
+    "rab_n": ("gate_n", "ref_n", "sky130_fd_pr__res_xhigh_po_0p35"),
+    "beta_res": ("beta_source", "vss", "sky130_fd_pr__res_xhigh_po_1p41"),
+    "ncas_res": ("ncas_source", "vss", "sky130_fd_pr__res_xhigh_po_0p35"),
+    "pcas_res": ("vdd", "pcas_source", "sky130_fd_pr__res_xhigh_po_0p35"),
+    "ref_top": ("vdd", "vref", "sky130_fd_pr__res_xhigh_po_0p35"),
+    "ref_bottom": ("vref", "vss", "sky130_fd_pr__res_xhigh_po_0p35"),
+}
+SPLIT_DEGENERATION = {
+    "deg4": ("s4p", "s4n", "sky130_fd_pr__res_high_po_1p41"),
+    "deg13": ("s13p", "s13n", "sky130_fd_pr__res_high_po_1p41"),
+}
+COMMON_DEGENERATION = {
+    "deg4_p": ("s4p", "t4", "sky130_fd_pr__res_high_po_1p41"),
+    "deg4_n": ("s4n", "t4", "sky130_fd_pr__res_high_po_1p41"),
+    "deg13_p": ("s13p", "t13", "sky130_fd_pr__res_high_po_1p41"),
+    "deg13_n": ("s13n", "t13", "sky130_fd_pr__res_high_po_1p41"),
+}
+# MIM capacitors, top plate first
+AMP_CAPACITORS = {
+    # both halves of each degeneration capacitor, of opposite orientation
+    "cdeg4_p": ("s4p", "s4n"),
+    "cdeg4_n": ("s4n", "s4p"),
+    "cdeg13_p": ("s13p", "s13n"),
+    "cdeg13_n": ("s13n", "s13p"),
+    # Cab has its top plate on the pmos gate, so its bottom-plate parasitic loads o1 instead
+    "cab_p": ("gate_p", "o1p"),
+    "cab_n": ("gate_n", "o1n"),
+    "cc_p": ("zero_p", "outp"),
+    "cc_n": ("zero_n", "outn"),
+    "ref_cap": ("vref", "vss"),
+}
+NETWORK_DEVICES = {
+    "select_inv_p": ("gain_lo", "gain_hi", "vdd", "vdd", PFET),
+    "select_inv_n": ("gain_lo", "gain_hi", "vss", "vss", NFET),
+    # feedback switches at the virtual ground
+    "switch4_p": ("f4p", "gain_lo", "ap", "vss", NATIVE),
+    "switch4_n": ("f4n", "gain_lo", "an", "vss", NATIVE),
+    "switch13_p": ("f13p", "gain_hi", "ap", "vss", NATIVE),
+    "switch13_n": ("f13n", "gain_hi", "an", "vss", NATIVE),
+}
+NETWORK_CAPACITORS = {
+    "sense_cap_p": ("cms", "outp"),
+    "sense_cap_n": ("cms", "outn"),
+}
+TAILS = ("split", "common")
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def tails(sizes):
+    return SPLIT_TAILS if sizes["amp"]["tail"] == "split" else COMMON_TAILS
+
+
+def degeneration(sizes):
+    return SPLIT_DEGENERATION if sizes["amp"]["tail"] == "split" else COMMON_DEGENERATION
+
+
+def transistor_lines(name, terminals, size):
+    drain, gate, source, body, model = terminals
+    if model == NATIVE:
+        # the native model stops at W = 101 um, so a wide device is repeated instead
+        lines = []
+        for index in range(1, size["m"] + 1):
+            label = name if size["m"] == 1 else f"{name}_{index}"
+            lines.extend(schematics.native_lines(label, drain, gate, source, body, size["w_um"], size["l_um"]))
+        return lines
+    multiplier = f" m={size['m']}" if size["m"] > 1 else ""
+    return [f"x{name} {drain} {gate} {source} {body} {model} w={number(size['w_um'])} l={number(size['l_um'])}{multiplier}"]
+
+
+def resistor_lines(name, ends, size):
+    start, end, model = ends
+    count = size["series"]
+    nodes = [start] + [f"{name}_{index}" for index in range(1, count)] + [end]
+    return [
+        f"x{name}{'' if count == 1 else f'_{index + 1}'} {nodes[index]} {nodes[index + 1]} vss {model} l={number(size['l_um'])}"
+        for index in range(count)
+    ]
+
+
+def capacitor_line(name, plates, size):
+    top, bottom = plates
+    return f"x{name} {top} {bottom} {MIM} w={number(size['w_um'])} l={number(size['l_um'])}"
+
+
+def header(cell):
+    return [
+        f"* {cell}: generated by '{GENERATOR}' from design/sizes.json",
+        "* edit the sizes file and regenerate, never this file",
+    ]
+
+
+def group(lines, label, entries, writer, table):
+    lines.append(f"* {label}")
+    for name, terminals in entries.items():
+        lines.extend(writer(name, terminals, table[name]))
+
+
+def amp_core(sizes):
+    amp = sizes["amp"]
+    lines = header("amp_core")
+    lines.append(".subckt amp_core ap an outp outn cms gain_hi vdd vss")
+    lines.append("* input pairs")
+    lines.append("xpairs ap an dp dn s4p s4n s13p s13n vss input_pairs")
+    group(lines, f"{amp['tail']} tails", tails(sizes), transistor_lines, amp["devices"])
+    group(lines, "degeneration resistors", degeneration(sizes), resistor_lines, amp["resistors"])
+    group(lines, "transistors", AMP_DEVICES, transistor_lines, amp["devices"])
+    group(lines, "resistors", AMP_RESISTORS, resistor_lines, amp["resistors"])
+    group(lines, "capacitors", AMP_CAPACITORS, lambda n, t, s: [capacitor_line(n, t, s)], amp["capacitors"])
+    lines.append(".ends amp_core")
+    return "\n".join(lines) + "\n"
+
+
+def gain_network(sizes):
+    network = sizes["network"]
+    lines = header("gain_network")
+    lines.append(".subckt gain_network inp inn ap an outp outn cms gain_hi vdd vss")
+    lines.append("xarray inp inn ap an outp outn f4p f4n f13p f13n cms vss feedback_array")
+    group(lines, "gain select and feedback switches", NETWORK_DEVICES, transistor_lines, network["devices"])
+    group(lines, "sense bypass", NETWORK_CAPACITORS, lambda n, t, s: [capacitor_line(n, t, s)], network["capacitors"])
+    lines.append(".ends gain_network")
+    return "\n".join(lines) + "\n"
+
+
+def line_driver(sizes):
+    lines = header("line_driver")
+    lines += [
+        ".subckt line_driver inp inn outp outn gain_hi vdd vss",
+        "xcore ap an outp outn cms gain_hi vdd vss amp_core",
+        "xnetwork inp inn ap an outp outn cms gain_hi vdd vss gain_network",
+        ".ends line_driver",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+WRITERS = {"amp_core": amp_core, "gain_network": gain_network, "line_driver": line_driver}
+CELLS = ("line_driver", "amp_core", "gain_network", "input_pairs", "feedback_array")
+
+
+def expected_entries(sizes):
+    """The names that the sizes file must give, per table, for its tail arrangement."""
+    return {
+        "amp.devices": {**AMP_DEVICES, **tails(sizes)},
+        "amp.resistors": {**AMP_RESISTORS, **degeneration(sizes)},
+        "amp.capacitors": AMP_CAPACITORS,
+        "network.devices": NETWORK_DEVICES,
+        "network.capacitors": NETWORK_CAPACITORS,
+    }
+
+
+def write(sizes_path, folder):
+    sizes = sizes_file.load(sizes_path)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell, writer in {**schematics.WRITERS, **WRITERS}.items():
+        path = folder / f"{cell}.spice"
+        path.write_text(writer(sizes))
+        written.append(path)
+    return written
+
