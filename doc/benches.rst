@@ -86,11 +86,69 @@ settings that no corner covers.
 Closed loop
 -----------
 
-An AC analysis drives 1 V differential from 10 kHz to 1 GHz at 40 points per
-decade. The gain is 20 log10 of \|v(outp) - v(outn)\| at 100 kHz. The
-bandwidth is the first frequency above 100 kHz at which the gain has fallen
-3 dB below its 100 kHz value, interpolated between points. A response that
-does not fall by 3 dB within the sweep gives no bandwidth.
+The deck takes an operating point and then an AC analysis in gain 4, and
+repeats both in gain 13.04. The AC analysis drives 0.5 V on inp and 0.5 V in
+antiphase on inn, 1 V differential, from 10 kHz to 1 GHz at 40 points per
+decade. The deck prints the output common mode and writes the operating point
+and v(outp) - v(outn) to files in its run folder, and ``closed_post.py`` reads
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - gain_g4_db, gain_g13_db
+     - 20 log10 of \|v(outp) - v(outn)\| at 100 kHz, interpolated in log
+       frequency if 100 kHz is not a point of the sweep
+   * - bw_g4_mhz, bw_g13_mhz
+     - -3 dB bandwidth, referred to the gain at 100 kHz
+   * - vcm_out_v
+     - output common mode at the operating point, printed by the deck once
+       per gain, gain 4 first
+
+The bandwidth is read after any peak. The search starts at the largest gain
+at or above 100 kHz and stops at the first point more than 3 dB below the
+100 kHz gain. The bandwidth is interpolated between that point and the one
+before it, linearly in dB against log frequency. On a one-pole response this
+reads low by less than 0.5 percent (``pytest tests/test_benches.py -k
+just_past_limit``), so a figure near its limit errs towards failing.
+
+A gain gets no bandwidth in the following cases, and the post script then
+exits non-zero:
+
+- The response does not fall by 3 dB within the sweep.
+- The response falls 3 dB below its 100 kHz gain and then rises to its
+  largest gain. A figure read past that peak would pass a block that has
+  already lost its gain.
+- The block is not at its working point in that gain. The AC response of a
+  wrong operating point can still show a wide band, because the feedback
+  network of a dead block passes the input to the load on its own.
+
+The working point holds when both of the following hold at the operating
+point of the gain:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Condition and reason
+   * - output common mode
+     - Within 100 mV of VDD/2. Outside it the common-mode loop has lost
+       control. The design target of 50 mV (the geometrysizer
+       architecture, section Targets) is judged by the crossing study, not
+       by the bench.
+   * - supply current
+     - At least 0.3 mA. The output stage alone draws about 0.35 mA at ss,
+       -40 C and 1.08 V. A block whose bias has not started still rests at
+       VDD/2 through its feedback network and draws about 0.06 mA, so the
+       common mode alone does not show it.
+
+The gain is printed even when the bandwidth is refused, because a block off
+its working point fails the gain rows anyway. A missing, empty or garbled
+data file gives no figure at all.
 
 Loop
 ----
@@ -133,8 +191,14 @@ also run at tt with 2 us of settling, and hd3_dbc must agree within 1 dB.
 Supply
 ------
 
-An operating point with no signal. idd_ma is the current drawn from the vdd
-source, in mA.
+An operating point with no signal in gain 4 and then in gain 13.04. idd_ma is
+the current drawn from the vdd source, in mA, printed once per gain by
+``supply_post.py``. The deck prints the output common mode beside it as
+vcm_out_v.
+
+A gain that is not at the working point of the closed-loop bench prints no
+idd_ma, and the post script exits non-zero. A dead block draws little
+current, so its figure would otherwise pass the idd row as a small number.
 
 Start-up
 --------

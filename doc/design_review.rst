@@ -119,8 +119,12 @@ the work that builds it.
      - Every current and GBW budget is checked at fs_hot and sf_cold, and the
        supply target is under 2.0 mA at fs_hot. A bias with less spread is
        the designers' choice where the budget does not close.
-     - open: the first sized netlist, with the supply bench at fs_hot and the
-       closed bench at sf_cold.
+     - ``geometrysizer crossings design/sizes.json`` and ``signoff run`` on
+       the first sizing (First sizing, section Corners and crossings): the
+       supply bench reads 1.96 mA at fs_hot, under the 2.0 mA target, and
+       the closed bench 41.5 MHz in gain 4 and 11.3 MHz in gain 13.04 at
+       sf_cold. Open: bw_g13 at ss and sf, -40 C and 1.08 V (9.85 and
+       9.81 MHz).
    * - 8
      - The native model stops at W = 101 um
      - Gain 13.04 needs about 2.3 mS from its pair, which the native device

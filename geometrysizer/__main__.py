@@ -4,7 +4,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import gmid, kit, performance, schematics, sizes, spice
+from . import crossings, design, gmid, kit, netlist, performance, schematics, sizes, spice
 
 LIMITS = "signoff/line_driver.limits.toml"
 
@@ -103,6 +103,15 @@ def main(argv=None):
     write.add_argument("--sizes", default="design/sizes.json")
     write.add_argument("--out", default="build/cells")
 
+    first = commands.add_parser("design", help="size the driver from the targets and the gm/ID tables")
+    first.add_argument("--tables", default="build/gmid")
+    first.add_argument("--runs", default="build/runs/design")
+    first.add_argument("--out", default="design/sizes.json")
+
+    cells = commands.add_parser("netlist", help="write every cell netlist from the sizes file")
+    cells.add_argument("--sizes", default="design/sizes.json")
+    cells.add_argument("--out", default="build/cells")
+
     sweep = commands.add_parser("tables", help="sweep the gm/ID tables from the kit models")
     add_corner_options(sweep)
 
@@ -122,6 +131,14 @@ def main(argv=None):
     timing.add_argument("--cell", default=str(performance.CELL))
     timing.add_argument("--core", type=int, help="the core every ngspice process is pinned to")
 
+    study = commands.add_parser("crossings", help="run the closed and supply benches at the corners and crossings")
+    study.add_argument("sizes", help="sizes file whose netlists are run")
+    study.add_argument("--limits", default=LIMITS, help="limits file whose corners and rows are used")
+    study.add_argument("--setting", action="append", help="a setting of the study by name; repeatable, default every one")
+    study.add_argument("--runs", default=str(crossings.RUNS), help="folder of the ngspice run folders")
+    study.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
+    study.add_argument("--report", help="write the report fragment here")
+
     arguments = parser.parse_args(argv)
     arguments.command_line = argv[1:]
     try:
@@ -131,8 +148,17 @@ def main(argv=None):
         elif arguments.command == "schematics":
             for path in schematics.write(arguments.sizes, arguments.out):
                 print(f"wrote {path}")
+        elif arguments.command == "design":
+            for choice in design.write(arguments.tables, arguments.runs, arguments.out):
+                print(f"{choice.quantity:28} {choice.value:12.4g} {choice.unit:4} {choice.equation}  [{choice.point}]")
+            print(f"wrote {arguments.out}")
+        elif arguments.command == "netlist":
+            for path in netlist.write(arguments.sizes, arguments.out):
+                print(f"wrote {path}")
         elif arguments.command == "tables":
             return tables(arguments)
+        elif arguments.command == "crossings":
+            return crossings.main(arguments)
         elif arguments.command == "fixture":
             return fixture(arguments)
         elif arguments.command == "performance":
@@ -140,7 +166,7 @@ def main(argv=None):
             performance.report(arguments.out, arguments.folder, command, arguments.cell, arguments.core)
         else:
             return check_tables(arguments)
-    except (sizes.SizesError, kit.KitError, spice.SpiceError, gmid.GmidError, performance.PerformanceError) as error:
+    except (design.DesignError, sizes.SizesError, kit.KitError, spice.SpiceError, gmid.GmidError, performance.PerformanceError) as error:
         print(f"geometrysizer: {error}", file=sys.stderr)
         return 2
     return 0

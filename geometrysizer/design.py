@@ -111,8 +111,12 @@ def passive_constants(corner, folder):
 def solve_vgs(table, length, gm_id, vds, vsb=0.0):
     """The gate voltage at which the device has the given gm/ID, by bisection; gm/ID falls as vgs rises."""
     low, high = float(table.vgs[0]), float(table.vgs[-1])
-    if table.lookup(length, low, vds, vsb)["gm_id"] < gm_id:
-        raise DesignError(f"{table.device.name} L={length:g} um cannot reach gm/ID = {gm_id:g} /V at {table.corner.name}")
+    reach = (table.lookup(length, high, vds, vsb)["gm_id"], table.lookup(length, low, vds, vsb)["gm_id"])
+    if not reach[0] <= gm_id <= reach[1]:
+        raise DesignError(
+            f"{table.device.name} L={length:g} um cannot reach gm/ID = {gm_id:g} /V at {table.corner.name}"
+            f" (the table spans {reach[0]:.3g} to {reach[1]:.3g} /V)"
+        )
     for _ in range(50):
         middle = (low + high) / 2
         if table.lookup(length, middle, vds, vsb)["gm_id"] > gm_id:
@@ -127,6 +131,12 @@ def solve_vgs(table, length, gm_id, vds, vsb=0.0):
 def solve_vgs_for_density(table, length, density, vds, vsb=0.0):
     """The gate voltage at which the device carries density amperes per um."""
     low, high = float(table.vgs[0]), float(table.vgs[-1])
+    reach = (table.lookup(length, low, vds, vsb)["id_w"], table.lookup(length, high, vds, vsb)["id_w"])
+    if not reach[0] <= density <= reach[1]:
+        raise DesignError(
+            f"{table.device.name} L={length:g} um cannot carry {density:.4g} A/um at {table.corner.name}"
+            f" (the table spans {reach[0]:.3g} to {reach[1]:.3g} A/um)"
+        )
     for _ in range(50):
         middle = (low + high) / 2
         if table.lookup(length, middle, vds, vsb)["id_w"] < density:

@@ -105,3 +105,91 @@ def test_value_at_limit_reads(cases, tmp_path, key_path, value):
 def test_command_reports_bad_file(cases, capsys):
     assert main(["check-sizes", "--sizes", str(cases / "sizes_truncated.json")]) == 2
     assert "not valid JSON" in capsys.readouterr().err
+
+
+# the driver's amp and network tables
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("no_amp", r"section amp is missing"),
+        ("missing_device", r"amp\.devices has no entry for cm_tail$"),
+        ("unknown_device", r"amp\.devices has unknown entries cm_spare$"),
+        ("lvt_narrow", r"amp\.devices\.tail4_p\.w_um = 0\.41 is below 0\.42"),
+        ("native_short", r"amp\.devices\.cm_sense\.l_um = 0\.49 is below 0\.5"),
+        ("native_long", r"amp\.devices\.cm_ref\.l_um = 0\.91 is above 0\.9"),
+        ("native_wide", r"network\.devices\.switch4_p\.w_um = 100\.5 is above 100"),
+        ("m_zero", r"amp\.devices\.sink_p\.m = 0 is not a whole number of at least 1"),
+        ("m_fraction", r"amp\.devices\.steer_n\.m = 1\.5 is not a whole number of at least 1"),
+        ("series_zero", r"amp\.resistors\.deg13\.series = 0 is not a whole number of at least 1"),
+        ("mim_wide", r"amp\.capacitors\.cab_p\.w_um = 40\.5 is above 40"),
+        ("tail_other", r"amp\.tail = 'other', expected one of split, common"),
+    ],
+)
+def test_driver_case_fails(cases, case, message):
+    path = cases / f"sizes_driver_{case}.json"
+    with pytest.raises(sizes.SizesError, match=message) as error:
+        sizes.load(path)
+    assert str(error.value).startswith(f"{path}: ")
+
+
+@pytest.mark.parametrize("case", ["common_tail", "native_250um"])
+def test_driver_case_reads(cases, case):
+    sizes.load(cases / f"sizes_driver_{case}.json")
+
+
+@pytest.mark.parametrize(
+    "key_path, value, message",
+    [
+        ("amp.devices.nout_p.w_um", 500.1, r"amp\.devices\.nout_p\.w_um = 500\.1 is above 500"),
+        ("amp.devices.start_pull.l_um", 0.34, r"amp\.devices\.start_pull\.l_um = 0\.34 is below 0\.35"),
+        ("amp.devices.start_pull.l_um", 50.1, r"amp\.devices\.start_pull\.l_um = 50\.1 is above 50"),
+        ("network.devices.switch13_n.w_um", 0.41, r"network\.devices\.switch13_n\.w_um = 0\.41 is below 0\.42"),
+        ("amp.resistors.rz_p.l_um", 0.5, r"amp\.resistors\.rz_p\.l_um = 0\.5 is below 0\.51"),
+        ("amp.resistors.rab_n.l_um", 500.1, r"amp\.resistors\.rab_n\.l_um = 500\.1 is above 500"),
+        ("amp.capacitors.cc_n.l_um", 1.99, r"amp\.capacitors\.cc_n\.l_um = 1\.99 is below 2"),
+        ("amp.capacitors.ref_cap.l_um", 40.1, r"amp\.capacitors\.ref_cap\.l_um = 40\.1 is above 40"),
+        ("network.capacitors.sense_cap_p.w_um", 40.1, r"network\.capacitors\.sense_cap_p\.w_um = 40\.1 is above 40"),
+        ("amp.devices.cm_out.m", 2.0, r"amp\.devices\.cm_out\.m = 2\.0 is not a whole number"),
+        ("amp.devices.cm_out.m", True, r"amp\.devices\.cm_out\.m = True is not a whole number"),
+        ("amp.devices.cm_out.m", DELETE, r"amp\.devices\.cm_out\.m = None is not a whole number"),
+        ("amp.devices.cm_out.w_um", "2", r"amp\.devices\.cm_out\.w_um = '2' is not a finite number"),
+        ("amp.devices.cm_out.l_um", DELETE, r"amp\.devices\.cm_out\.l_um is missing"),
+        ("amp.devices.cm_out", [2.0, 1.0, 2], r"amp\.devices\.cm_out is not an object"),
+        ("amp.resistors.ref_top.series", -1, r"amp\.resistors\.ref_top\.series = -1 is not a whole number"),
+        ("amp.resistors", DELETE, r"amp\.resistors is missing or is not an object"),
+        ("network", DELETE, r"section network is missing"),
+        ("network.devices.switch13_p", DELETE, r"network\.devices has no entry for switch13_p$"),
+        ("network.capacitors.sense_cap_q", {"w_um": 6.9, "l_um": 6.9}, r"network\.capacitors has unknown entries sense_cap_q$"),
+        ("amp.tail", DELETE, r"amp\.tail = None, expected one of split, common"),
+        # a split arrangement with the common tails' names misses its own
+        ("amp.tail", "common", r"amp\.devices has no entry for tail13, tail4$"),
+    ],
+)
+def test_driver_value_fails(cases, tmp_path, key_path, value, message):
+    path = write(tmp_path, changed(first_cut(cases), key_path, value))
+    with pytest.raises(sizes.SizesError, match=message):
+        sizes.load(path)
+
+
+@pytest.mark.parametrize(
+    "key_path, value",
+    [
+        ("amp.devices.tail4_p.w_um", 0.42),
+        ("amp.devices.nout_p.w_um", 500.0),
+        ("amp.devices.start_pull.l_um", 0.35),
+        ("amp.devices.start_pull.l_um", 50.0),
+        ("amp.devices.cm_sense.l_um", 0.5),
+        ("amp.devices.cm_ref.l_um", 0.9),
+        ("network.devices.switch4_p.w_um", 100.0),
+        ("network.devices.switch13_n.w_um", 0.42),
+        ("amp.devices.sink_p.m", 1),
+        ("amp.resistors.deg13.series", 1),
+        ("amp.resistors.rz_p.l_um", 0.51),
+        ("amp.resistors.rab_n.l_um", 500.0),
+        ("amp.capacitors.cab_p.w_um", 40.0),
+        ("amp.capacitors.cc_n.l_um", 2.0),
+    ],
+)
+def test_driver_value_at_limit_reads(cases, tmp_path, key_path, value):
+    sizes.load(write(tmp_path, changed(first_cut(cases), key_path, value)))

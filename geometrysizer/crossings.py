@@ -1,0 +1,447 @@
+"""The crossing study: the closed and supply benches at the corners and at the supply and temperature crossings."""
+
+import datetime
+import math
+import shlex
+import shutil
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import benches, kit, netlist, sizes, spice
+
+LIMITS = Path("signoff/line_driver.limits.toml")
+RUNS = Path("build/runs/crossings")
+COMMAND = "geometrysizer crossings"
+BENCHES = ("closed", "supply")
+ROWS = ("gain_g4", "gain_g13", "bw_g4", "bw_g13", "idd")
+
+# name, source and supply in V. The source is a corner of the limits file, whose process,
+# temperature and passives the setting takes, or those fields as kit.parse_corner reads them.
+# A supply of None keeps the corner's own, and only those settings count as corners.
+SETTINGS = (
+    ("tt", "tt", None),
+    ("ss_hot", "ss_hot", None),
+    ("ff_cold", "ff_cold", None),
+    ("sf_cold", "sf_cold", None),
+    ("fs_hot", "fs_hot", None),
+    ("tt_1v08", "process=tt,temp=27", 1.08),
+    ("ss_cold_1v08", "process=ss,temp=-40,res=high,cap=high", 1.08),
+    ("sf_cold_1v08", "process=sf,temp=-40,res=high,cap=high", 1.08),
+    ("fs_cold_1v08", "process=fs,temp=-40,res=low,cap=low", 1.08),
+    ("sf_hot_1v08", "process=sf,temp=125,res=high,cap=high", 1.08),
+    ("ff_hot_1v08", "process=ff,temp=125,res=low,cap=low", 1.08),
+    ("tt_1v32", "tt", 1.32),
+    ("ff_cold_1v32", "ff_cold", 1.32),
+    ("fs_hot_1v32", "fs_hot", 1.32),
+    ("sf_cold_1v32", "sf_cold", 1.32),
+    ("ss_hot_1v32", "ss_hot", 1.32),
+)
+
+# the output common-mode target is judged beside the rows, but it is a design target, not a row
+COMMON_MODE = "vcm_out_v"
+COMMON_MODE_BENCH = "closed"
+COMMON_MODE_WINDOW_V = 0.05
+
+GAINS = ("gain 4", "gain 13.04")
+DECIMALS = {"dB": 3, "MHz": 2, "mA": 3, "V": 3}
+MISS = " (miss)"
+
+
+class CrossingsError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    bench: str
+    figure: str
+    minimum: float | None = None
+    maximum: float | None = None
+    unit: str = ""
+    target: bool = False
+
+    def margin(self, value):
+        """Distance of a value to the nearer limit, negative past it."""
+        margins = []
+        if self.minimum is not None:
+            margins.append(value - self.minimum)
+        if self.maximum is not None:
+            margins.append(self.maximum - value)
+        return min(margins)
+
+    def limit_text(self):
+        unit = f" {self.unit}" if self.unit else ""
+        if self.target:
+            return f"VDD/2 within {1000 * COMMON_MODE_WINDOW_V:g} mV (target)"
+        if self.minimum is not None and self.maximum is not None:
+            return f"{self.minimum:g} to {self.maximum:g}{unit}"
+        if self.minimum is not None:
+            return f"at least {self.minimum:g}{unit}"
+        return f"at most {self.maximum:g}{unit}"
+
+
+@dataclass(frozen=True)
+class Outcome:
+    figures: dict | None = None
+    error: str | None = None
+
+
+@dataclass(frozen=True)
+class Entry:
+    values: tuple = ()
+    margins: tuple = ()
+    error: str | None = None
+
+    @property
+    def failed(self):
+        return self.error is not None
+
+    @property
+    def missed(self):
+        return not self.failed and any(margin < 0 for margin in self.margins)
+
+    @property
+    def worst(self):
+        """Index of the value with the least margin, the first of equal ones."""
+        return min(range(len(self.margins)), key=lambda index: self.margins[index])
+
+    @property
+    def margin(self):
+        return -math.inf if self.failed else self.margins[self.worst]
+
+
+@dataclass(frozen=True)
+class Result:
+    setting: kit.Corner
+    corner: bool
+    outcomes: dict
+    entries: dict
+    common_mode: Entry
+
+
+# limits
+
+def read_rows(path=LIMITS, names=ROWS):
+    """The rows of the limits file that the study judges, in the order of names."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise CrossingsError(f"{path}: cannot read the limits file ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CrossingsError(f"{path}: not valid TOML ({error})") from None
+    specs = data.get("spec")
+    if not isinstance(specs, list) or not all(isinstance(spec, dict) for spec in specs):
+        raise CrossingsError(f"{path}: no [[spec]] rows")
+
+    rows = []
+    for name in names:
+        found = [spec for spec in specs if spec.get("name") == name]
+        if not found:
+            raise CrossingsError(f"{path}: the limits file has no row {name}")
+        if len(found) > 1:
+            raise CrossingsError(f"{path}: row {name} is given {len(found)} times")
+        rows.append(row_of(path, found[0]))
+    return rows
+
+
+def row_of(path, spec):
+    name = spec["name"]
+    figure = spec.get("figure")
+    if not isinstance(figure, str) or not figure:
+        raise CrossingsError(f"{path}: row {name} has no figure")
+    bench, dot, figure_name = figure.partition(".")
+    if not dot or not bench or not figure_name:
+        raise CrossingsError(f"{path}: row {name}: figure {figure!r} is not of the form bench.figure")
+    if bench not in BENCHES:
+        raise CrossingsError(
+            f"{path}: row {name}: unknown bench {bench!r}; the crossing study runs {', '.join(BENCHES)}"
+        )
+    # a row held at named corners or over samples is not judged at every setting
+    for key in ("corners", "at", "samples"):
+        if key in spec:
+            raise CrossingsError(f"{path}: row {name} has {key} =, which the crossing study cannot judge")
+
+    limits = {}
+    for key in ("min", "max"):
+        value = spec.get(key)
+        if value is None:
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CrossingsError(f"{path}: row {name}: {key} = {value!r} is not a finite number")
+        limits[key] = float(value)
+    if not limits:
+        raise CrossingsError(f"{path}: row {name} has neither min nor max")
+    if "min" in limits and "max" in limits and limits["min"] > limits["max"]:
+        raise CrossingsError(f"{path}: row {name}: min {limits['min']:g} is above max {limits['max']:g}")
+    unit = spec.get("unit", "")
+    return Row(name, bench, figure_name, limits.get("min"), limits.get("max"), unit if isinstance(unit, str) else "")
+
+
+def common_mode_row(vdd):
+    return Row(
+        COMMON_MODE,
+        COMMON_MODE_BENCH,
+        COMMON_MODE,
+        vdd / 2 - COMMON_MODE_WINDOW_V,
+        vdd / 2 + COMMON_MODE_WINDOW_V,
+        "V",
+        target=True,
+    )
+
+
+# settings
+
+def settings(limits=LIMITS, names=None):
+    """(setting, is a corner) for every entry of SETTINGS, or for the named ones in table order."""
+    corners = kit.corners_from_limits(limits)
+    chosen = []
+    for name, source, supply in SETTINGS:
+        if "=" in source:
+            if supply is None:
+                raise CrossingsError(f"setting {name} gives its fields but no supply")
+            setting = kit.parse_corner(f"name={name},{source},vdd={supply}")
+        else:
+            corner = kit.find_corner(corners, source)
+            setting = kit.Corner(
+                name,
+                corner.process,
+                corner.temp,
+                corner.vdd if supply is None else float(supply),
+                corner.res,
+                corner.cap,
+            )
+        chosen.append((setting, "=" not in source and supply is None))
+
+    if names:
+        known = [setting.name for setting, _ in chosen]
+        unknown = [name for name in names if name not in known]
+        if unknown:
+            raise CrossingsError(f"no setting {', '.join(unknown)}; the settings are {', '.join(known)}")
+        chosen = [(setting, corner) for setting, corner in chosen if setting.name in names]
+    return chosen
+
+
+# runs
+
+def check_decks():
+    for bench in BENCHES:
+        deck = benches.BENCHES / f"{bench}.sp"
+        if not deck.is_file():
+            raise CrossingsError(f"unknown bench {bench}: there is no deck {deck}")
+
+
+def write_cells(sizes_path, folder):
+    try:
+        netlist.write(sizes_path, folder)
+    except sizes.SizesError as error:
+        raise CrossingsError(str(error)) from None
+    except ValueError as error:
+        raise CrossingsError(f"{sizes_path}: {error}") from None
+    return [Path(folder) / f"{name}.spice" for name in netlist.CELLS]
+
+
+def run_bench(bench, setting, folder, cells, sky130):
+    # each run starts from an empty folder, because a post script would otherwise read a data
+    # file that an earlier run left behind
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    try:
+        return Outcome(figures=benches.run(bench, setting, folder, cells=cells, sky130=sky130))
+    except spice.SpiceError as error:
+        return Outcome(error=str(error))
+
+
+def run(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, names=None, progress=None):
+    """The judged results of every chosen setting, and the rows they were judged on."""
+    rows = read_rows(limits)
+    chosen = settings(limits, names)
+    check_decks()
+    runs = Path(runs)
+    cells = write_cells(sizes_path, runs / "cells")
+
+    # every model header is composed once here, so a missing model file stops the study at once
+    sky130 = kit.Kit()
+    for setting, _ in chosen:
+        sky130.header(setting)
+
+    tasks = [
+        (bench, setting, runs / setting.name / bench, cells, sky130) for setting, _ in chosen for bench in BENCHES
+    ]
+    outcomes = spice.pool_map(run_bench, tasks, jobs=jobs, progress=progress)
+
+    results = []
+    for index, (setting, corner) in enumerate(chosen):
+        own = outcomes[index * len(BENCHES):(index + 1) * len(BENCHES)]
+        results.append(assess(setting, corner, dict(zip(BENCHES, own)), rows))
+    return results, rows
+
+
+# judging
+
+def judge(row, outcomes):
+    outcome = outcomes.get(row.bench)
+    if outcome is None:
+        return Entry(error=f"bench {row.bench} was not run")
+    if outcome.error is not None:
+        return Entry(error=outcome.error)
+    values = (outcome.figures or {}).get(row.figure)
+    if not values:
+        return Entry(error=f"bench {row.bench} gave no figure {row.figure}")
+    return Entry(tuple(values), tuple(row.margin(value) for value in values))
+
+
+def assess(setting, corner, outcomes, rows):
+    entries = {row.name: judge(row, outcomes) for row in rows}
+    return Result(setting, corner, outcomes, entries, judge(common_mode_row(setting.vdd), outcomes))
+
+
+def verdict(result):
+    failures = []
+    for entry in [*result.entries.values(), result.common_mode]:
+        if entry.failed and entry.error not in failures:
+            failures.append(entry.error)
+    if failures:
+        text = "failed: " + "; ".join(failures)
+    else:
+        missed = [name for name, entry in result.entries.items() if entry.missed]
+        text = f"miss: {', '.join(missed)}" if missed else "pass"
+        if result.common_mode.missed:
+            text += ", output common mode off target"
+    return text
+
+
+def worst(results, row_name):
+    """The result and entry with the least margin over the corners, the first of equal ones."""
+    pairs = [(result, entry_of(result, row_name)) for result in results if result.corner]
+    if not pairs:
+        return None
+    return min(pairs, key=lambda pair: pair[1].margin)
+
+
+def entry_of(result, row_name):
+    return result.common_mode if row_name == COMMON_MODE else result.entries[row_name]
+
+
+# tables
+
+def number_text(value, unit):
+    decimals = DECIMALS.get(unit)
+    return f"{value:.{decimals}f}" if decimals is not None else f"{value:.4g}"
+
+
+def cell(text):
+    # runner messages join log lines with " | ", which would split a table cell
+    text = " ".join(str(text).split())
+    return text.replace(f"{benches.ROOT}/", "").replace("|", "\\|")
+
+
+def values_text(entry, unit):
+    if entry.failed:
+        return "failed"
+    return " / ".join(
+        number_text(value, unit) + (MISS if margin < 0 else "") for value, margin in zip(entry.values, entry.margins)
+    )
+
+
+def setting_table(results, rows):
+    target = common_mode_row(1.2)
+    heads = [f"{row.name}, {row.limit_text()}" for row in rows] + [f"{COMMON_MODE}, {target.limit_text()}"]
+    lines = [
+        "| Setting | Process, supply, temperature, passives | " + " | ".join(heads) + " | Verdict |",
+        "|---" * (len(heads) + 3) + "|",
+    ]
+    for result in results:
+        cells = [values_text(result.entries[row.name], row.unit) for row in rows]
+        cells.append(values_text(result.common_mode, "V"))
+        lines.append(
+            f"| {result.setting.name} | {result.setting.describe()} | "
+            + " | ".join(cells)
+            + f" | {cell(verdict(result))} |"
+        )
+    return lines
+
+
+def worst_table(results, rows):
+    lines = ["| Row | Limit | Worst corner | Value | Margin |", "|---|---|---|---|---|"]
+    for row in [*rows, common_mode_row(1.2)]:
+        pair = worst(results, row.name)
+        if pair is None:
+            lines.append(f"| {row.name} | {row.limit_text()} | not run | not run | not run |")
+            continue
+        result, entry = pair
+        if entry.failed:
+            lines.append(f"| {row.name} | {row.limit_text()} | {result.setting.name} | failed | none |")
+            continue
+        value = number_text(entry.values[entry.worst], row.unit)
+        if entry.margin < 0:
+            value += MISS
+        if len(entry.values) == len(GAINS):
+            value += f" ({GAINS[entry.worst]})"
+        margin = number_text(entry.margin, row.unit)
+        lines.append(f"| {row.name} | {row.limit_text()} | {result.setting.name} | {value} | {margin} {row.unit} |")
+    return lines
+
+
+def tables(results, rows):
+    return "\n".join([*setting_table(results, rows), "", *worst_table(results, rows)]) + "\n"
+
+
+def report(results, rows, command, date):
+    lines = [
+        f"This section is written by `{COMMAND}` and was made by `{command}` on {date}.",
+        "",
+        "Each figure is judged against its row of the limits file, and the output common mode",
+        f"against the design target of VDD/2 within {1000 * COMMON_MODE_WINDOW_V:g} mV. A value marked (miss) is past",
+        "its limit or target. Where a gain gives its own value, gain 4 comes first. A bench that did",
+        "not give its figures is shown as failed, with its message in the verdict.",
+        "",
+        *setting_table(results, rows),
+        "",
+        "The worst of the five corners in each row is the one with the least margin to the nearer limit.",
+        "A failed bench is the worst of all.",
+        "",
+        *worst_table(results, rows),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# command
+
+def main(arguments):
+    command = shlex.join([*COMMAND.split(), *arguments.command_line])
+    try:
+        if arguments.jobs < 1:
+            raise CrossingsError(f"--jobs {arguments.jobs}: give at least 1")
+        results, rows = run(
+            arguments.sizes,
+            arguments.runs,
+            arguments.limits,
+            arguments.jobs,
+            arguments.setting,
+            spice.print_progress("crossings"),
+        )
+    except (CrossingsError, sizes.SizesError, kit.KitError) as error:
+        print(f"geometrysizer: {error}", file=sys.stderr)
+        return 2
+
+    print(tables(results, rows), end="")
+    if arguments.report:
+        path = Path(arguments.report)
+        try:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(report(results, rows, command, datetime.date.today().isoformat()))
+        except OSError as error:
+            print(f"geometrysizer: {path}: cannot write the report ({error.strerror})", file=sys.stderr)
+            return 2
+        print(f"wrote {path}")
+
+    failed = sum(1 for result in results for outcome in result.outcomes.values() if outcome.error is not None)
+    missed = sum(1 for result in results if verdict(result) != "pass")
+    summary = f"{failed} bench runs failed, {missed} of {len(results)} settings are not a clean pass"
+    print(f"crossings: {summary}", file=sys.stderr)
+    return 0

@@ -29,7 +29,7 @@ Both make a Python virtual environment under `build/` first. The flow needs ngsp
 
 `.ci/run` is what CI runs: it checks the tools, builds, runs `make test` and the whole sign-off, and prints the pending list.
 
-The sizes of the drawn cells live in `design/sizes.json`. The schematics of `input_pairs` and `feedback_array` are written from it by `python3 -m geometrysizer schematics` and committed in `cells/`; after a change of sizes, `make cells` refreshes them, and sign-off compares the committed files with freshly written ones. The Magic generators in `layout/` read the same file.
+Every size lives in `design/sizes.json`, which `python3 -m geometrysizer design` writes. The netlists of every cell are written from it by `python3 -m geometrysizer netlist` and committed in `cells/`. After a change of sizes, `make cells` refreshes them, and sign-off compares the committed files with freshly written ones. The Magic generators in `layout/` read the same file. The benches in `benches/` are plain ngspice decks with Python post scripts, which signoff runs at its corners and the tool runs with its own corner header. doc/first_sizing.md gives the sizes and the figures at every corner and crossing.
 
 The sizing tool composes each corner of the limits file from the kit's `libs.tech/combined/sky130.lib.spice`, taking the process section's transistor files and the corner's resistor and capacitor files, the way signoff composes it. Every ngspice run has a folder and one thread of its own, a fixed seed, and a limit on the points of each analysis.
 
@@ -39,6 +39,9 @@ The sizing tool composes each corner of the limits file from the kit's `libs.tec
 | `make check-tables` | the tables against direct operating points, with the report `doc/gmid_check.md` |
 | `make fixture` | the small table that the tests read, `tests/cases/gmid_nfet_01v8_lvt_tt.npz` |
 | `make performance` | the runner's timings, `doc/performance.md` |
+| `make design` | the first sizing from the targets and the tables, `design/sizes.json` |
+| `make netlists` | every cell netlist from the sizes file, under `build/cells/` (`make cells` copies them into `cells/`) |
+| `make crossings` | the closed and supply benches at the five corners and at the range crossings, with their table |
 
 `JOBS` sets the number of ngspice processes (default: the number of cores).
 
@@ -49,7 +52,8 @@ The sizing tool composes each corner of the limits file from the kit's `libs.tec
 | Folder | Content |
 |---|---|
 | `geometrysizer/` | the sizing tool |
-| `cells/` | netlists; those of the drawn cells are written by the tool |
+| `cells/` | netlists, written by the tool |
+| `benches/` | ngspice decks and their post scripts |
 | `layout/` | Magic Tcl generators |
 | `signoff/` | the sign-off configuration, the copied limits file and the pending list |
 | `design/` | the sizes file |
