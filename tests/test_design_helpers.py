@@ -108,7 +108,7 @@ def test_solve_vgs_above_weak_inversion_fails(table, length, gm_id):
 @pytest.mark.parametrize("length, gm_id", [(0.5, 1.0), (4.0, 1.0)])
 def test_solve_vgs_below_table_fails(table, length, gm_id):
     # the table tops out at vgs 1.2 V with a gm/ID near 2 /V
-    with pytest.raises(design.DesignError):
+    with pytest.raises(design.DesignError, match=rf"L={length:g} um cannot reach gm/ID = {gm_id:g}"):
         design.solve_vgs(table, length, gm_id, 0.5)
 
 
@@ -129,7 +129,7 @@ def test_solve_vgs_for_density(table, length, density, vds, vsb):
 @pytest.mark.parametrize("density", [1e-3, 1e-15, 0.0, -1e-6], ids=["above_table", "below_table", "zero", "negative"])
 def test_solve_vgs_for_density_out_of_reach_fails(table, density):
     # the 0.5 um device carries 0.6 pA/um at vgs 0 and 96 uA/um at 1.2 V
-    with pytest.raises(design.DesignError):
+    with pytest.raises(design.DesignError, match=r"L=0.5 um cannot carry"):
         design.solve_vgs_for_density(table, 0.5, density, 0.5)
 
 
