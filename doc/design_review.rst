@@ -60,8 +60,10 @@ the work that builds it.
        LVT NMOS, an LVT PMOS, a native device, a res_high_po resistor and a
        MIM capacitor) and ``test_sf_cold_matches_signoff`` (the tool's
        sf_cold header against ``signoff sim`` on the same deck, within one
-       part in a million). Open: the bias current and Cc at all five
-       corners, which need the bias generator of the netlist writer.
+       part in a million). Bias current and Cc: ``geometrysizer crossings``
+       and ``signoff run`` on the first sizing read the same supply current
+       within 1 uA and the same bandwidths within 0.01 MHz at all five
+       corners (one run each, First sizing, section Corners and crossings).
    * - 3
      - Yield statistics on 40 and 300 samples
      - A true yield of 95 percent passes 38 of 40 samples only with
@@ -122,9 +124,8 @@ the work that builds it.
      - ``geometrysizer crossings design/sizes.json`` and ``signoff run`` on
        the first sizing (First sizing, section Corners and crossings): the
        supply bench reads 1.96 mA at fs_hot, under the 2.0 mA target, and
-       the closed bench 41.5 MHz in gain 4 and 11.3 MHz in gain 13.04 at
-       sf_cold. Open: bw_g13 at ss and sf, -40 C and 1.08 V (9.85 and
-       9.81 MHz).
+       the closed bench 41.6 MHz in gain 4 and 16.3 MHz in gain 13.04 at
+       sf_cold. Open: the loop bench at fs_hot and sf_cold.
    * - 8
      - The native model stops at W = 101 um
      - Gain 13.04 needs about 2.3 mS from its pair, which the native device

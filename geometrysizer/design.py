@@ -56,6 +56,7 @@ FIRST_CUT_CM = {"w_um": 10.0, "l_um": 0.9, "current_a": 9.15e-6, "steering": 2.0
 HIGH_PO = "sky130_fd_pr__res_high_po_1p41"
 XHIGH_NARROW = "sky130_fd_pr__res_xhigh_po_0p35"
 XHIGH_WIDE = "sky130_fd_pr__res_xhigh_po_1p41"
+WIDE_PO = "sky130_fd_pr__res_high_po_5p73"
 # longest single resistor body the writer draws; longer ones are split into equal units in series
 BODY_MAX_UM = 100.0
 
@@ -76,7 +77,7 @@ class Choice:
 def passive_constants(corner, folder):
     """Resistance per um and end resistance of each resistor model, and the MIM capacitance per area and edge."""
     lines = []
-    lengths = {HIGH_PO: (3.0, 10.0), XHIGH_NARROW: (10.0, 50.0), XHIGH_WIDE: (10.0, 50.0)}
+    lengths = {HIGH_PO: (3.0, 10.0), XHIGH_NARROW: (10.0, 50.0), XHIGH_WIDE: (10.0, 50.0), WIDE_PO: (3.0, 10.0)}
     for index, (model, pair) in enumerate(lengths.items()):
         for which, length in enumerate(pair):
             lines += [f"vr{index}{which} r{index}{which} 0 dc 1", f"xr{index}{which} r{index}{which} 0 0 {model} l={length:g}"]
@@ -189,6 +190,10 @@ def device(width, length, m=1):
 
 
 def resistor(value, model, constants):
+    if model not in constants:
+        raise DesignError(f"no measured constants for the resistor model {model}")
+    if not math.isfinite(value) or value <= 0:
+        raise DesignError(f"a resistor of {value} Ohm cannot be drawn")
     end, per_um = constants[model]
     total = (value - end) / per_um
     series = max(1, math.ceil(total / BODY_MAX_UM))
@@ -200,6 +205,8 @@ def resistor(value, model, constants):
 
 
 def capacitor(value, constants):
+    if not math.isfinite(value) or value <= 0:
+        raise DesignError(f"a MIM capacitor of {value} F cannot be drawn")
     area, edge = constants["mim"]
     side = (-4 * edge + math.sqrt(16 * edge**2 + 4 * area * value)) / (2 * area)
     low, high = sizes_file.MIM_SIDE_UM
@@ -271,7 +278,13 @@ class Designer:
         devices["start_pull"] = device(0.42, 20.0)
         devices["start_sense"] = device(w_diode / 2, 2.0)
         devices["start_kick"] = device(1.0, 1.0)
-        self.note("start-up", 0.0, "", "sense W = beta_diode W / 2, so at vb_n it sinks about I_b/2 against the pull-up's few 100 nA", "")
+        self.note(
+            "start_sense W",
+            w_diode / 2,
+            "um",
+            "W = beta_diode W / 2, so at vb_n it sinks about I_b / 2, far more than the pull-up of W 0.42 um and L 20 um",
+            "nfet L 2 um, tt",
+        )
 
         # NMOS current-source unit at I_b, moderate inversion so VDS,sat stays under 0.15 V at fs_hot
         source = solve_vgs(nfet, 2.0, 14.0, 0.3)
@@ -383,7 +396,7 @@ class Designer:
             resistors[f"rz_{side}"] = resistor(rz, HIGH_PO, self.constants)
 
         # both pairs and their degeneration from the gain-bandwidth targets at this Cc
-        self.degeneration(pairs, c_eff, gain_stage, shortest, resistors, capacitors, devices, tail_count, nmos_unit)
+        self.degeneration(pairs, c_eff, gain_stage, resistors, capacitors, devices, tail_count, nmos_unit)
 
         sink_ratio = (cascode - steered) / bias
         self.note("sink", sink_ratio, "I_b", "I_sink = I_cascode - K I_cm / 2, the rest of the NMOS current is steered", f"steered {steered * 1e6:.1f} uA at balance")
@@ -436,8 +449,10 @@ class Designer:
         sizes = {"model": sizes_file.NATIVE_MODEL, "l_um": 0.9, "finger_w_um": finger, "w_g13_um": w13}
         return {"sizes": sizes, "gm13_device": gm13, "native": native, "vsb": vsb, "current": pair, "tail": "split"}
 
-    def degeneration(self, pairs, c_eff, gain_stage, shortest, resistors, capacitors, devices, tail_count, nmos_unit):
+    def degeneration(self, pairs, c_eff, gain_stage, resistors, capacitors, devices, tail_count, nmos_unit):
         targets = TARGETS
+        end, per_um = self.constants[WIDE_PO]
+        shortest = end + per_um * sizes_file.DRIVER_RESISTOR_L_UM[0]
         native, vsb, current = pairs["native"], pairs["vsb"], pairs["current"]
         finger = pairs["sizes"]["finger_w_um"]
         sizes = pairs["sizes"]
@@ -493,13 +508,13 @@ class Designer:
 
         for gain, (r, c) in values.items():
             if pairs["tail"] == "split":
-                resistors[f"deg{gain}"] = resistor(r, HIGH_PO, self.constants)
+                resistors[f"deg{gain}"] = resistor(r, WIDE_PO, self.constants)
                 devices[f"tail{gain}_p"] = device(unit["w_um"] * tail_ratio, 2.0, tail_count)
                 devices[f"tail{gain}_n"] = device(unit["w_um"] * tail_ratio, 2.0, tail_count)
             else:
                 # half the resistor in each source, no shorter than the shortest body
-                resistors[f"deg{gain}_p"] = resistor(max(r / 2, shortest), HIGH_PO, self.constants)
-                resistors[f"deg{gain}_n"] = resistor(max(r / 2, shortest), HIGH_PO, self.constants)
+                resistors[f"deg{gain}_p"] = resistor(max(r / 2, shortest), WIDE_PO, self.constants)
+                resistors[f"deg{gain}_n"] = resistor(max(r / 2, shortest), WIDE_PO, self.constants)
                 devices[f"tail{gain}"] = device(unit["w_um"] * tail_ratio, 2.0, 2 * tail_count)
             # two capacitors of opposite orientation make up each degeneration capacitor
             capacitors[f"cdeg{gain}_p"] = capacitors[f"cdeg{gain}_n"] = capacitor(c / 2, self.constants)

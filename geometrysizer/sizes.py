@@ -136,7 +136,12 @@ def check_driver(path, sizes):
     if amp.get("tail") not in netlist.TAILS:
         raise SizesError(f"{path}: amp.tail = {amp.get('tail')!r}, expected one of {', '.join(netlist.TAILS)}")
     section(path, sizes, "network")
-    for where, entries in netlist.expected_entries(sizes).items():
+    expected = netlist.expected_entries(sizes)
+    for part, known in (("amp", {"tail", "devices", "resistors", "capacitors"}), ("network", {"devices", "capacitors"})):
+        unknown = sorted(set(sizes[part]) - known)
+        if unknown:
+            raise SizesError(f"{path}: {part} has unknown tables {', '.join(unknown)}")
+    for where, entries in expected.items():
         part, table_name = where.split(".")
         table = sizes[part].get(table_name)
         if not isinstance(table, dict):
@@ -152,6 +157,10 @@ def check_driver(path, sizes):
             key = f"{where}.{name}"
             if not isinstance(entry, dict):
                 raise SizesError(f"{path}: {key} is not an object")
+            keys = {"devices": {"w_um", "l_um", "m"}, "resistors": {"l_um", "series"}, "capacitors": {"w_um", "l_um"}}[table_name]
+            unknown = sorted(set(entry) - keys)
+            if unknown:
+                raise SizesError(f"{path}: {key} has unknown keys {', '.join(unknown)}")
             if table_name == "devices":
                 native = terminals[4] == NATIVE_MODEL
                 number(path, entry, "w_um", *(NATIVE_W_UM if native else LVT_W_UM), label=f"{key}.w_um")

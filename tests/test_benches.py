@@ -3,6 +3,7 @@ import math
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -20,7 +21,10 @@ MARGIN = 0.02
 
 
 def post_script(path):
-    # the script's main() runs only as __main__, so loading it just reads its constants
+    # the script's main() runs only as __main__, so loading it just reads its constants; it
+    # imports its readers from its own folder, as it does when signoff runs it
+    if str(path.parent) not in sys.path:
+        sys.path.insert(0, str(path.parent))
     spec = importlib.util.spec_from_file_location(path.stem, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
@@ -28,14 +32,15 @@ def post_script(path):
 
 
 POSTS = {CLOSED_POST: post_script(CLOSED_POST), SUPPLY_POST: post_script(SUPPLY_POST)}
+working_point = sys.modules["working_point"]
 
 
 def window_v(script):
-    return POSTS[script].COMMON_MODE_WINDOW_V
+    return working_point.COMMON_MODE_WINDOW_V
 
 
 def floor_a(script):
-    return POSTS[script].MIN_SUPPLY_CURRENT_A
+    return working_point.MIN_SUPPLY_CURRENT_A
 
 
 def floor_text(script):
@@ -215,8 +220,8 @@ EDGE_IDS = ["inside_high", "inside_low", "past_high", "past_low"]
 
 
 def test_scripts_share_limits():
-    assert window_v(CLOSED_POST) == window_v(SUPPLY_POST)
-    assert floor_a(CLOSED_POST) == floor_a(SUPPLY_POST)
+    assert POSTS[CLOSED_POST].working_point_problem is working_point.working_point_problem
+    assert POSTS[SUPPLY_POST].working_point_problem is working_point.working_point_problem
 
 
 @pytest.mark.parametrize("script", [CLOSED_POST, SUPPLY_POST])
@@ -288,7 +293,7 @@ def test_supply_current_floor(tmp_path, sign):
     else:
         assert code != 0
         assert figures["idd_ma"] == pytest.approx([1.1])
-        assert f"gain 13.04: the supply current is {floor_text(SUPPLY_POST)}" in messages
+        assert f"gain 13.04: the supply current is {1000 * current_a:.4g} mA, {floor_text(SUPPLY_POST)}" in messages
 
 
 @pytest.mark.parametrize("current_a", [0.0, -1e-6], ids=["zero", "negative"])
@@ -296,7 +301,7 @@ def test_supply_no_current_fails(tmp_path, current_a):
     code, figures, messages = run_post(SUPPLY_POST, supply_data(tmp_path, (current_a, 1.1e-3)))
     assert code != 0
     assert figures["idd_ma"] == pytest.approx([1.1])
-    assert f"gain 4: the supply current is {floor_text(SUPPLY_POST)}" in messages
+    assert f"gain 4: the supply current is {1000 * current_a:.4g} mA, {floor_text(SUPPLY_POST)}" in messages
 
 
 @pytest.mark.parametrize("sign", [+1, -1], ids=["inside", "past"])

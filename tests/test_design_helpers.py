@@ -47,14 +47,20 @@ def test_resistor(ohms, model, expected):
     assert design.resistor(ohms, model, CONSTANTS) == expected
 
 
-@pytest.mark.parametrize("ohms", [401.0, 300.0, 0.0, -1000.0])
+@pytest.mark.parametrize("ohms", [401.0, 300.0])
 def test_resistor_under_shortest_body_fails(ohms):
     with pytest.raises(design.DesignError, match=rf"{POLY} needs a body of .* under 0.51 um"):
         design.resistor(ohms, POLY, CONSTANTS)
 
 
+@pytest.mark.parametrize("ohms", [0.0, -1000.0, float("nan")])
+def test_resistor_without_value_fails(ohms):
+    with pytest.raises(design.DesignError, match="cannot be drawn"):
+        design.resistor(ohms, POLY, CONSTANTS)
+
+
 def test_resistor_unknown_model_fails():
-    with pytest.raises((KeyError, design.DesignError)):
+    with pytest.raises(design.DesignError, match="no measured constants"):
         design.resistor(1000.0, "nokit_res", CONSTANTS)
 
 
@@ -139,8 +145,8 @@ def test_solve_vgs_for_density_out_of_reach_fails(table, density):
 def test_passive_constants_at_tt(tt, tmp_path):
     constants = design.passive_constants(tt, tmp_path / "passives")
     print(f"passive constants at tt: {constants}")
-    assert set(constants) == {design.HIGH_PO, design.XHIGH_NARROW, design.XHIGH_WIDE, "mim"}
-    for model in (design.HIGH_PO, design.XHIGH_NARROW, design.XHIGH_WIDE):
+    assert set(constants) == {design.HIGH_PO, design.XHIGH_NARROW, design.XHIGH_WIDE, design.WIDE_PO, "mim"}
+    for model in (design.HIGH_PO, design.XHIGH_NARROW, design.XHIGH_WIDE, design.WIDE_PO):
         assert constants[model][1] > 0, model
     end, per_um = constants[design.HIGH_PO]
     assert end + per_um * 3.14 == pytest.approx(1001.0, rel=0.01)

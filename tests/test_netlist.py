@@ -284,7 +284,7 @@ def test_common_tail(tmp_path):
             half = drawn(found.values(), f"deg{gain}_{side}")
             size = data["amp"]["resistors"][f"deg{gain}_{side}"]
             assert len(half) == size["series"]
-            ends = (f"s{gain}{side}", f"t{gain}", sizes.RESISTOR_MODEL)
+            ends = (f"s{gain}{side}", f"t{gain}", netlist.DEGENERATION)
             check_resistor(list(found.values()), f"deg{gain}_{side}", ends, size)
         for split in (f"tail{gain}_p", f"tail{gain}_n", f"deg{gain}"):
             assert not drawn(found.values(), split), split

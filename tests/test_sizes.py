@@ -193,3 +193,17 @@ def test_driver_value_fails(cases, tmp_path, key_path, value, message):
 )
 def test_driver_value_at_limit_reads(cases, tmp_path, key_path, value):
     sizes.load(write(tmp_path, changed(first_cut(cases), key_path, value)))
+
+
+@pytest.mark.parametrize(
+    "key_path, value, message",
+    [
+        ("amp.devices.fold_p.nf", 2, r"amp\.devices\.fold_p has unknown keys nf"),
+        ("amp.resistors.deg4.w_um", 1.41, r"amp\.resistors\.deg4 has unknown keys w_um"),
+        ("network.resistors", {}, r"network has unknown tables resistors"),
+    ],
+    ids=["device_key", "resistor_key", "network_table"],
+)
+def test_driver_unknown_key_refused(cases, tmp_path, key_path, value, message):
+    with pytest.raises(sizes.SizesError, match=message):
+        sizes.load(write(tmp_path, changed(first_cut(cases), key_path, value)))

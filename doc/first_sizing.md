@@ -1,19 +1,19 @@
 # First sizing
 
-The first sizing of the line driver is written by the sizing tool from the architecture's targets and the tool's gm/ID tables. `python3 -m geometrysizer design` writes `design/sizes.json`, and `python3 -m geometrysizer netlist` writes the netlists of amp_core, gain_network, line_driver, input_pairs and feedback_array from it. Every figure below names the run that made it.
+The first sizing of the line driver is written by the sizing tool from the architecture's targets and the tool's gm/ID tables. `python3 -m geometrysizer design` writes `design/sizes.json`, and `python3 -m geometrysizer netlist` writes the netlists of amp_core, gain_network, line_driver, input_pairs and feedback_array from it. The topology is the first cut's, with the changes listed below. Every figure names the run that made it.
 
 ## Sizes and the equations behind them
 
-The table is the printout of `python3 -m geometrysizer design` (run on 2026-12-21 with the tables of `make tables`). Currents are at tt and 1.2 V. A second run into another file wrote the same sizes file.
+The table is the printout of `python3 -m geometrysizer design` (2026-12-21, with the tables of `make tables`). Currents are at tt and 1.2 V. A second run into another file wrote the same sizes file.
 
 | Quantity | Value | Equation | Operating point or input |
 |---|---|---|---|
 | beta_diode W | 40.16 um | W = I_b / (ID/W), weak inversion so the branch fits 1.08 V | nfet L 2 um, gm/ID 20, tt |
 | beta_res | 6085 Ohm | R = (VGS(I_b, W) - VGS(I_b, 4W)) / I_b | VGS 0.485 and 0.424 V, tt |
 | PMOS bias unit W | 53.59 um | W = 0.69 I_b / (ID/W at VSG), so the diode needs no more than VSG at sf_cold | pfet L 2 um, VSG 0.78 V, sf_cold |
-| start-up | 0  | sense W = beta_diode W / 2, so at vb_n it sinks about I_b/2 against the pull-up's few 100 nA |  |
+| start_sense W | 20.08 um | W = beta_diode W / 2, so at vb_n it sinks about I_b / 2, far more than the pull-up of W 0.42 um and L 20 um | nfet L 2 um, tt |
 | NMOS source unit W | 10.43 um | W = I_b / (ID/W), L 2 um keeps the mirror error from unequal VDS near 2 % | nfet L 2 um, gm/ID 14, tt |
-| tail current | 5e-05 A | tail = round(I_pair / I_b) units |  |
+| tail current | 5e-05 A | tail = round(I_pair / I_b) units | |
 | gain-13 pair W | 120 um | W = I_pair / (ID/W), rounded to an even count of 5 um fingers | native L 0.9 um, gm/ID 20, VSB 0.4 V, tt; the gain-4 pair is the same |
 | fold W | 640.7 um | W = (I_pair + I_cascode) / (ID/W) | pfet L 2 um, gm/ID 12, VSD 0.2 V, tt |
 | pcas W | 538.4 um | W = I_cascode / (ID/W) | pfet L 2 um, gm/ID 14, tt |
@@ -23,96 +23,109 @@ The table is the printout of `python3 -m geometrysizer design` (run on 2026-12-2
 | ncas_res | 2e+04 Ohm | R = V_DS(sink) / I_b | V_DS(sink) 0.2 V |
 | nout W | 89.4 um | W = I_out / (ID/W), moderate inversion keeps o1 low at 1.08 V | nfet L 0.35 um, gm/ID 16, VGS 0.612 V, tt |
 | pout W | 184.6 um | W = I_out / (ID/W) | pfet L 0.35 um, gm/ID 10, tt |
-| class-AB mirror ratio | 17.5  | N = I_out / (2 I_b), the class-AB bias device is two NMOS units |  |
+| class-AB mirror ratio | 17.5 | N = I_out / (2 I_b), the class-AB bias device is two NMOS units | |
 | output stage gain | 4.429 V/V | A2 = (gm_n + gm_p Cab / (Cab + C_gs,p)) R_L, Cab drives the PMOS above 1/(2 pi Rab Cab) | R_L 500 Ohm a side, divider 0.93 |
-| common-mode output pole | 1.251e+09 Hz | f = (gm_n + gm_p Cab / (Cab + C_gs,p)) / (2 pi (C_L + C_gs,n)) |  |
-| steering gain K | 2  | K = 2 x 0.4 I_cascode / I_cm, from the steering range, and G_cm = K gm / 2 | native W 10 um, L 0.9 um, gm 0.166 mS at 10 uA |
+| common-mode output pole | 1.251e+09 Hz | f = (gm_n + gm_p Cab / (Cab + C_gs,p)) / (2 pi (C_L + C_gs,n)) | |
+| steering gain K | 2 | K = 2 x 0.4 I_cascode / I_cm, from the steering range, and G_cm = K gm / 2 | native W 10 um, L 0.9 um, gm 0.166 mS at 10 uA |
 | cm_cascode W | 10.87 um | W = (I_cm / 2) / (ID/W) | pfet L 0.35 um, gm/ID 12, tt |
 | Cc | 2.409e-13 F | Cc = G_cm / (2 pi f_cm) - C_par, so Cc follows the common-mode loop, the loop with the least margin | G_cm 0.166 mS, f_cm 60.0 MHz, C_par 200 fF |
-| Rz | 395.3 Ohm | Rz = max(1.5 / (gm_n + gm_p), the shortest body), so the zero lies in the left half-plane |  |
+| Rz | 395.3 Ohm | Rz = max(1.5 / (gm_n + gm_p), the shortest body), so the zero lies in the left half-plane | |
 | deg4 | 1261 Ohm | R = 2 (gm / Gm - 1) / gm, from Gm = gm / (1 + gm R/2) = 2 pi GBW C_eff (1 + A2) / A2, at least the shortest body | gm 0.995 mS, Gm wanted 0.611 mS, C_eff 441 fF |
 | GBW4 | 1.8e+08 Hz | GBW = Gm A2 / ((1 + A2) 2 pi C_eff) | target 180 MHz |
 | cdeg4 | 1.753e-12 F | C = 1 / (2 pi R 2 f_c), the zero at twice the crossover, at most 4 pF | f_c 36.0 MHz |
-| deg13 | 395.3 Ohm | R = 2 (gm / Gm - 1) / gm, from Gm = gm / (1 + gm R/2) = 2 pi GBW C_eff (1 + A2) / A2, at least the shortest body | gm 0.995 mS, Gm wanted 2.038 mS, C_eff 441 fF |
-| GBW13 | 2.448e+08 Hz | GBW = Gm A2 / ((1 + A2) 2 pi C_eff) | target 600 MHz |
-| cdeg13 | 4e-12 F | C = 1 / (2 pi R 2 f_c), the zero at twice the crossover, at most 4 pF | f_c 17.4 MHz |
+| deg13 | 101.6 Ohm | R = 2 (gm / Gm - 1) / gm, from Gm = gm / (1 + gm R/2) = 2 pi GBW C_eff (1 + A2) / A2, at least the shortest body | gm 0.995 mS, Gm wanted 2.038 mS, C_eff 441 fF |
+| GBW13 | 2.788e+08 Hz | GBW = Gm A2 / ((1 + A2) 2 pi C_eff) | target 600 MHz |
+| cdeg13 | 4e-12 F | C = 1 / (2 pi R 2 f_c), the zero at twice the crossover, at most 4 pF | f_c 19.9 MHz |
 | tail W | 53.02 um | W = n W_unit ID/W(VDS = VGS) / ID/W(VDS = 0.42 V) | nfet L 2 um, VGS 0.566 V, tt |
-| tail arrangement | 0.486  | common tails: the tail term R4/2 sigma(dI) = 0.95 mV adds 48.6% to the pair's 0.86 mV; a common tail drops 32 mV | 40 mismatch samples at tt, sigma(dI) 1.506 uA |
+| tail arrangement | 0.486 | common tails: the tail term R4/2 sigma(dI) = 0.95 mV adds 48.6% to the pair's 0.86 mV; a common tail drops 32 mV | 40 mismatch samples at tt, sigma(dI) 1.506 uA |
 | sink | 3 I_b | I_sink = I_cascode - K I_cm / 2, the rest of the NMOS current is steered | steered 20.0 uA at balance |
 | steering W | 6.005 um | W = K W_diode ID/W(VDS = VGS) / ID/W(VDS = 0.2 V) | nfet L 0.5 um, gm/ID 14, K 2.00, tt |
-| Rf13 units | 54  | the even count that keeps the gain nearest 22.31 dB at 55 dB and 50 dB open-loop gain | 22.39 and 22.22 dB |
+| Rf13 units | 54 | the even count that keeps the gain nearest 22.31 dB at 55 dB and 50 dB open-loop gain | 22.39 and 22.22 dB |
 
-The bias current is 10 uA by design. An operating-point run of the generated netlist at tt, made outside the benches, reads 8.9 uA from the beta multiplier and 357 uA a side in the output stage (191 uA at sf_cold). The first stage runs 50 uA in each pair device and 50 uA in each cascode branch by design.
+The bias current is 10 uA by design. An operating-point run of the generated netlist at tt, made outside the benches, reads 8.9 uA from the beta multiplier and 357 uA a side in the output stage (191 uA at sf_cold and 726 uA at fs_hot).
 
 Where the first sizing departs from the targets of the geometrysizer architecture (section Targets), the reason is given here:
 
 | Target | Architecture | First sizing | Reason |
 |---|---|---|---|
-| GBW, gain 4 | 250 MHz | 180 MHz | The gain-4 closed-loop response already peaks by 3.2 dB at fs_hot with 180 MHz, and the bandwidth at sf_cold is 41.5 MHz. |
-| GBW, gain 13.04 | 600 MHz | 245 MHz by the equation | At 50 uA the native pair reaches about 1 mS, and 600 MHz would need 2 mS. bw_g13 holds with 1.3 MHz to spare at sf_cold. |
-| common-mode crossover | 4.4 dB below the first cut's | 60 MHz, 2.4 dB below the first cut's 79 MHz | The short steering mirror (L 0.5 um) moves the common-mode loop's second pole far above the first cut's. |
-| Cc | set by the differential loop | set by the common-mode loop | Once the parasitic capacitance at o1 is counted, the common-mode loop is the one with the least margin. |
-| tail arrangement | chosen by a stated figure | common tail | The 40-sample mismatch run prints a tail term of 0.95 mV against the pair's 0.86 mV for split tails. |
+| GBW, gain 4 | 250 MHz | 180 MHz | With 180 MHz the gain-4 response already peaks by 3.2 dB at fs_hot, and the bandwidth at sf_cold is 41.6 MHz. |
+| GBW, gain 13.04 | 600 MHz | 279 MHz by the equation | At 50 uA the native pair reaches about 1 mS, and 600 MHz would need 2 mS. bw_g13 keeps 3.7 MHz to spare at every setting. |
+| common-mode crossover | 4.4 dB below the first cut's | 60 MHz, 2.4 dB below the first cut's 79 MHz | The short steering mirror (L 0.5 um) puts the common-mode loop's second pole far above the first cut's. |
+| Cc | set by the differential loop | set by the common-mode loop | Once the capacitance at o1 beside Cc is counted, the common-mode loop has the least margin. |
+| tail arrangement | chosen by a stated figure | common tail | The 40-sample mismatch run gives a split-tail term of 0.95 mV against the pair's own 0.86 mV. The common tail costs 32 mV at the gain-4 sources. |
+| degeneration | res_high_po units | res_high_po_5p73 bodies | Half of the gain-13.04 resistor a side is shorter than the narrow model's shortest body, and with two shortest narrow bodies bw_g13 fell to 9.81 MHz at sf, -40 C, 1.08 V. |
 
-Two constants of the equations come from AC runs of a Middlebrook voltage injection, made outside the project's benches while the loop bench does not exist yet. The first is the first cut's common-mode crossover at Cc 0.15 pF, 78.3 and 80.0 MHz in the two gains. The second is the capacitance at o1 beside Cc, 0.2 pF, which is missing from the tables because their cgd and cdd hold only the intrinsic charges. On the same probe the first sizing read a differential phase margin of 63 and 80 deg and a common-mode margin of 62 and 61 deg at tt, and 50 and 74 deg and 63 and 61 deg at fs_hot. These probe figures are not a run of the project, and the loop bench must confirm them.
+Two constants of the equations come from AC runs of a Middlebrook voltage injection at the amplifier inputs and at cms. These were made outside the project's benches, because the loop bench does not exist yet. The first is the first cut's common-mode crossover at Cc 0.15 pF, 78.3 and 80.0 MHz in the two gains. The second is the capacitance at o1 beside Cc, 0.2 pF, which the tables leave out because their cgd and cdd hold only the intrinsic charges. On the same probe the first sizing reads these margins. They are not a run of the project, and the loop bench must confirm them.
+
+| Setting | Differential, gain 4 | Differential, gain 13.04 | Common mode, gain 4 | Common mode, gain 13.04 |
+|---|---|---|---|---|
+| tt | 63 deg at 28.6 MHz | 72 deg at 15.0 MHz | 62 deg at 58.8 MHz | 60 deg at 61.0 MHz |
+| fs_hot | 50 deg at 36.3 MHz | 64 deg at 20.0 MHz | 63 deg at 69.6 MHz | 61 deg at 72.2 MHz |
+| ff_cold | 60 deg at 37.6 MHz | 71 deg at 19.8 MHz | 58 deg at 75.3 MHz | 56 deg at 78.1 MHz |
 
 ## Changes against the first cut
 
-Each change below was found on a run of the tool's netlist and is kept because the run showed its effect.
+Each change below was found on a run of the tool's netlist, and the run showed its effect.
 
 | Change | Reason |
 |---|---|
-| The start-up device pulls vb_p towards ground instead of joining vb_p to vb_n | Joining them needs one PMOS and one NMOS gate voltage in series, which sf at -40 C and 1.08 V does not have, so the first cut stayed off there. |
-| The NMOS bias pulls of the fold and PMOS cascode lines are cascoded | Their drains followed the fold bias voltage, which made the fold current 3 to 8 percent high against the sinks. |
+| The start-up device pulls vb_p towards ground instead of joining vb_p to vb_n | Joining them needs a PMOS and an NMOS gate voltage in series, which sf at -40 C and 1.08 V does not have. The first cut stayed off there. |
+| The NMOS pulls of the fold and PMOS cascode bias lines are cascoded | Their drains followed the fold bias voltage, which made the fold current 3 to 8 percent high against the sinks and pulled the output common mode off by up to 90 mV. |
 | Tails, sinks and the class-AB bias devices are 2 um long at gm/ID 14 | At fs_hot the first cut's tails ran in triode and drew 16 percent less than their mirror. |
 | The common-mode sense device works into a folded node near vdd, through a short PMOS cascode | With its drain on the steering diode, the native pair, which conducts at zero VGS, held the block with its outputs at vdd at sf_cold and at 1.32 V. |
 | The feedback switches are 0.9 um long | At L 0.5 um the off switch (VGS = -VDD/2) leaked enough at 125 C and 1.08 V to take 1.9 dB off gain 13.04. |
 | Rin is four units of 0.5 kOhm and Rf13 54 units | The finer unit lets the trim centre gain 13.04 between the open-loop gains of 55 and 50 dB. |
 
+## Start-up at -40 C and 1.08 V
+
+`tests/test_first_sizing.py` ramps vdd from 0 V to 1.08 V in 1 us with every node at 0 V, at ss, sf and fs at -40 C in both gains. At 11 us vb_n lies within 1 mV of its operating point and the output common mode within 27 mV of VDD/2 at each of the six runs. The supply current is then within 4.1 percent of its operating point at ss and 3.3 percent at sf, and reaches 0.2 percent only near 40 us, because the gate of each PMOS output device settles through Rab. A copy whose start-up device is held off stays at 5 uA, so the ramp does catch a dead start-up.
+
 ## Corners and crossings
 
 This section is written by `geometrysizer crossings` and was made by `geometrysizer crossings design/sizes.json --jobs 6 --runs build/runs/crossings --report build/crossings.md` on 2026-12-21.
 
-Each figure is judged against its row of the limits file, and the output common mode against
-the design target of VDD/2 within 50 mV. A value marked (miss) is past its limit or
-target. Where a gain gives its own value, gain 4 comes first. A bench that did not give its
-figures is shown as failed, with its message in the verdict.
+Each figure is judged against its row of the limits file, and the output common mode
+against the design target of VDD/2 within 50 mV. A value marked (miss) is past
+its limit or target. Where a gain gives its own value, gain 4 comes first. A bench that did
+not give its figures is shown as failed, with its message in the verdict.
 
 | Setting | Process, supply, temperature, passives | gain_g4, 11.54 to 12.54 dB | gain_g13, 21.81 to 22.81 dB | bw_g4, at least 30 MHz | bw_g13, at least 10 MHz | idd, at most 2.5 mA | vcm_out_v, VDD/2 within 50 mV (target) | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt, 1.2 V, 27 C, nominal passives | 12.075 | 22.491 | 68.48 | 18.19 | 1.021 / 1.021 | 0.612 / 0.613 | pass |
-| ss_hot | ss, 1.2 V, 125 C, res high, cap high | 12.080 | 22.468 | 55.22 | 13.79 | 1.143 / 1.143 | 0.599 / 0.600 | pass |
-| ff_cold | ff, 1.2 V, -40 C, res low, cap low | 12.072 | 22.512 | 89.13 | 25.16 | 1.021 / 1.021 | 0.622 / 0.622 | pass |
-| sf_cold | sf, 1.2 V, -40 C, res high, cap high | 12.015 | 22.421 | 41.49 | 11.32 | 0.586 / 0.586 | 0.619 / 0.619 | pass |
-| fs_hot | fs, 1.2 V, 125 C, res low, cap low | 12.107 | 22.450 | 86.47 | 30.21 | 1.958 / 1.961 | 0.577 / 0.578 | pass |
-| tt_1v08 | tt, 1.08 V, 27 C, nominal passives | 12.067 | 22.451 | 62.60 | 16.39 | 0.937 / 0.936 | 0.554 / 0.554 | pass |
-| ss_cold_1v08 | ss, 1.08 V, -40 C, res high, cap high | 12.019 | 22.374 | 34.52 | 9.85 (miss) | 0.535 / 0.534 | 0.564 / 0.564 | miss: bw_g13 |
-| sf_cold_1v08 | sf, 1.08 V, -40 C, res high, cap high | 11.997 | 22.366 | 33.92 | 9.81 (miss) | 0.518 / 0.518 | 0.562 / 0.562 | miss: bw_g13 |
-| fs_cold_1v08 | fs, 1.08 V, -40 C, res low, cap low | 12.088 | 22.464 | 79.70 | 21.92 | 0.948 / 0.948 | 0.566 / 0.566 | pass |
-| sf_hot_1v08 | sf, 1.08 V, 125 C, res high, cap high | 12.047 | 22.416 | 50.88 | 13.86 | 1.047 / 1.047 | 0.542 / 0.542 | pass |
-| ff_hot_1v08 | ff, 1.08 V, 125 C, res low, cap low | 12.059 | 22.371 | 80.50 | 26.14 | 1.740 / 1.741 | 0.536 / 0.537 | pass |
-| tt_1v32 | tt, 1.32 V, 27 C, nominal passives | 12.077 | 22.511 | 73.78 | 20.00 | 1.107 / 1.106 | 0.670 / 0.671 | pass |
-| ff_cold_1v32 | ff, 1.32 V, -40 C, res low, cap low | 12.073 | 22.530 | 96.22 | 28.23 | 1.122 / 1.122 | 0.680 / 0.680 | pass |
-| fs_hot_1v32 | fs, 1.32 V, 125 C, res low, cap low | 12.127 | 22.522 | 90.75 | 33.25 | 2.064 / 2.067 | 0.636 / 0.637 | pass |
-| sf_cold_1v32 | sf, 1.32 V, -40 C, res high, cap high | 12.025 | 22.457 | 49.33 | 12.82 | 0.656 / 0.656 | 0.676 / 0.677 | pass |
-| ss_hot_1v32 | ss, 1.32 V, 125 C, res high, cap high | 12.083 | 22.492 | 59.25 | 15.00 | 1.219 / 1.219 | 0.658 / 0.658 | pass |
+| tt | tt, 1.2 V, 27 C, nominal passives | 12.075 | 22.518 | 68.49 | 28.11 | 1.021 / 1.020 | 0.612 / 0.613 | pass |
+| ss_hot | ss, 1.2 V, 125 C, res high, cap high | 12.079 | 22.501 | 55.01 | 22.80 | 1.143 / 1.142 | 0.599 / 0.600 | pass |
+| ff_cold | ff, 1.2 V, -40 C, res low, cap low | 12.072 | 22.535 | 89.33 | 38.61 | 1.021 / 1.021 | 0.622 / 0.623 | pass |
+| sf_cold | sf, 1.2 V, -40 C, res high, cap high | 12.015 | 22.459 | 41.60 | 16.32 | 0.586 / 0.586 | 0.619 / 0.620 | pass |
+| fs_hot | fs, 1.2 V, 125 C, res low, cap low | 12.106 | 22.488 | 86.44 | 44.06 | 1.958 / 1.960 | 0.577 / 0.579 | pass |
+| tt_1v08 | tt, 1.08 V, 27 C, nominal passives | 12.067 | 22.485 | 62.61 | 24.92 | 0.937 / 0.936 | 0.554 / 0.555 | pass |
+| ss_cold_1v08 | ss, 1.08 V, -40 C, res high, cap high | 12.019 | 22.420 | 34.48 | 13.68 | 0.535 / 0.534 | 0.564 / 0.565 | pass |
+| sf_cold_1v08 | sf, 1.08 V, -40 C, res high, cap high | 11.998 | 22.412 | 34.00 | 13.67 | 0.518 / 0.518 | 0.562 / 0.562 | pass |
+| fs_cold_1v08 | fs, 1.08 V, -40 C, res low, cap low | 12.088 | 22.497 | 79.88 | 33.06 | 0.948 / 0.948 | 0.566 / 0.567 | pass |
+| sf_hot_1v08 | sf, 1.08 V, 125 C, res high, cap high | 12.046 | 22.458 | 50.72 | 21.60 | 1.047 / 1.047 | 0.542 / 0.543 | pass |
+| ff_hot_1v08 | ff, 1.08 V, 125 C, res low, cap low | 12.059 | 22.421 | 80.49 | 39.14 | 1.740 / 1.740 | 0.536 / 0.537 | pass |
+| tt_1v32 | tt, 1.32 V, 27 C, nominal passives | 12.077 | 22.535 | 73.79 | 31.18 | 1.107 / 1.106 | 0.670 / 0.671 | pass |
+| ff_cold_1v32 | ff, 1.32 V, -40 C, res low, cap low | 12.073 | 22.550 | 96.39 | 43.39 | 1.122 / 1.122 | 0.680 / 0.681 | pass |
+| fs_hot_1v32 | fs, 1.32 V, 125 C, res low, cap low | 12.127 | 22.548 | 90.72 | 47.30 | 2.064 / 2.066 | 0.636 / 0.638 | pass |
+| sf_cold_1v32 | sf, 1.32 V, -40 C, res high, cap high | 12.025 | 22.489 | 49.43 | 19.06 | 0.656 / 0.656 | 0.676 / 0.677 | pass |
+| ss_hot_1v32 | ss, 1.32 V, 125 C, res high, cap high | 12.082 | 22.522 | 59.09 | 23.68 | 1.219 / 1.219 | 0.658 / 0.659 | pass |
 
 The worst of the five corners in each row is the one with the least margin to the nearer limit.
 A failed bench is the worst of all.
 
 | Row | Limit | Worst corner | Value | Margin |
 |---|---|---|---|---|
-| gain_g4 | 11.54 to 12.54 dB | fs_hot | 12.107 | 0.433 dB |
-| gain_g13 | 21.81 to 22.81 dB | ff_cold | 22.512 | 0.298 dB |
-| bw_g4 | at least 30 MHz | sf_cold | 41.49 | 11.49 MHz |
-| bw_g13 | at least 10 MHz | sf_cold | 11.32 | 1.32 MHz |
-| idd | at most 2.5 mA | fs_hot | 1.961 (gain 13.04) | 0.539 mA |
+| gain_g4 | 11.54 to 12.54 dB | fs_hot | 12.106 | 0.434 dB |
+| gain_g13 | 21.81 to 22.81 dB | ff_cold | 22.535 | 0.275 dB |
+| bw_g4 | at least 30 MHz | sf_cold | 41.60 | 11.60 MHz |
+| bw_g13 | at least 10 MHz | sf_cold | 16.32 | 6.32 MHz |
+| idd | at most 2.5 mA | fs_hot | 1.960 (gain 13.04) | 0.540 mA |
 | vcm_out_v | VDD/2 within 50 mV (target) | fs_hot | 0.577 (gain 4) | 0.027 V |
 
-## Misses
+signoff run signoff/line_driver.toml on the same netlists gives the same worst corners and values for the gain, bw and idd rows on the schematic.
 
-- bw_g13 is 9.85 MHz at ss, -40 C, 1.08 V and 9.81 MHz at sf, -40 C, 1.08 V, under the 10 MHz limit. The five corners hold, the least being 11.32 MHz at sf_cold. The half resistors of the common tail are each the shortest body, so gain 13.04 has 0.79 kOhm in all, and its Gm falls by about 14 percent.
-- The gain-4 response peaks by 3.2 dB at fs_hot and by 3.7 dB at fs, 125 C, 1.32 V. These peaks come from AC runs of the generated netlist outside the benches, because the closed bench prints no peak. The phase-margin rows are judged by the loop bench, which is not built yet.
-- The output quiescent current (357 uA a side at tt, 191 uA at sf_cold, from the same operating-point run) is inside the target of 300 to 400 uA at tt. The offset rule of the geometrysizer architecture (section Headroom) is not checked yet, because the offset bench does not exist.
-- The open-loop gain targets (55 dB at tt, 50 dB at 1.08 V) are not measured directly. The gains of 22.37 dB and more in gain 13.04 at every setting put the loop gain above the level that the trim assumes.
-- The supply current is 1.96 mA at fs_hot, under the 2.0 mA target, and 2.07 mA at fs, 125 C, 1.32 V.
+## Misses and open points
+
+- The gain-4 response peaks by 3.2 dB at fs_hot, 3.7 dB at fs, 125 C, 1.32 V and 2.5 dB at ff, 125 C, 1.08 V. These peaks come from AC runs of the generated netlist outside the benches, because the closed bench prints no peak. The phase-margin rows are judged by the loop bench, which is not built yet.
+- The supply current settles more slowly than the start-up bench's 2 percent band allows at ss and sf, -40 C, 1.08 V (see Start-up). That band is the start-up row's, which is not judged yet, and the five corners have not been ramped.
+- The open-loop gain targets (55 dB at tt, 50 dB at 1.08 V) are not measured directly. Gain 13.04 reads at least 22.41 dB at every setting, so the loop gain stays above the level that the trim assumes.
+- The output quiescent current is inside its target of 300 to 400 uA a side at tt. The offset rule of the geometrysizer architecture (section Headroom) is not checked yet, because the offset bench does not exist.
+- The supply current is 1.96 mA at fs_hot, under the 2.0 mA target, and 2.07 mA at fs, 125 C, 1.32 V, which no target names.
