@@ -1,13 +1,10 @@
 """Gain at 100 kHz and -3 dB bandwidth of each gain, from the files that closed.sp wrote."""
 
 import math
-import os
 import sys
-from pathlib import Path
 
-from working_point import DataError, read_point, read_table, working_point_problem
+from working_point import GAINS, POINT, DataError, read_point, read_table, run_folder, working_point_problem
 
-GAINS = {"g4": "gain 4", "g13": "gain 13.04"}
 REFERENCE_HZ = 1e5
 DROP_DB = 3.0
 
@@ -70,17 +67,12 @@ def bandwidth(response):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("closed_post: SIGNOFF_DIR is not set, so there is no run folder to read", file=sys.stderr)
-        return 1
-    folder = Path(folder)
-
     # every file is read before any figure is printed
     try:
+        folder = run_folder()
         data = {
             gain: (
-                read_point(folder / f"closed_{gain}_op.txt", ("vcm_out_v", "supply_v", "idd_a")),
+                read_point(folder / f"closed_{gain}_op.txt", POINT),
                 read_response(folder / f"closed_{gain}_ac.txt"),
             )
             for gain in GAINS

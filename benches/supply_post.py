@@ -1,24 +1,14 @@
 """Quiescent supply current of each gain, from the files that supply.sp wrote."""
 
-import os
 import sys
-from pathlib import Path
 
-from working_point import DataError, read_point, working_point_problem
-
-GAINS = {"g4": "gain 4", "g13": "gain 13.04"}
-NAMES = ("vcm_out_v", "supply_v", "idd_a")
+from working_point import GAINS, POINT, DataError, read_point, run_folder, working_point_problem
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("supply_post: SIGNOFF_DIR is not set, so there is no run folder to read", file=sys.stderr)
-        return 1
-    folder = Path(folder)
-
     try:
-        points = {gain: read_point(folder / f"supply_{gain}_op.txt", NAMES) for gain in GAINS}
+        folder = run_folder()
+        points = {gain: read_point(folder / f"supply_{gain}_op.txt", POINT) for gain in GAINS}
     except DataError as error:
         print(f"supply_post: {error}", file=sys.stderr)
         return 1

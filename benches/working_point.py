@@ -1,6 +1,12 @@
 """Readers of the files that the bench decks write, and the working-point rule of the closed and supply posts."""
 
 import math
+import os
+from pathlib import Path
+
+GAINS = {"g4": "gain 4", "g13": "gain 13.04"}
+# the operating point that both decks write for each gain
+POINT = ("vcm_out_v", "supply_v", "idd_a")
 
 # A block whose outputs rest further than this from VDD/2 is not at its working point. The
 # common-mode loop of a working block holds its outputs well inside it at every corner.
@@ -13,6 +19,13 @@ MIN_SUPPLY_CURRENT_A = 0.3e-3
 
 class DataError(Exception):
     pass
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise DataError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    return Path(folder)
 
 
 def read_table(path):

@@ -5,7 +5,6 @@ import math
 import shlex
 import shutil
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -128,11 +127,9 @@ def read_rows(path=LIMITS, names=ROWS):
     """The rows of the limits file that the study judges, in the order of names."""
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CrossingsError(f"{path}: cannot read the limits file ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CrossingsError(f"{path}: not valid TOML ({error})") from None
+        data = kit.read_limits(path)
+    except kit.KitError as error:
+        raise CrossingsError(str(error)) from None
     specs = data.get("spec")
     if not isinstance(specs, list) or not all(isinstance(spec, dict) for spec in specs):
         raise CrossingsError(f"{path}: no [[spec]] rows")

@@ -109,44 +109,36 @@ def passive_constants(corner, folder):
     return constants
 
 
-def solve_vgs(table, length, gm_id, vds, vsb=0.0):
-    """The gate voltage at which the device has the given gm/ID, by bisection; gm/ID falls as vgs rises."""
+def bisect_vgs(table, length, quantity, target, vds, vsb, what):
+    """The gate voltage at which quantity, rising or falling with vgs, equals target."""
     low, high = float(table.vgs[0]), float(table.vgs[-1])
-    reach = (table.lookup(length, high, vds, vsb)["gm_id"], table.lookup(length, low, vds, vsb)["gm_id"])
-    if not reach[0] <= gm_id <= reach[1]:
+    ends = (table.lookup(length, low, vds, vsb)[quantity], table.lookup(length, high, vds, vsb)[quantity])
+    rising = ends[1] > ends[0]
+    if not min(ends) <= target <= max(ends):
         raise DesignError(
-            f"{table.device.name} L={length:g} um cannot reach gm/ID = {gm_id:g} /V at {table.corner.name}"
-            f" (the table spans {reach[0]:.3g} to {reach[1]:.3g} /V)"
+            f"{table.device.name} L={length:g} um cannot {what} at {table.corner.name}"
+            f" (the table spans {min(ends):.3g} to {max(ends):.3g})"
         )
     for _ in range(50):
         middle = (low + high) / 2
-        if table.lookup(length, middle, vds, vsb)["gm_id"] > gm_id:
+        if (table.lookup(length, middle, vds, vsb)[quantity] < target) == rising:
             low = middle
         else:
             high = middle
-    point = table.lookup(length, low, vds, vsb)
-    point["vgs"] = low
+    vgs = high if rising else low
+    point = table.lookup(length, vgs, vds, vsb)
+    point["vgs"] = vgs
     return point
+
+
+def solve_vgs(table, length, gm_id, vds, vsb=0.0):
+    """The gate voltage at which the device has the given gm/ID, which falls as vgs rises."""
+    return bisect_vgs(table, length, "gm_id", gm_id, vds, vsb, f"reach gm/ID = {gm_id:g} /V")
 
 
 def solve_vgs_for_density(table, length, density, vds, vsb=0.0):
     """The gate voltage at which the device carries density amperes per um."""
-    low, high = float(table.vgs[0]), float(table.vgs[-1])
-    reach = (table.lookup(length, low, vds, vsb)["id_w"], table.lookup(length, high, vds, vsb)["id_w"])
-    if not reach[0] <= density <= reach[1]:
-        raise DesignError(
-            f"{table.device.name} L={length:g} um cannot carry {density:.4g} A/um at {table.corner.name}"
-            f" (the table spans {reach[0]:.3g} to {reach[1]:.3g} A/um)"
-        )
-    for _ in range(50):
-        middle = (low + high) / 2
-        if table.lookup(length, middle, vds, vsb)["id_w"] < density:
-            low = middle
-        else:
-            high = middle
-    point = table.lookup(length, high, vds, vsb)
-    point["vgs"] = high
-    return point
+    return bisect_vgs(table, length, "id_w", density, vds, vsb, f"carry {density:.4g} A/um")
 
 
 MISMATCH_SEEDS = tuple(range(1, 41))

@@ -131,15 +131,19 @@ def passives(include, corner):
     )
 
 
-def corners_from_limits(path):
-    """The corners of a limits file, in its order."""
+def read_limits(path):
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except OSError as error:
         raise KitError(f"{path}: cannot read the limits file ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise KitError(f"{path}: not valid TOML ({error})") from None
+
+
+def corners_from_limits(path):
+    """The corners of a limits file, in its order."""
+    data = read_limits(path)
     entries = data.get("corner")
     if not isinstance(entries, list) or not entries:
         raise KitError(f"{path}: no [[corner]] entries")
