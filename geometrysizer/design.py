@@ -43,6 +43,8 @@ RAB_OHM = 500e3
 FIRST_CUT_CC_F = 0.15e-12
 # the first cut's common-mode path: native pair W 10 um, L 0.9 um at 9.2 uA a device, steering gain 2
 CC_MIN_F = 50e-15
+# the NMOS share of the 0.3 mA signal peak at 5 MHz, where Cab drives the PMOS as well
+SIGNAL_SHARE_A = 150e-6
 # two MIM halves of 2 pF each are the most the degeneration capacitor is given
 DEGENERATION_C_MAX_F = 4e-12
 # Common-mode crossover of the first cut with Cc at 0.15 pF, 78.3 MHz in gain 4 and 80.0 MHz in gain
@@ -420,6 +422,9 @@ class Designer:
         capacitors["ref_cap"] = capacitor(2e-12, self.constants)
 
         network, array = self.network(pairs)
+        self.open_loop_gain(pairs, fold, pcas, ncas, nout, w_fold, w_pcas, w_ncas, w_nout, w_nmos_unit, sink_ratio, w_steer)
+        self.offset_rule(array)
+        self.headroom(nout, w_nout, w_pcas, w_ncas, w_diode)
         amp = {"tail": pairs["tail"], "devices": devices, "resistors": resistors, "capacitors": capacitors}
         return {
             "source": f"written by '{GENERATOR}' from the targets and the gm/ID tables; edit the tool, not this file",
@@ -483,7 +488,7 @@ class Designer:
         # Split tails put their current difference through the degeneration resistor, R/2 of it
         # on each side, and a common tail does not but drops I R/2 at each source. The common tail
         # is taken when the tail term adds more than a tenth to the pair's own offset.
-        sigma_tail, sigma_pair = mismatch_spread(
+        self.sigma_tail, self.sigma_pair = sigma_tail, sigma_pair = mismatch_spread(
             self.corners["tt"], self.runs / "mismatch", unit["w_um"] * tail_ratio, tail_count, vgs, sizes["w_g13_um"], current
         )
         r4 = values["4"][0]
@@ -512,6 +517,75 @@ class Designer:
             capacitors[f"cdeg{gain}_p"] = capacitors[f"cdeg{gain}_n"] = capacitor(c / 2, self.constants)
         fingers = 4 * round(sizes["w_g13_um"] / finger)
         sizes["rows"] = next(rows for rows in (4, 2, 6, 8) if fingers % rows == 0 and (fingers // rows) % 2 == 0)
+
+    def open_loop_gain(self, pairs, fold, pcas, ncas, nout, w_fold, w_pcas, w_ncas, w_nout, w_unit, sink_ratio, w_steer):
+        """DC open-loop gain in gain 13.04 from the conductances of the folded cascode and the output device at tt."""
+        nfet, native = self.table("nfet_01v8_lvt"), self.table("nfet_03v3_nvt")
+        per_um = 1.0 / gmid.DEVICES["nfet_01v8_lvt"].w_um
+        native_per_um = 1.0 / gmid.DEVICES["nfet_03v3_nvt"].w_um
+        width = pairs["sizes"]["w_g13_um"]
+        pair = native.lookup(0.9, solve_vgs_for_density(native, 0.9, pairs["current"] / width, 0.4, 0.4)["vgs"], 0.4, 0.4)
+        g_pair = pair["gds"] * width * native_per_um
+        g_fold = fold["gds"] * w_fold * per_um
+        up = pcas["gm"] / pcas["gds"] / (g_fold + g_pair)
+        sink = solve_vgs_for_density(nfet, 2.0, TARGETS["bias_current_a"] / w_unit, 0.2)
+        steer = solve_vgs(nfet, 0.5, 14.0, 0.2)
+        g_sink = sink["gds"] * w_unit * sink_ratio * per_um + steer["gds"] * w_steer * per_um
+        down = ncas["gm"] / ncas["gds"] / g_sink
+        r_o1 = parallel(up, down)
+        g_out = nout["gds"] * w_nout * per_um
+        stage2 = nout["gm"] * w_nout * per_um * parallel(LOAD_OHM, 1.0 / g_out)
+        gm13 = pairs["gm13_device"]
+        gain = gm13 * r_o1 * stage2
+        self.note(
+            "open-loop gain, DC",
+            20 * math.log10(gain),
+            "dB",
+            "A0 = gm13 (R_up || R_down) gm_n (R_L || r_o,n), R_up = gm/gds(pcas) / (gds_fold + gds_pair), R_down = gm/gds(ncas) / (gds_sink + gds_steer)",
+            f"R_up {up / 1e3:.0f} kOhm, R_down {down / 1e3:.0f} kOhm, second stage {stage2:.2f} V/V, tt, target {TARGETS['open_loop_db']:g} dB",
+        )
+
+    def offset_rule(self, array):
+        """The output current at sf_cold against the 3-sigma offset current plus the NMOS share of the signal peak."""
+        ratio = array["units"]["rf13"] / array["units"]["rin"]
+        offset = 3 * self.sigma_pair * (1 + ratio)
+        needed = offset / (2 * LOAD_OHM) + SIGNAL_SHARE_A
+        available = TARGETS["sf_cold_bias_factor"] * TARGETS["output_current_a"]
+        self.note(
+            "offset rule at sf_cold",
+            available - needed,
+            "A",
+            "spare = 0.69 I_out - (3 sigma_pair (1 + Rf13 / Rin) / 1 kOhm + 150 uA), counting the pair's own mismatch only",
+            f"3-sigma output offset {offset * 1e3:.1f} mV in gain 13.04, {needed * 1e6:.0f} uA needed, {available * 1e6:.0f} uA by the bias factor",
+        )
+
+    def headroom(self, nout, w_nout, w_pcas, w_ncas, w_diode):
+        """The narrow branches at sf_cold and 1.08 V, from the sf_cold tables at 0.69 of the tt currents."""
+        factor, supply = TARGETS["sf_cold_bias_factor"], SUPPLY_LOW
+        nfet, pfet = self.table("nfet_01v8_lvt", "sf_cold"), self.table("pfet_01v8_lvt", "sf_cold")
+        output = solve_vgs_for_density(nfet, 0.35, factor * TARGETS["output_current_a"] / w_nout, 0.5)
+        pcas = solve_vgs_for_density(pfet, 2.0, factor * TARGETS["cascode_current_a"] / w_pcas, 0.3)
+        ncas = solve_vgs_for_density(nfet, 0.5, factor * TARGETS["cascode_current_a"] / w_ncas, 0.3)
+        wide = solve_vgs_for_density(nfet, 2.0, factor * TARGETS["bias_current_a"] / (4 * w_diode), 0.3)
+        # the fold and sink keep V_R of their bias resistors, which scales with the current and the resistor
+        margin = 0.2 * factor * 1.15
+        upper = supply - margin - pcas["vdsat"] - output["vgs"]
+        lower = output["vgs"] - margin - ncas["vdsat"]
+        self.note(
+            "o1 window at sf_cold, 1.08 V",
+            min(upper, lower),
+            "V",
+            "o1 = VGS,nout; spare above = VDD - V_R - VDS,sat(pcas) - o1, below = o1 - V_R - VDS,sat(ncas)",
+            f"o1 {output['vgs']:.3f} V, spare above {upper:.3f} V and below {lower:.3f} V",
+        )
+        branch = TARGETS["pmos_diode_vsg_sf_cold_v"] + wide["vdsat"] + 0.05
+        self.note(
+            "bias branch at sf_cold, 1.08 V",
+            supply - branch,
+            "V",
+            "spare = VDD - VSG(PMOS diode) - VDS,sat(beta_wide) - V_R, V_R about 50 mV",
+            f"VSG {TARGETS['pmos_diode_vsg_sf_cold_v']} V, VDS,sat {wide['vdsat']:.3f} V",
+        )
 
     def output_stage(self, nfet, pfet, w_nout, w_pout, current):
         """Gain, transconductance and the capacitances that the output devices put on o1 and across Cc."""

@@ -41,6 +41,10 @@ The table is the printout of `python3 -m geometrysizer design` (2026-12-21, with
 | sink | 3 I_b | I_sink = I_cascode - K I_cm / 2, the rest of the NMOS current is steered | steered 20.0 uA at balance |
 | steering W | 6.005 um | W = K W_diode ID/W(VDS = VGS) / ID/W(VDS = 0.2 V) | nfet L 0.5 um, gm/ID 14, K 2.00, tt |
 | Rf13 units | 54 | the even count that keeps the gain nearest 22.31 dB at 55 dB and 50 dB open-loop gain | 22.39 and 22.22 dB |
+| open-loop gain, DC | 60.44 dB | A0 = gm13 (R_up || R_down) gm_n (R_L || r_o,n), R_up = gm/gds(pcas) / (gds_fold + gds_pair), R_down = gm/gds(ncas) / (gds_sink + gds_steer) | R_up 485 kOhm, R_down 2048 kOhm, second stage 2.68 V/V, tt, target 55 dB |
+| offset rule at sf_cold | 5.392e-05 A | spare = 0.69 I_out - (3 sigma_pair (1 + Rf13 / Rin) / 1 kOhm + 150 uA), counting the pair's own mismatch only | 3-sigma output offset 37.6 mV in gain 13.04, 188 uA needed, 242 uA by the bias factor |
+| o1 window at sf_cold, 1.08 V | 0.2719 V | o1 = VGS,nout; spare above = VDD - V_R - VDS,sat(pcas) - o1, below = o1 - V_R - VDS,sat(ncas) | o1 0.587 V, spare above 0.272 V and below 0.345 V |
+| bias branch at sf_cold, 1.08 | V       0.21 6 V | spare = VDD - VSG(PMOS diode) - VDS,sat(beta_wide) - V_R, V_R about 50 mV | VSG 0.78 V, VDS,sat 0.035 V |
 
 The bias current is 10 uA by design. An operating-point run of the generated netlist at tt, made outside the benches, reads 8.9 uA from the beta multiplier and 357 uA a side in the output stage (191 uA at sf_cold and 726 uA at fs_hot).
 
@@ -126,6 +130,6 @@ signoff run signoff/line_driver.toml on the same netlists gives the same worst c
 
 - The gain-4 response peaks by 3.2 dB at fs_hot, 3.7 dB at fs, 125 C, 1.32 V and 2.5 dB at ff, 125 C, 1.08 V. These peaks come from AC runs of the generated netlist outside the benches, because the closed bench prints no peak. The phase-margin rows are judged by the loop bench, which is not built yet.
 - The supply current settles more slowly than the start-up bench's 2 percent band allows at ss and sf, -40 C, 1.08 V (see Start-up). That band is the start-up row's, which is not judged yet, and the five corners have not been ramped.
-- The open-loop gain targets (55 dB at tt, 50 dB at 1.08 V) are not measured directly. Gain 13.04 reads at least 22.41 dB at every setting, so the loop gain stays above the level that the trim assumes.
-- The output quiescent current is inside its target of 300 to 400 uA a side at tt. The offset rule of the geometrysizer architecture (section Headroom) is not checked yet, because the offset bench does not exist.
+- The open-loop gain is estimated at 60.4 dB at tt from the table conductances, and is not measured directly. Gain 13.04 reads at least 22.41 dB at every setting, against 22.61 dB for the ratio of 13.5, so the loop gain stays above the level that the trim assumes.
+- The offset rule of the geometrysizer architecture (section Headroom) holds on paper by 54 uA, counting only the pair's own mismatch. The operating-point run reads 191 uA a side at sf_cold, not the 242 uA that the bias factor of 0.69 gives, which leaves 3 uA. The offset bench and the HD3 run on mismatch samples at sf_cold must settle it.
 - The supply current is 1.96 mA at fs_hot, under the 2.0 mA target, and 2.07 mA at fs, 125 C, 1.32 V, which no target names.
