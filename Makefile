@@ -11,9 +11,9 @@ TABLES := build/gmid
 GMID_REPORT ?= doc/gmid_check.md
 TOOL := $(wildcard geometrysizer/*.py)
 
-.PHONY: signoff test venv netlists cells layout lock clean tables check-tables fixture performance design crossings
+.PHONY: signoff test venv netlists cells layout lock clean tables check-tables fixture performance design design-check crossings
 
-signoff: netlists layout
+signoff: netlists layout design-check
 	signoff run signoff/line_driver.toml
 
 test: venv
@@ -36,6 +36,10 @@ cells: netlists
 # the first sizing, from the targets and the gm/ID tables
 design: tables
 	$(PY) -m geometrysizer design --tables $(TABLES) --runs build/runs/design --out $(SIZES)
+
+# the sizing again into build/, which sign-off compares with the committed sizes file
+design-check: tables
+	$(PY) -m geometrysizer design --tables $(TABLES) --runs build/runs/design_check --out build/design/sizes.json
 
 # closed and supply benches at the corners and the range crossings
 crossings: venv

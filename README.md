@@ -40,6 +40,7 @@ The sizing tool composes each corner of the limits file from the kit's `libs.tec
 | `make fixture` | the small table that the tests read, `tests/cases/gmid_nfet_01v8_lvt_tt.npz` |
 | `make performance` | the runner's timings, `doc/performance.md` |
 | `make design` | the first sizing from the targets and the tables, `design/sizes.json` |
+| `make design-check` | the same sizing into `build/design/`, which sign-off compares with the committed file |
 | `make netlists` | every cell netlist from the sizes file, under `build/cells/` (`make cells` copies them into `cells/`) |
 | `make crossings` | the closed and supply benches at the five corners and at the range crossings, with their table |
 
