@@ -3,8 +3,9 @@ Benches
 
 The driver is judged by plain ngspice decks in ``benches/``, which signoff
 runs on the extracted cells at its corners and mismatch samples, and which the
-tool runs with its own corner header. None of these benches is built yet, and
-this document is the plan they will be built to.
+tool runs with its own corner header. The closed and supply benches are
+built. The others are not yet, and their sections give the plan they will be
+built to.
 
 Every deck has a title line, instantiates the cells by name, feeds them from
 ``{vdd}`` and prints its figures as ``name = value`` lines. Each run uses one
