@@ -16,6 +16,19 @@ each is given as the rule that the part and its benches must follow. The
 values that the rules leave to the benches are given in "Benches", in the
 section of each bench.
 
+"Design review of the plan" (section Review of the change after the bandwidth
+probe) then reviewed a change of the plan. Its four findings are rows 15 to 18,
+numbered as there.
+
+The first sizing changed the plan again (First sizing, sections Changes
+against the first cut and the table of departures from the targets). One
+reviewer, who had only the specification and the plan with that change,
+hunted for failing cases on copies of the generated netlists, outside the
+project's benches: a Tian probe of the loops, 40 mismatch samples at several
+settings, start-up transients and a sweep of 225 settings of process,
+temperature, supply and passives. Its findings are rows 19 to 27. The figures
+in those rows come from the reviewer's runs unless a row names another run.
+
 A cover that does not exist yet is marked "open:" and is named by the step of
 the work that builds it.
 
@@ -201,10 +214,13 @@ the work that builds it.
        1.08 V (the geometrysizer architecture, section Specification).
        Nothing runs the block between 1.2 and 1.32 V.
      - moderate
-     - Not built yet. The crossing study adds 1.32 V runs of every required
-       bench, at least at the process, temperature and passives of ff_cold,
-       fs_hot, sf_cold and ss_hot.
-     - open: the crossing study.
+     - The crossing study adds 1.32 V runs of every required bench, at least
+       at the process, temperature and passives of ff_cold, fs_hot, sf_cold
+       and ss_hot.
+     - ``geometrysizer crossings``: the closed and supply benches at 1.32 V
+       at tt, ff_cold, fs_hot, sf_cold and ss_hot meet their rows (First
+       sizing, section Corners and crossings). Open: the loop, HD3 and
+       start-up benches at 1.32 V.
    * - 14
      - The MTPR row has no signal level
      - The row states no output level, so a small signal passes it. Halving
@@ -217,6 +233,140 @@ the work that builds it.
        the level and prints it with the figure.
      - open: the MTPR bench, with a test that gives its post script a record
        at half the stated level, which it must refuse.
+   * - 15
+     - The offset rule cannot close inside the plan's targets
+     - With a 0.3 mA signal term even zero offset needs 435 uA a side at tt,
+       and gain 13.04 at fs_hot then draws about 2.03 mA.
+     - serious
+     - The rule counts the NMOS share of the peak, about 150 uA, plus the
+       3-sigma offset current at sf_cold.
+     - The first sizing prints the rule with the pair's own mismatch only
+       (First sizing, row offset rule at sf_cold). Open: it fails on mismatch
+       samples, row 20.
+   * - 16
+     - A pole at the common-mode amplifier's output lowers pm_cm
+     - A pole at 10, 5 and 2 times the crossover takes the common-mode margin
+       from 45 to 39, 34 and 22 deg.
+     - serious
+     - No pole is added. The loop's gain-bandwidth is set on its own.
+     - The first sizing adds no pole at the steering node and keeps the
+       steering mirror at L 0.5 um. A folding cascode of 1.7 pF put such a
+       pole in an earlier sizing and cost 50 deg, so it was made short (First
+       sizing, row cm_cascode W). Open: the loop bench's pm_cm at all five
+       corners.
+   * - 17
+     - The yield row left out pm_cm
+     - With pm_cm's mean at its limit about half the samples fail it, while a
+       yield without it reads 40 of 40.
+     - moderate
+     - The yield row and the search count pm_cm in both gains, eight figures
+       in all.
+     - open: the yield bench.
+   * - 18
+     - The fault budget counted five entries after the change made six
+     - Six entries at 2.4 minutes need 14.4 minutes.
+     - moderate
+     - The budget counts six entries and the layout check's planted cases in
+       14 minutes, under 50 minutes in all.
+     - open: the timed run of the first extracted block.
+   * - 19
+     - pm_g4 fails at the fast hot corners
+     - The Tian probe read 44.75 deg in gain 4 at fs_hot (23 of 40 mismatch
+       samples under 45 deg), 44.7 deg at ff, 125 C, 1.2 V and 42.5 deg at
+       fs, 125 C, 1.32 V. The first sizing's own table had read 50 deg there
+       with a voltage injection alone, which ignores the native pairs' input
+       capacitance.
+     - serious
+     - Rz of 3.2 kOhm puts the Miller zero at six times the gain-4 crossover,
+       and the degeneration zero moves to 1.4 times the crossover. The
+       first sizing's table now comes from the Tian probe.
+     - The Tian probe on the final netlists: 49.9 deg at fs_hot and 47.6 deg
+       at the worst setting, fs, 125 C, 1.32 V (First sizing, the table of
+       margins). Open: the loop bench and its mismatch spread at fs_hot.
+   * - 20
+     - The offset rule fails
+     - The 3-sigma output offset is 144 mV in gain 13.04 at tt and 136 mV at
+       sf_cold. At 192 uA a side at sf_cold the rule allows 41 mV. The
+       tool's rule counts only the pair and a bias factor of 0.69, while the
+       output stage runs at 0.54 of its tt current there.
+     - serious
+     - None in this sizing. The steering devices carry about half of the
+       offset variance, and four times their area lowers 3 sigma to 110 mV
+       but takes 18 deg off pm_cm.
+     - HD3 in gain 13.04 on 40 mismatch samples read -46.0 dBc at worst at
+       sf_cold and -45.2 dBc at tt and 1.08 V. Open: the offset bench, the
+       crossing study's HD3 run on mismatch samples, and a class-AB bias
+       that droops less at sf_cold.
+   * - 21
+     - The supply current settles after the start-up row's 10 us
+     - After a 1 us ramp the supply current entered its 2 percent band only
+       at 11.95 to 12.8 us at sf_cold and 14.8 to 15.3 us at sf, -40 C,
+       1.08 V. The PMOS output gates settle through Rab.
+     - serious
+     - Rab is halved to 250 kOhm.
+     - ``tests/test_first_sizing.py`` (within 2 percent at 11 us at ss, sf
+       and fs, -40 C, 1.08 V), and the reviewer's settling script on the
+       final netlists: 6.4 us after the ramp at sf_cold and 9.3 us at sf,
+       -40 C, 1.08 V. Open: the start-up bench.
+   * - 22
+     - The gain-4 bandwidth at sf, -40 C, 1.08 V fails on mismatch samples
+     - 7 of 40 samples read under 30 MHz (24.7 MHz at worst), one under
+       10 MHz in gain 13.04, with 34 MHz nominal. The bandwidth follows the
+       class-AB current, which sample 14 has at 111 to 128 uA.
+     - moderate
+     - None. The final sizing has 30.8 MHz nominal there, because the fix of
+       row 19 trades cold bandwidth for hot margin.
+     - open: a bias with less spread, and the crossing study on mismatch
+       samples.
+   * - 23
+     - The open-loop gain falls at fs, 125 C, 1.08 V
+     - The crossing study left this setting out. The loop gain in gain 13.04
+       is 23.4 dB, gain_g13 reads 22.09 dB and one of 40 samples 21.77 dB.
+       fold, pcas, sink and steer have 27 to 42 mV of saturation margin, and
+       the fold replica's cascode and cm_cascode run in triode.
+     - moderate
+     - The crossing study adds fs, 125 C, 1.08 V, and ff at -40 C and ss at
+       125 C with the other passives.
+     - ``geometrysizer crossings``: 22.05 dB at fs, 125 C, 1.08 V (First
+       sizing, section Corners and crossings). Open: the headroom there.
+   * - 24
+     - The gain trim leaves gain_g13 off centre with a mismatch spread
+     - gain_g13 reads 22.41 to 22.56 dB against the 22.31 dB centre, and its
+       sigma of 0.10 dB comes from Rin units of 1.35 um² each. Its upper limit
+       gives the yield row's least normalised margin, 2.9 at tt.
+     - moderate
+     - None in this sizing. Larger units and a trim centred on measured
+       figures are the fix.
+     - open: the search and the yield bench.
+   * - 25
+     - The output common mode strays under mismatch
+     - Its sigma is 26 to 32 mV, so 4 to 7 of 40 samples lie more than 50 mV
+       from VDD/2, up to 122 mV at fs, 125 C, 1.08 V.
+     - moderate
+     - None. It is a design target, and the benches refuse a working point
+       only beyond 100 mV.
+     - open: the search.
+   * - 26
+     - Constants of the tool's equations are rough
+     - The capacitance at o1 beside Cc is set to 0.2 pF while the probe read
+       0.30 pF with Cc included, and the common-mode output pole left out the
+       capacitance at o1.
+     - moderate
+     - The comment states how 0.2 pF follows from 0.30 pF and that the probe
+       reads high, and the pole takes the two-stage Miller form.
+     - ``python3 -m geometrysizer design`` (First sizing, rows Cc and
+       common-mode output pole). Open: both constants again from the loop
+       bench.
+   * - 27
+     - Smaller points
+     - HD3 at tt is -50.2 dBc in gain 13.04 against the -55 dBc target. An
+       operating point at sf, -40 C, 1.08 V logged a singular matrix before
+       source stepping. cm_cascode runs in triode at fs, 125 C, 1.08 V. The
+       feedback switches reach 109 to 135 Ohm at 125 C.
+     - minor
+     - None in this sizing.
+     - open: the HD3 benches, and the crossing study's headroom print.
+
 
 Finding 4
 ---------

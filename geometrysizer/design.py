@@ -18,8 +18,9 @@ TARGETS = {
     "gbw_g13_hz": 600e6,
     "open_loop_db": 55.0,
     "open_loop_low_db": 50.0,
-    # The short steering mirror puts the common-mode loop's second pole well above the first cut's,
-    # so 55 deg is kept at a crossover only 2.4 dB below the first cut's 79 MHz.
+    # The first cut crossed at 79 MHz with Cc at 0.15 pF, read with a voltage injection at cms. Its
+    # short steering mirror puts this loop's second pole well above the first cut's, so 55 deg is kept
+    # at a crossover only 2.4 dB lower.
     "cm_crossover_hz": 60e6,
     "output_current_a": 350e-6,
     "bias_current_a": 10e-6,
@@ -39,21 +40,24 @@ GAIN_LOW, GAIN_HIGH = 4.0, 13.04
 LOAD_OHM = 500.0
 LOAD_F = 1e-12
 CAB_F = 2e-12
-RAB_OHM = 500e3
-FIRST_CUT_CC_F = 0.15e-12
-# the first cut's common-mode path: native pair W 10 um, L 0.9 um at 9.2 uA a device, steering gain 2
+# Rab Cab of 0.5 us lets the PMOS gates settle well inside the start-up row's 10 us; at 1 us the
+# supply current took 12 us to reach 2 % at sf_cold
+RAB_OHM = 250e3
 CC_MIN_F = 50e-15
+MILLER_ZERO_RATIO = 6.0
+# The degeneration zero sits near the crossover: lower, it lifts the loop gain at the hot corners
+# and costs margin there; higher, it gives up bandwidth at sf, -40 C, 1.08 V.
+DEGENERATION_ZERO_RATIO = 1.4
 # the NMOS share of the 0.3 mA signal peak at 5 MHz, where Cab drives the PMOS as well
 SIGNAL_SHARE_A = 150e-6
 # two MIM halves of 2 pF each are the most the degeneration capacitor is given
 DEGENERATION_C_MAX_F = 4e-12
-# Common-mode crossover of the first cut with Cc at 0.15 pF, 78.3 MHz in gain 4 and 80.0 MHz in gain
-# 13.04 with 50 and 49 deg, read with a voltage injection at cms on the tool's netlist of the first-cut sizes.
-FIRST_CUT_CM_CROSSOVER_HZ = 79e6
-# Capacitance at o1 beside Cc, in Miller terms: overlap and junction charges that the tables do not hold.
-# The same injection at the amplifier inputs read an effective 0.30 pF on a sizing with Cc of 84 fF.
+# Capacitance at o1 beside Cc, in Miller terms: overlap and junction charges that the tables do not
+# hold. A voltage injection at the amplifier inputs read 0.30 pF in all, Cc of 84 fF included, on an
+# earlier sizing. That probe reads the margin 4 to 6 deg high, so the figure is a rough one.
 O1_PARASITIC_F = 0.2e-12
-FIRST_CUT_CM = {"w_um": 10.0, "l_um": 0.9, "current_a": 9.15e-6, "steering": 2.0}
+# the first cut's common-mode pair
+FIRST_CUT_CM = {"w_um": 10.0, "l_um": 0.9}
 
 HIGH_PO = "sky130_fd_pr__res_high_po_1p41"
 XHIGH_NARROW = "sky130_fd_pr__res_xhigh_po_0p35"
@@ -364,8 +368,6 @@ class Designer:
             "A2 = (gm_n + gm_p Cab / (Cab + C_gs,p)) R_L, Cab drives the PMOS above 1/(2 pi Rab Cab)",
             f"R_L 500 Ohm a side, divider {stage['divider']:.2f}",
         )
-        pole = stage["gm"] / (2 * math.pi * (LOAD_F + stage["c_gs_n"]))
-        self.note("common-mode output pole", pole, "Hz", "f = (gm_n + gm_p Cab / (Cab + C_gs,p)) / (2 pi (C_L + C_gs,n))", "")
 
         # common-mode amplifier; its transconductance and the common-mode crossover set Cc
         steering, steered, g_cm = self.common_mode(native, bias, devices, nmos_unit, pmos_unit)
@@ -374,6 +376,16 @@ class Designer:
         if cc < CC_MIN_F:
             raise DesignError(f"the common-mode loop needs only {cc * 1e15:.0f} fF of Cc, under {CC_MIN_F * 1e15:.0f} fF")
         c_eff = cc + O1_PARASITIC_F
+        # without the resistive load the output pole of the two-stage Miller loop is the common mode's
+        c_o1 = stage["c_o1"]
+        pole = stage["gm"] * cc / (2 * math.pi * (c_o1 * LOAD_F + cc * (c_o1 + LOAD_F)))
+        self.note(
+            "common-mode output pole",
+            pole,
+            "Hz",
+            "f = gm Cc / (2 pi (C_o1 C_L + Cc (C_o1 + C_L))), gm = gm_n + gm_p Cab / (Cab + C_gs,p)",
+            f"C_o1 {c_o1 * 1e15:.0f} fF from the output devices, C_L 1 pF",
+        )
         self.note(
             "Cc",
             cc,
@@ -381,10 +393,16 @@ class Designer:
             "Cc = G_cm / (2 pi f_cm) - C_par, so Cc follows the common-mode loop, the loop with the least margin",
             f"G_cm {g_cm * 1e3:.3f} mS, f_cm {crossover / 1e6:.1f} MHz, C_par {O1_PARASITIC_F * 1e15:.0f} fF",
         )
-        end, per_um = self.constants[HIGH_PO]
-        shortest = end + per_um * sizes_file.DRIVER_RESISTOR_L_UM[0]
-        rz = max(1.5 / stage["gm"], shortest)
-        self.note("Rz", rz, "Ohm", "Rz = max(1.5 / (gm_n + gm_p), the shortest body), so the zero lies in the left half-plane", "")
+        # the left half-plane zero gives the gain-4 loop its margin at the fast hot corners
+        crossover4 = targets["gbw_g4_hz"] / (1 + GAIN_LOW)
+        rz = 1 / stage["gm"] + 1 / (2 * math.pi * cc * MILLER_ZERO_RATIO * crossover4)
+        self.note(
+            "Rz",
+            rz,
+            "Ohm",
+            "Rz = 1 / (gm_n + gm_p) + 1 / (2 pi Cc 6 f_c4), the Miller zero at six times the gain-4 crossover",
+            f"f_c4 {crossover4 / 1e6:.0f} MHz",
+        )
         for side in "pn":
             capacitors[f"cc_{side}"] = capacitor(cc, self.constants)
             resistors[f"rz_{side}"] = resistor(rz, HIGH_PO, self.constants)
@@ -465,7 +483,7 @@ class Designer:
             transconductance = gm / (1 + gm * r / 2)
             gbw = transconductance * gain_stage / (1 + gain_stage) / (2 * math.pi * c_eff)
             crossover = gbw / (1 + closed)
-            c = min(1 / (2 * math.pi * r * 2 * crossover), DEGENERATION_C_MAX_F)
+            c = min(1 / (2 * math.pi * r * DEGENERATION_ZERO_RATIO * crossover), DEGENERATION_C_MAX_F)
             values[gain] = (r, c)
             self.note(
                 f"deg{gain}",
@@ -475,7 +493,7 @@ class Designer:
                 f"gm {gm * 1e3:.3f} mS, Gm wanted {wanted * 1e3:.3f} mS, C_eff {c_eff * 1e15:.0f} fF",
             )
             self.note(f"GBW{gain}", gbw, "Hz", "GBW = Gm A2 / ((1 + A2) 2 pi C_eff)", f"target {target / 1e6:.0f} MHz")
-            self.note(f"cdeg{gain}", c, "F", "C = 1 / (2 pi R 2 f_c), the zero at twice the crossover, at most 4 pF", f"f_c {crossover / 1e6:.1f} MHz")
+            self.note(f"cdeg{gain}", c, "F", "C = 1 / (2 pi R 1.4 f_c), the zero at 1.4 times the crossover, at most 4 pF", f"f_c {crossover / 1e6:.1f} MHz")
         sizes["w_g4_um"] = sizes["w_g13_um"]
 
         # the tails sit at the pair's source, about 0.42 V, and their diode at its own VGS

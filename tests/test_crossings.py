@@ -27,6 +27,9 @@ EXPECTED_SETTINGS = {
     "fs_cold_1v08": ("fs", -40, 1.08, "low", False),
     "sf_hot_1v08": ("sf", 125, 1.08, "high", False),
     "ff_hot_1v08": ("ff", 125, 1.08, "low", False),
+    "fs_hot_1v08": ("fs", 125, 1.08, "low", False),
+    "ff_cold_high": ("ff", -40, 1.2, "high", False),
+    "ss_hot_low": ("ss", 125, 1.2, "low", False),
     "tt_1v32": ("tt", 27, 1.32, "nominal", False),
     "ff_cold_1v32": ("ff", -40, 1.32, "low", False),
     "fs_hot_1v32": ("fs", 125, 1.32, "low", False),
@@ -75,7 +78,7 @@ def table_line(lines, name):
 
 # settings
 
-def test_setting_table_holds_sixteen_settings():
+def test_setting_table_holds_nineteen_settings():
     chosen = crossings.settings(LIMITS)
     assert [setting.name for setting, _ in chosen] == list(EXPECTED_SETTINGS)
     for setting, corner in chosen:
@@ -84,8 +87,8 @@ def test_setting_table_holds_sixteen_settings():
         assert (setting.res, setting.cap) == (passives, passives), setting
         assert corner == is_corner, setting
     supplies = [setting.vdd for setting, _ in chosen]
-    assert (supplies.count(1.2), supplies.count(1.08), supplies.count(1.32)) == (5, 6, 5)
-    assert len(crossings.SETTINGS) == 16
+    assert (supplies.count(1.2), supplies.count(1.08), supplies.count(1.32)) == (7, 7, 5)
+    assert len(crossings.SETTINGS) == 19
 
 
 def test_chosen_settings_keep_table_order():

@@ -26,7 +26,7 @@ op
 let op_idd = -i(vvdd)
 let op_vbn = v(xdut.xcore.vb_n)
 print op_idd op_vbn
-tran 10n 11u uic
+tran 10n 11u 0 20n uic
 let vcm = (v(outp) + v(outn)) / 2
 meas tran end_vcm find vcm at=11u
 meas tran end_idd find i(vvdd) at=11u
@@ -57,9 +57,8 @@ def ramp(tmp_path, setting, gain, kick=True):
 def test_bias_starts_cold_at_low_supply(tmp_path, process, gain):
     corner, figures = ramp(tmp_path, COLD_LOW_SUPPLY[process], gain)
     print(f"{corner.name} gain_hi={gain}: {figures}")
-    # The source current is negative in ngspice's sense. The PMOS output gates still move through
-    # Rab at 11 us at ss and sf, so the current is held to 5 %, not the start-up bench's 2 %.
-    assert -figures["end_idd"] == pytest.approx(figures["op_idd"], rel=0.05)
+    # the source current is negative in ngspice's sense
+    assert -figures["end_idd"] == pytest.approx(figures["op_idd"], rel=0.02)
     assert figures["end_vbn"] == pytest.approx(figures["op_vbn"], abs=0.01)
     assert abs(figures["end_vcm"] - corner.vdd / 2) < 0.05
 

@@ -4,7 +4,7 @@ The first sizing of the line driver is written by the sizing tool from the archi
 
 ## Sizes and the equations behind them
 
-The table is the printout of `python3 -m geometrysizer design` (2026-12-21, with the tables of `make tables`). Currents are at tt and 1.2 V. A second run into another file wrote the same sizes file.
+The table is the printout of `python3 -m geometrysizer design` (2026-12-21, with the tables of `make tables`). Currents are at tt and 1.2 V. `make design-check` writes the same sizes file again, and sign-off compares the two.
 
 | Quantity | Value | Equation | Operating point or input |
 |---|---|---|---|
@@ -25,17 +25,17 @@ The table is the printout of `python3 -m geometrysizer design` (2026-12-21, with
 | pout W | 184.6 um | W = I_out / (ID/W) | pfet L 0.35 um, gm/ID 10, tt |
 | class-AB mirror ratio | 17.5 | N = I_out / (2 I_b), the class-AB bias device is two NMOS units | |
 | output stage gain | 4.429 V/V | A2 = (gm_n + gm_p Cab / (Cab + C_gs,p)) R_L, Cab drives the PMOS above 1/(2 pi Rab Cab) | R_L 500 Ohm a side, divider 0.93 |
-| common-mode output pole | 1.251e+09 Hz | f = (gm_n + gm_p Cab / (Cab + C_gs,p)) / (2 pi (C_L + C_gs,n)) | |
 | steering gain K | 2 | K = 2 x 0.4 I_cascode / I_cm, from the steering range, and G_cm = K gm / 2 | native W 10 um, L 0.9 um, gm 0.166 mS at 10 uA |
 | cm_cascode W | 10.87 um | W = (I_cm / 2) / (ID/W) | pfet L 0.35 um, gm/ID 12, tt |
+| common-mode output pole | 5.957e+08 Hz | f = gm Cc / (2 pi (C_o1 C_L + Cc (C_o1 + C_L))), gm = gm_n + gm_p Cab / (Cab + C_gs,p) | C_o1 265 fF from the output devices, C_L 1 pF |
 | Cc | 2.409e-13 F | Cc = G_cm / (2 pi f_cm) - C_par, so Cc follows the common-mode loop, the loop with the least margin | G_cm 0.166 mS, f_cm 60.0 MHz, C_par 200 fF |
-| Rz | 395.3 Ohm | Rz = max(1.5 / (gm_n + gm_p), the shortest body), so the zero lies in the left half-plane | |
+| Rz | 3171 Ohm | Rz = 1 / (gm_n + gm_p) + 1 / (2 pi Cc 6 f_c4), the Miller zero at six times the gain-4 crossover | f_c4 36 MHz |
 | deg4 | 1261 Ohm | R = 2 (gm / Gm - 1) / gm, from Gm = gm / (1 + gm R/2) = 2 pi GBW C_eff (1 + A2) / A2, at least the shortest body | gm 0.995 mS, Gm wanted 0.611 mS, C_eff 441 fF |
 | GBW4 | 1.8e+08 Hz | GBW = Gm A2 / ((1 + A2) 2 pi C_eff) | target 180 MHz |
-| cdeg4 | 1.753e-12 F | C = 1 / (2 pi R 2 f_c), the zero at twice the crossover, at most 4 pF | f_c 36.0 MHz |
+| cdeg4 | 2.504e-12 F | C = 1 / (2 pi R 1.4 f_c), the zero at 1.4 times the crossover, at most 4 pF | f_c 36.0 MHz |
 | deg13 | 101.6 Ohm | R = 2 (gm / Gm - 1) / gm, from Gm = gm / (1 + gm R/2) = 2 pi GBW C_eff (1 + A2) / A2, at least the shortest body | gm 0.995 mS, Gm wanted 2.038 mS, C_eff 441 fF |
 | GBW13 | 2.788e+08 Hz | GBW = Gm A2 / ((1 + A2) 2 pi C_eff) | target 600 MHz |
-| cdeg13 | 4e-12 F | C = 1 / (2 pi R 2 f_c), the zero at twice the crossover, at most 4 pF | f_c 19.9 MHz |
+| cdeg13 | 4e-12 F | C = 1 / (2 pi R 1.4 f_c), the zero at 1.4 times the crossover, at most 4 pF | f_c 19.9 MHz |
 | tail W | 53.02 um | W = n W_unit ID/W(VDS = VGS) / ID/W(VDS = 0.42 V) | nfet L 2 um, VGS 0.566 V, tt |
 | tail arrangement | 0.486 | common tails: the tail term R4/2 sigma(dI) = 0.95 mV adds 48.6% to the pair's 0.86 mV; a common tail drops 32 mV | 40 mismatch samples at tt, sigma(dI) 1.506 uA |
 | sink | 3 I_b | I_sink = I_cascode - K I_cm / 2, the rest of the NMOS current is steered | steered 20.0 uA at balance |
@@ -52,20 +52,26 @@ Where the first sizing departs from the targets of the geometrysizer architectur
 
 | Target | Architecture | First sizing | Reason |
 |---|---|---|---|
-| GBW, gain 4 | 250 MHz | 180 MHz | With 180 MHz the gain-4 response already peaks by 3.2 dB at fs_hot, and the bandwidth at sf_cold is 41.6 MHz. |
-| GBW, gain 13.04 | 600 MHz | 279 MHz by the equation | At 50 uA the native pair reaches about 1 mS, and 600 MHz would need 2 mS. bw_g13 keeps 3.7 MHz to spare at every setting. |
+| GBW, gain 4 | 250 MHz | 180 MHz | With 180 MHz the gain-4 loop keeps 47.6 deg at fs, 125 C, 1.32 V, and the bandwidth at sf, -40 C, 1.08 V is 30.8 MHz. A higher GBW loses one or the other. |
+| GBW, gain 13.04 | 600 MHz | 279 MHz by the equation | At 50 uA the native pair reaches about 1 mS, and 600 MHz would need 2 mS. bw_g13 keeps 2.8 MHz to spare at every setting. |
 | common-mode crossover | 4.4 dB below the first cut's | 60 MHz, 2.4 dB below the first cut's 79 MHz | The short steering mirror (L 0.5 um) puts the common-mode loop's second pole far above the first cut's. |
 | Cc | set by the differential loop | set by the common-mode loop | Once the capacitance at o1 beside Cc is counted, the common-mode loop has the least margin. |
 | tail arrangement | chosen by a stated figure | common tail | The 40-sample mismatch run gives a split-tail term of 0.95 mV against the pair's own 0.86 mV. The common tail costs 32 mV at the gain-4 sources. |
 | degeneration | res_high_po units | res_high_po_5p73 bodies | Half of the gain-13.04 resistor a side is shorter than the narrow model's shortest body, and with two shortest narrow bodies bw_g13 fell to 9.81 MHz at sf, -40 C, 1.08 V. |
 
-Two constants of the equations come from AC runs of a Middlebrook voltage injection at the amplifier inputs and at cms. These were made outside the project's benches, because the loop bench does not exist yet. The first is the first cut's common-mode crossover at Cc 0.15 pF, 78.3 and 80.0 MHz in the two gains. The second is the capacitance at o1 beside Cc, 0.2 pF, which the tables leave out because their cgd and cdd hold only the intrinsic charges. On the same probe the first sizing reads these margins. They are not a run of the project, and the loop bench must confirm them.
+Two constants of the equations come from AC runs of a Middlebrook voltage injection at the amplifier inputs and at cms, made outside the project's benches while the loop bench does not exist. They are the first cut's common-mode crossover at Cc 0.15 pF (78.3 and 80.0 MHz in the two gains) and the capacitance at o1 beside Cc (0.2 pF, missing from the tables because their cgd and cdd hold only the intrinsic charges). The design review of this sizing found that the voltage injection reads the margin 4 to 6 deg high, so both constants are rough.
+
+The margins below come from a Tian probe of two injections at the core outputs, between amp_core and gain_network, which the loop bench will also use. It was run by the design review's script on the final netlists, outside the project's benches, so the loop bench must confirm them.
 
 | Setting | Differential, gain 4 | Differential, gain 13.04 | Common mode, gain 4 | Common mode, gain 13.04 |
 |---|---|---|---|---|
-| tt | 63 deg at 28.6 MHz | 72 deg at 15.0 MHz | 62 deg at 58.8 MHz | 60 deg at 61.0 MHz |
-| fs_hot | 50 deg at 36.3 MHz | 64 deg at 20.0 MHz | 63 deg at 69.6 MHz | 61 deg at 72.2 MHz |
-| ff_cold | 60 deg at 37.6 MHz | 71 deg at 19.8 MHz | 58 deg at 75.3 MHz | 56 deg at 78.1 MHz |
+| tt | 63.8 deg | 71.2 deg | 70.2 deg | 68.7 deg |
+| fs_hot | 49.9 deg | 62.1 deg | 68.7 deg | 67.1 deg |
+| ff, 125 C, 1.2 V | 49.9 deg | 62.8 deg | 67.8 deg | 66.3 deg |
+| ff, 125 C, 1.08 V | 52.3 deg | 65.5 deg | 67.9 deg | 66.2 deg |
+| fs, 125 C, 1.08 V | 56.9 deg | 68.5 deg | 69.9 deg | 67.9 deg |
+| ff, 125 C, 1.32 V | 48.4 deg | 61.1 deg | 68.0 deg | 66.7 deg |
+| fs, 125 C, 1.32 V | 47.6 deg | 60.1 deg | 68.8 deg | 67.4 deg |
 
 ## Changes against the first cut
 
@@ -79,14 +85,18 @@ Each change below was found on a run of the tool's netlist, and the run showed i
 | The common-mode sense device works into a folded node near vdd, through a short PMOS cascode | With its drain on the steering diode, the native pair, which conducts at zero VGS, held the block with its outputs at vdd at sf_cold and at 1.32 V. |
 | The feedback switches are 0.9 um long | At L 0.5 um the off switch (VGS = -VDD/2) leaked enough at 125 C and 1.08 V to take 1.9 dB off gain 13.04. |
 | Rin is four units of 0.5 kOhm and Rf13 54 units | The finer unit lets the trim centre gain 13.04 between the open-loop gains of 55 and 50 dB. |
+| Rz is 3.2 kOhm, the Miller zero at six times the gain-4 crossover | With the shortest body (0.4 kOhm) the Tian probe read 44.8 deg in gain 4 at fs_hot, under the 45 deg row. |
+| Rab is 250 kOhm | With 500 kOhm the supply current took 11 to 12 us after the ramp to settle within 2 percent at sf_cold. |
 
-## Start-up at -40 C and 1.08 V
+## Start-up
 
-`tests/test_first_sizing.py` ramps vdd from 0 V to 1.08 V in 1 us with every node at 0 V, at ss, sf and fs at -40 C in both gains. At 11 us vb_n lies within 1 mV of its operating point and the output common mode within 27 mV of VDD/2 at each of the six runs. The supply current is then within 4.1 percent of its operating point at ss and 3.3 percent at sf, and reaches 0.2 percent only near 40 us, because the gate of each PMOS output device settles through Rab. A copy whose start-up device is held off stays at 5 uA, so the ramp does catch a dead start-up.
+`tests/test_first_sizing.py` ramps vdd from 0 V to 1.08 V in 1 us with every node at 0 V, at ss, sf and fs at -40 C in both gains. At 11 us vb_n lies within 1 mV of its operating point, the output common mode within 27 mV of VDD/2 and the supply current within 2 percent of its operating point in each of the six runs (1.9 percent at sf, the closest). A copy whose start-up device is held off stays at 5 uA, so the ramp does catch a dead start-up. The same ramp with a maximum step of 20 ns is needed, because without it the current at 11 us read 2.5 percent high at sf.
+
+The design review's settling script, run again here on the final netlists, puts the supply current within 2 percent of its working point 2.4 to 6.4 us after the end of the ramp at the five corners (the longest at sf_cold), 6.5 us at ss, -40 C, 1.08 V and 9.3 us at sf, -40 C, 1.08 V. The output common mode settles within 10 mV in 1.1 us at the corners and 2.6 us at -40 C and 1.08 V.
 
 ## Corners and crossings
 
-This section is written by `geometrysizer crossings` and was made by `geometrysizer crossings design/sizes.json --jobs 6 --runs build/runs/crossings --report build/crossings.md` on 2026-12-21.
+This section is written by `geometrysizer crossings` and was made by `geometrysizer crossings design/sizes.json --jobs 4 --runs build/runs/crossings --report build/crossings.md` on 2026-12-21.
 
 Each figure is judged against its row of the limits file, and the output common mode
 against the design target of VDD/2 within 50 mV. A value marked (miss) is past
@@ -95,32 +105,35 @@ not give its figures is shown as failed, with its message in the verdict.
 
 | Setting | Process, supply, temperature, passives | gain_g4, 11.54 to 12.54 dB | gain_g13, 21.81 to 22.81 dB | bw_g4, at least 30 MHz | bw_g13, at least 10 MHz | idd, at most 2.5 mA | vcm_out_v, VDD/2 within 50 mV (target) | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt, 1.2 V, 27 C, nominal passives | 12.075 | 22.518 | 68.49 | 28.11 | 1.021 / 1.020 | 0.612 / 0.613 | pass |
-| ss_hot | ss, 1.2 V, 125 C, res high, cap high | 12.079 | 22.501 | 55.01 | 22.80 | 1.143 / 1.142 | 0.599 / 0.600 | pass |
-| ff_cold | ff, 1.2 V, -40 C, res low, cap low | 12.072 | 22.535 | 89.33 | 38.61 | 1.021 / 1.021 | 0.622 / 0.623 | pass |
-| sf_cold | sf, 1.2 V, -40 C, res high, cap high | 12.015 | 22.459 | 41.60 | 16.32 | 0.586 / 0.586 | 0.619 / 0.620 | pass |
-| fs_hot | fs, 1.2 V, 125 C, res low, cap low | 12.106 | 22.488 | 86.44 | 44.06 | 1.958 / 1.960 | 0.577 / 0.579 | pass |
-| tt_1v08 | tt, 1.08 V, 27 C, nominal passives | 12.067 | 22.485 | 62.61 | 24.92 | 0.937 / 0.936 | 0.554 / 0.555 | pass |
-| ss_cold_1v08 | ss, 1.08 V, -40 C, res high, cap high | 12.019 | 22.420 | 34.48 | 13.68 | 0.535 / 0.534 | 0.564 / 0.565 | pass |
-| sf_cold_1v08 | sf, 1.08 V, -40 C, res high, cap high | 11.998 | 22.412 | 34.00 | 13.67 | 0.518 / 0.518 | 0.562 / 0.562 | pass |
-| fs_cold_1v08 | fs, 1.08 V, -40 C, res low, cap low | 12.088 | 22.497 | 79.88 | 33.06 | 0.948 / 0.948 | 0.566 / 0.567 | pass |
-| sf_hot_1v08 | sf, 1.08 V, 125 C, res high, cap high | 12.046 | 22.458 | 50.72 | 21.60 | 1.047 / 1.047 | 0.542 / 0.543 | pass |
-| ff_hot_1v08 | ff, 1.08 V, 125 C, res low, cap low | 12.059 | 22.421 | 80.49 | 39.14 | 1.740 / 1.740 | 0.536 / 0.537 | pass |
-| tt_1v32 | tt, 1.32 V, 27 C, nominal passives | 12.077 | 22.535 | 73.79 | 31.18 | 1.107 / 1.106 | 0.670 / 0.671 | pass |
-| ff_cold_1v32 | ff, 1.32 V, -40 C, res low, cap low | 12.073 | 22.550 | 96.39 | 43.39 | 1.122 / 1.122 | 0.680 / 0.681 | pass |
-| fs_hot_1v32 | fs, 1.32 V, 125 C, res low, cap low | 12.127 | 22.548 | 90.72 | 47.30 | 2.064 / 2.066 | 0.636 / 0.638 | pass |
-| sf_cold_1v32 | sf, 1.32 V, -40 C, res high, cap high | 12.025 | 22.489 | 49.43 | 19.06 | 0.656 / 0.656 | 0.676 / 0.677 | pass |
-| ss_hot_1v32 | ss, 1.32 V, 125 C, res high, cap high | 12.082 | 22.522 | 59.09 | 23.68 | 1.219 / 1.219 | 0.658 / 0.659 | pass |
+| tt | tt, 1.2 V, 27 C, nominal passives | 12.074 | 22.516 | 76.42 | 26.10 | 1.021 / 1.020 | 0.612 / 0.613 | pass |
+| ss_hot | ss, 1.2 V, 125 C, res high, cap high | 12.072 | 22.487 | 62.50 | 21.07 | 1.143 / 1.142 | 0.599 / 0.600 | pass |
+| ff_cold | ff, 1.2 V, -40 C, res low, cap low | 12.073 | 22.537 | 99.00 | 36.28 | 1.021 / 1.021 | 0.622 / 0.623 | pass |
+| sf_cold | sf, 1.2 V, -40 C, res high, cap high | 12.007 | 22.443 | 38.80 | 15.15 | 0.586 / 0.586 | 0.619 / 0.620 | pass |
+| fs_hot | fs, 1.2 V, 125 C, res low, cap low | 12.104 | 22.482 | 97.87 | 42.87 | 1.958 / 1.960 | 0.577 / 0.579 | pass |
+| tt_1v08 | tt, 1.08 V, 27 C, nominal passives | 12.065 | 22.479 | 68.60 | 23.18 | 0.937 / 0.936 | 0.554 / 0.555 | pass |
+| ss_cold_1v08 | ss, 1.08 V, -40 C, res high, cap high | 12.008 | 22.398 | 31.38 | 12.81 | 0.535 / 0.534 | 0.564 / 0.565 | pass |
+| sf_cold_1v08 | sf, 1.08 V, -40 C, res high, cap high | 11.987 | 22.390 | 30.82 | 12.80 | 0.518 / 0.518 | 0.562 / 0.562 | pass |
+| fs_cold_1v08 | fs, 1.08 V, -40 C, res low, cap low | 12.088 | 22.496 | 87.20 | 31.07 | 0.948 / 0.948 | 0.566 / 0.567 | pass |
+| sf_hot_1v08 | sf, 1.08 V, 125 C, res high, cap high | 12.036 | 22.438 | 56.51 | 20.07 | 1.047 / 1.047 | 0.542 / 0.543 | pass |
+| ff_hot_1v08 | ff, 1.08 V, 125 C, res low, cap low | 12.053 | 22.409 | 90.02 | 37.63 | 1.740 / 1.740 | 0.536 / 0.537 | pass |
+| fs_hot_1v08 | fs, 1.08 V, 125 C, res low, cap low | 11.893 | 22.047 | 86.68 | 35.99 | 1.847 / 1.849 | 0.518 / 0.520 | pass |
+| ff_cold_high | ff, 1.2 V, -40 C, res high, cap high | 12.035 | 22.495 | 58.61 | 19.06 | 0.764 / 0.764 | 0.622 / 0.623 | pass |
+| ss_hot_low | ss, 1.2 V, 125 C, res low, cap low | 12.115 | 22.513 | 93.58 | 37.16 | 1.533 / 1.532 | 0.597 / 0.598 | pass |
+| tt_1v32 | tt, 1.32 V, 27 C, nominal passives | 12.076 | 22.534 | 83.40 | 28.98 | 1.107 / 1.106 | 0.670 / 0.671 | pass |
+| ff_cold_1v32 | ff, 1.32 V, -40 C, res low, cap low | 12.075 | 22.552 | 108.02 | 40.94 | 1.122 / 1.122 | 0.680 / 0.681 | pass |
+| fs_hot_1v32 | fs, 1.32 V, 125 C, res low, cap low | 12.127 | 22.547 | 103.35 | 46.27 | 2.064 / 2.066 | 0.636 / 0.638 | pass |
+| sf_cold_1v32 | sf, 1.32 V, -40 C, res high, cap high | 12.019 | 22.477 | 48.71 | 17.55 | 0.656 / 0.656 | 0.676 / 0.677 | pass |
+| ss_hot_1v32 | ss, 1.32 V, 125 C, res high, cap high | 12.077 | 22.511 | 68.07 | 21.74 | 1.219 / 1.219 | 0.658 / 0.659 | pass |
 
 The worst of the five corners in each row is the one with the least margin to the nearer limit.
 A failed bench is the worst of all.
 
 | Row | Limit | Worst corner | Value | Margin |
 |---|---|---|---|---|
-| gain_g4 | 11.54 to 12.54 dB | fs_hot | 12.106 | 0.434 dB |
-| gain_g13 | 21.81 to 22.81 dB | ff_cold | 22.535 | 0.275 dB |
-| bw_g4 | at least 30 MHz | sf_cold | 41.60 | 11.60 MHz |
-| bw_g13 | at least 10 MHz | sf_cold | 16.32 | 6.32 MHz |
+| gain_g4 | 11.54 to 12.54 dB | fs_hot | 12.104 | 0.436 dB |
+| gain_g13 | 21.81 to 22.81 dB | ff_cold | 22.537 | 0.273 dB |
+| bw_g4 | at least 30 MHz | sf_cold | 38.80 | 8.80 MHz |
+| bw_g13 | at least 10 MHz | sf_cold | 15.15 | 5.15 MHz |
 | idd | at most 2.5 mA | fs_hot | 1.960 (gain 13.04) | 0.540 mA |
 | vcm_out_v | VDD/2 within 50 mV (target) | fs_hot | 0.577 (gain 4) | 0.027 V |
 
@@ -128,8 +141,12 @@ signoff run signoff/line_driver.toml on the same netlists gives the same worst c
 
 ## Misses and open points
 
-- The gain-4 response peaks by 3.2 dB at fs_hot, 3.7 dB at fs, 125 C, 1.32 V and 2.5 dB at ff, 125 C, 1.08 V. These peaks come from AC runs of the generated netlist outside the benches, because the closed bench prints no peak. The phase-margin rows are judged by the loop bench, which is not built yet.
-- The supply current settles more slowly than the start-up bench's 2 percent band allows at ss and sf, -40 C, 1.08 V (see Start-up). That band is the start-up row's, which is not judged yet, and the five corners have not been ramped.
-- The open-loop gain is estimated at 60.4 dB at tt from the table conductances, and is not measured directly. Gain 13.04 reads at least 22.41 dB at every setting, against 22.61 dB for the ratio of 13.5, so the loop gain stays above the level that the trim assumes.
-- The offset rule of the geometrysizer architecture (section Headroom) holds on paper by 54 uA, counting only the pair's own mismatch. The operating-point run reads 191 uA a side at sf_cold, not the 242 uA that the bias factor of 0.69 gives, which leaves 3 uA. The offset bench and the HD3 run on mismatch samples at sf_cold must settle it.
+The design review of this sizing ran mismatch samples and a Tian probe outside the project's benches. Its findings that this sizing does not fix are open, and doc/design_review.rst lists each with its cover.
+
+- The offset rule of the geometrysizer architecture (section Headroom) fails. The review read a 3-sigma output offset of 144 mV in gain 13.04 at tt (65 mV in gain 4) on the sizing before Rz and Rab changed, about half of it from the steering devices, so the output stage would need about 286 uA a side at sf_cold and has 191 uA. The tool's own rule counts only the pair and reads a spare of 54 uA. HD3 in gain 13.04 on 40 mismatch samples at sf_cold still read -46.0 dBc at worst, 1 dB inside the row.
+- At sf, -40 C, 1.08 V the bandwidth of gain 4 is 30.8 MHz, and on mismatch samples of the earlier sizing (34 MHz nominal) 7 of 40 fell under 30 MHz. The yield row is judged at tt only, but the range requirement is not met there under mismatch.
+- The output common mode has a sigma of 26 to 32 mV over mismatch samples, so 4 to 7 of 40 lie more than 50 mV from VDD/2.
+- gain_g13 has a sigma of 0.10 dB from the small Rin units, and its upper limit gives the yield row's least normalised margin, 2.9 at tt.
+- At fs, 125 C, 1.08 V gain 13.04 reads 22.05 dB nominal, 0.24 dB above its limit, and one of 40 mismatch samples of the earlier sizing fell under it. Several first-stage devices there have less than 45 mV of saturation margin.
+- The open-loop gain is estimated at 60.4 dB at tt from the table conductances and is not measured directly.
 - The supply current is 1.96 mA at fs_hot, under the 2.0 mA target, and 2.07 mA at fs, 125 C, 1.32 V, which no target names.
