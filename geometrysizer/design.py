@@ -12,8 +12,8 @@ GENERATOR = "python3 -m geometrysizer design"
 
 # targets at tt and 1.2 V unless named otherwise
 TARGETS = {
-    # the architecture's 250 MHz would lift the gain-4 peaking at fs_hot past 3 dB, so the
-    # first sizing takes 180 MHz, which still gives a 30 MHz bandwidth at sf_cold
+    # the architecture's 250 MHz costs the gain-4 loop its margin at the fast hot corners; 180 MHz
+    # keeps 47.6 deg there and still 30.8 MHz of bandwidth at sf, -40 C, 1.08 V
     "gbw_g4_hz": 180e6,
     "gbw_g13_hz": 600e6,
     "open_loop_db": 55.0,
@@ -290,7 +290,6 @@ class Designer:
         self.note("NMOS source unit W", w_nmos_unit, "um", "W = I_b / (ID/W), L 2 um keeps the mirror error from unequal VDS near 2 %", "nfet L 2 um, gm/ID 14, tt")
         nmos_unit = lambda count: device(w_nmos_unit, 2.0, count)  # noqa: E731
 
-
         devices["tail_feed"] = pmos_unit(1)
         devices["tail_diode"] = nmos_unit(1)
         tail_count = round(pair / bias)
@@ -316,8 +315,9 @@ class Designer:
             devices[f"pcas_{side}"] = device(w_pcas / 2, 2.0, 2)
             devices[f"ncas_{side}"] = device(w_ncas, 0.5)
 
-        # fold bias: an NMOS from vb_n pulls I_b through a copy of the fold source and its cascode
-        # the cascode holds the pull's drain near V_DS(sink), not at the diode's VGS, so the width is set from the table at both
+        # fold bias: an NMOS from vb_n pulls I_b through a copy of the fold source and its cascode. The
+        # pull's own cascode holds its drain near 0.2 V, not at the diode's VGS, so its width comes
+        # from the table at both.
         pull_vds = 0.2
         pull_ratio = nfet.lookup(2.0, diode["vgs"], diode["vgs"])["id_w"] / nfet.lookup(2.0, diode["vgs"], pull_vds)["id_w"]
         self.note("fold_pull W", w_diode * pull_ratio, "um", "W = W_diode ID/W(VDS = VGS) / ID/W(VDS = 0.2 V)", f"nfet L 2 um, VGS {diode['vgs']:.3f} V, tt")
@@ -442,7 +442,7 @@ class Designer:
         network, array = self.network(pairs)
         self.open_loop_gain(pairs, fold, pcas, ncas, nout, w_fold, w_pcas, w_ncas, w_nout, w_nmos_unit, sink_ratio, w_steer)
         self.offset_rule(array)
-        self.headroom(nout, w_nout, w_pcas, w_ncas, w_diode)
+        self.headroom(w_nout, w_pcas, w_ncas, w_diode)
         amp = {"tail": pairs["tail"], "devices": devices, "resistors": resistors, "capacitors": capacitors}
         return {
             "source": f"written by '{GENERATOR}' from the targets and the gm/ID tables; edit the tool, not this file",
@@ -577,7 +577,7 @@ class Designer:
             f"3-sigma output offset {offset * 1e3:.1f} mV in gain 13.04, {needed * 1e6:.0f} uA needed, {available * 1e6:.0f} uA by the bias factor",
         )
 
-    def headroom(self, nout, w_nout, w_pcas, w_ncas, w_diode):
+    def headroom(self, w_nout, w_pcas, w_ncas, w_diode):
         """The narrow branches at sf_cold and 1.08 V, from the sf_cold tables at 0.69 of the tt currents."""
         factor, supply = TARGETS["sf_cold_bias_factor"], SUPPLY_LOW
         nfet, pfet = self.table("nfet_01v8_lvt", "sf_cold"), self.table("pfet_01v8_lvt", "sf_cold")

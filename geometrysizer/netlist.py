@@ -1,6 +1,5 @@
 """Netlists of amp_core, gain_network and line_driver, written from the sizes file."""
 
-import re
 from pathlib import Path
 
 from . import schematics
@@ -45,10 +44,10 @@ AMP_DEVICES = {
     "pout_n": ("outn", "gate_n", "vdd", "vdd", PFET),
     "ref_n": ("ref_n", "ref_n", "vdd", "vdd", PFET),
     "classab_n": ("ref_n", "vb_tail", "vss", "vss", NFET),
-    # common-mode amplifier; the sense device draws its current out of the steering diode's
-    # feed, so a high output common mode turns the steered part of the sinks down
-    # The sense device works into a folded node near vdd, so it stays saturated when cms rises
-    # and can take the whole tail. With its drain on the steering diode, a native pair, which
+    # common-mode amplifier; the sense device draws its current out of the feed of a folded node,
+    # and the rest flows through cm_cascode into the steering diode, so a high output common mode
+    # turns the steered part of the sinks down. The folded node sits near vdd, so the sense device
+    # stays saturated when cms rises. With its drain on the steering diode, a native pair, which
     # conducts at zero VGS, held the block with its outputs at vdd.
     "cm_sense": ("cm_fold", "cms", "cm_source", "vss", NATIVE),
     "cm_ref": ("vdd", "vref", "cm_source", "vss", NATIVE),
@@ -94,7 +93,7 @@ COMMON_TAILS = {
     "tail4": ("t4", "g4", "vss", "vss", NFET),
     "tail13": ("t13", "g13", "vss", "vss", NFET),
 }
-# resistors: the two ends, the model and the body terminal
+# resistors: the two ends and the model; the body is vss
 AMP_RESISTORS = {
     "rz_p": ("o1p", "zero_p", "sky130_fd_pr__res_high_po_1p41"),
     "rz_n": ("o1n", "zero_n", "sky130_fd_pr__res_high_po_1p41"),
