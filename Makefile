@@ -41,7 +41,7 @@ design: tables
 design-check: tables
 	$(PY) -m geometrysizer design --tables $(TABLES) --runs build/runs/design_check --out build/design/sizes.json
 
-# closed and supply benches at the corners and the range crossings
+# closed, supply and loop benches at the corners and the range crossings
 crossings: venv
 	$(PY) -m geometrysizer crossings $(SIZES) --jobs $(JOBS) --runs build/runs/crossings --report build/crossings.md
 

@@ -1,4 +1,4 @@
-"""Readers of the files that the bench decks write, and the working-point rule of the closed and supply posts."""
+"""Readers of the files that the bench decks write, and the working-point rule of the closed, supply and loop posts."""
 
 import math
 import os

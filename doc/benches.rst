@@ -3,9 +3,9 @@ Benches
 
 The driver is judged by plain ngspice decks in ``benches/``, which signoff
 runs on the extracted cells at its corners and mismatch samples, and which the
-tool runs with its own corner header. The closed and supply benches are
-built. The others are not yet, and their sections give the plan they will be
-built to.
+tool runs with its own corner header. The closed, supply and loop benches
+are built. The others are not yet, and their sections give the plan they will
+be built to.
 
 Every deck has a title line, instantiates the cells by name, feeds them from
 ``{vdd}`` and prints its figures as ``name = value`` lines. Each run uses one
@@ -53,7 +53,8 @@ same name.
        closed.bw_g13_mhz
      - five corners
    * - loop
-     - loop.pm_g4_deg, loop.pm_g13_deg, loop.pm_cm_deg
+     - loop.pm_g4_deg, loop.pm_g13_deg, loop.pm_cm_deg, with the crossovers,
+       gain margins and the joined cells' gain and bandwidth
      - five corners
    * - hd3_g4, hd3_g13
      - hd3_g4.hd3_dbc, hd3_g13.hd3_dbc, each with vout_vpp
@@ -154,15 +155,107 @@ data file gives no figure at all.
 Loop
 ----
 
-The extracted amp_core and gain_network are joined at ap, an and cms, and
-through one probe at each output, with the load on the side of amp_core. Tian's
-method gives the loop gain from one voltage-injection and one
-current-injection AC run. The two probes inject in antiphase for the
-differential loop and in phase for the common-mode loop. The phase margin is
-180 deg plus the phase of the loop gain where its magnitude crosses unity. With
-several crossings the smallest margin is printed, and a loop gain that does
-not cross unity between 1 kHz and 10 GHz gives no figure. pm_cm_deg is
-printed in each gain.
+The deck joins amp_core and gain_network at ap, an and cms, and through one
+probe at each output. Each probe is a voltage source in series between the
+core output (ocp, ocn) and the output node (outp, outn), and a current source
+into the output node. The load sits on the output node, on the side of
+gain_network. With every probe source at zero the deck is line_driver.
+
+In each gain the deck takes an operating point and then five AC analyses from
+1 kHz to 10 GHz at 40 points per decade:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Run
+     - Sources driven and vectors written
+   * - closed
+     - 0.5 V on inp and 0.5 V in antiphase on inn. v(outp) - v(outn), read
+       as the joined cells' closed-loop response.
+   * - differential, voltage
+     - 0.5 V on each voltage probe, in antiphase. The core and network sides,
+       each as v(p) - v(n).
+   * - differential, current
+     - 0.5 A from each current probe, in antiphase. The probe current into
+       the core, as i(p) - i(n).
+   * - common mode, current
+     - 0.5 A from each current probe, in phase. i(p) + i(n).
+   * - common mode, voltage
+     - 0.5 V on each voltage probe, in phase. Each side as (v(p) + v(n)) / 2.
+
+``loop_post.py`` combines the two runs of each loop by Middlebrook's formula,
+which Tian's two injections give exactly:
+
+.. math::
+
+   T = \frac{T_v T_i - 1}{T_v + T_i + 2}, \qquad
+   T_v = -\frac{v_{core}}{v_{network}}, \qquad
+   T_i = \frac{i_{core}}{1 - i_{core}}
+
+Here :math:`i_{core}` is the share of the injected current that flows into
+the core output, so :math:`1 - i_{core}` flows into the network and load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Figure
+     - Meaning
+   * - pm_g4_deg, pm_g13_deg
+     - phase margin of the differential loop, 180 deg plus the phase of T at
+       its unity crossing
+   * - pm_cm_deg
+     - phase margin of the common-mode loop, printed once per gain, gain 4
+       first
+   * - fc_g4_mhz, fc_g13_mhz, fc_cm_g4_mhz, fc_cm_g13_mhz
+     - the unity crossing at which the margin is read
+   * - gain_margin_g4_db and the like
+     - the least of -20 log10 \|T\| where the phase passes -180 deg
+   * - crossings_g4 and the like
+     - the number of unity crossings in the sweep
+   * - joined_gain_g4_db, joined_bw_g4_mhz and the like
+     - gain at 100 kHz and -3 dB bandwidth of the closed run, read as the
+       closed bench reads them
+   * - vcm_out_v
+     - output common mode at the operating point, once per gain
+
+The phase is unwrapped from the first point of the sweep, where it must lie
+within 90 deg of zero. A loop that is unstable at its crossing therefore reads
+a negative margin, never a wrapped positive one. Where the loop gain crosses
+unity more than once, the least margin is printed with its crossing, and the
+post script notes the count. A loop gain that stays above or below unity over
+the whole sweep gives no margin, and the post script exits non-zero, so a
+missing crossover never reads as 0 or 180 deg. The gain margin is printed only
+where the phase passes -180 deg within the sweep. A gain that is not at the
+working point of the closed bench gives no loop figure.
+
+The probe and its post script are checked as follows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Check
+     - Test
+   * - Both loops of a two-pole macromodel with ideal elements against the
+       margins worked by hand (59.93 deg differential, 53.24 deg common
+       mode), within 1 deg, and the crossovers within 1 percent
+     - ``tests/test_loop.py -k macromodel``
+   * - The joined cells against the whole line_driver at tt, on gain within
+       0.1 dB and bandwidth within 5 percent, in both gains
+     - ``tests/test_loop.py -k joined``
+   * - The probe's margin against the closed-loop level of the whole
+       line_driver at the probe's crossover, which is
+       -20 log10(2 sin(PM/2)) for any loop, within 2 deg, and the peaking
+       that T/(1+T) predicts against the measured peaking within 0.3 dB, at
+       tt in both gains, as designed and with the Miller capacitors at a
+       quarter of their area
+     - ``tests/test_loop.py -k peaking``
+   * - Synthetic loop gains: one, two and three crossings with the worst
+       first and last, no crossover, an unstable loop, positive feedback and
+       garbled files
+     - ``tests/test_loop_post.py``
 
 HD3
 ---
@@ -379,10 +472,10 @@ Each bench is checked before its figures are used:
 - The FFT and MTPR post scripts against the ``fourier`` command of ngspice at
   one point, and against a deck with a known cubic nonlinearity whose HD3 is
   near -55 dBc.
-- The loop bench's phase margin against the closed-loop peaking of the whole
-  block in both gains, and against a hand calculation on a two-pole
-  macromodel in a test deck.
-- The joined cells against the whole extracted block on gain and bandwidth.
+- The loop bench's checks, given in its own section. They run on the
+  schematic netlists. The joined cells are not yet compared with an
+  extracted block, because amp_core, gain_network and line_driver have no
+  layout.
 - The startup bench on a copy whose start-up circuit is disabled, which must
   fail.
 - The MTPR post script on a record at half the stated level, which it must

@@ -53,10 +53,18 @@ the work that builds it.
        holds the sense resistors, and the loop bench joins their extracted
        netlists through one Tian probe per output. The first-cut schematics
        of amp_core, gain_network and line_driver already have this split.
-     - open: the loop bench, with the probe's phase margin compared with the
-       closed-loop peaking of the whole block in both gains, the joined cells
-       compared with the whole block on gain and bandwidth, and the Miller
-       fault entries failing through a real crossover.
+     - The loop bench (Benches, section Loop), on the schematic netlists.
+       ``tests/test_loop.py -k peaking`` compares the probe's margin with
+       the closed-loop level and peaking of the whole line_driver at tt in
+       both gains, as designed and with the Miller capacitors at a quarter
+       of their area. ``tests/test_loop.py -k joined`` compares the joined
+       cells with the whole block on gain and bandwidth.
+       ``tests/test_loop.py -k macromodel`` and ``tests/test_loop_post.py``
+       check the probe against hand values. In ``signoff run`` the fault
+       entries miller_quarter_g4, miller_quarter_g13 and miller_quarter_cm
+       fail their rows through a real crossover, at 9.8, 37.7 and 13.6 deg.
+       Open: the joined cells against the extracted block, which waits for
+       the layout of amp_core and gain_network.
    * - 2
      - Corners cannot be built from one ``.lib`` section
      - The kit's ss section carries nominal passives, so a tool that loads
@@ -138,7 +146,8 @@ the work that builds it.
        the first sizing (First sizing, section Corners and crossings): the
        supply bench reads 1.96 mA at fs_hot, under the 2.0 mA target, and
        the closed bench 41.6 MHz in gain 4 and 16.3 MHz in gain 13.04 at
-       sf_cold. Open: the loop bench at fs_hot and sf_cold.
+       sf_cold. The loop bench reads pm_g4 49.85 deg at fs_hot and 76.6 deg
+       at sf_cold (``signoff run``).
    * - 8
      - The native model stops at W = 101 um
      - Gain 13.04 needs about 2.3 mS from its pair, which the native device
@@ -217,9 +226,9 @@ the work that builds it.
      - The crossing study adds 1.32 V runs of every required bench, at least
        at the process, temperature and passives of ff_cold, fs_hot, sf_cold
        and ss_hot.
-     - ``geometrysizer crossings``: the closed and supply benches at 1.32 V
-       at tt, ff_cold, fs_hot, sf_cold and ss_hot meet their rows (First
-       sizing, section Corners and crossings). Open: the loop, HD3 and
+     - ``geometrysizer crossings``: the closed, supply and loop benches at
+       1.32 V at tt, ff_cold, fs_hot, sf_cold and ss_hot meet their rows
+       (First sizing, section Corners and crossings). Open: the HD3 and
        start-up benches at 1.32 V.
    * - 14
      - The MTPR row has no signal level
@@ -252,8 +261,10 @@ the work that builds it.
      - The first sizing adds no pole at the steering node and keeps the
        steering mirror at L 0.5 um. A folding cascode of 1.7 pF put such a
        pole in an earlier sizing and cost 50 deg, so it was made short (First
-       sizing, row cm_cascode W). Open: the loop bench's pm_cm at all five
-       corners.
+       sizing, row cm_cascode W). The loop bench reads pm_cm of at least
+       62.84 deg at the five corners in both gains (``signoff run``, least at
+       ff_cold in gain 13.04) and at least 62.5 deg at the 19 settings of the
+       crossing study.
    * - 17
      - The yield row left out pm_cm
      - With pm_cm's mean at its limit about half the samples fail it, while a
@@ -280,9 +291,10 @@ the work that builds it.
      - Rz of 3.2 kOhm puts the Miller zero at six times the gain-4 crossover,
        and the degeneration zero moves to 1.4 times the crossover. The
        first sizing's table now comes from the Tian probe.
-     - The Tian probe on the final netlists: 49.9 deg at fs_hot and 47.6 deg
-       at the worst setting, fs, 125 C, 1.32 V (First sizing, the table of
-       margins). Open: the loop bench and its mismatch spread at fs_hot.
+     - The loop bench on the final netlists: 49.85 deg at fs_hot
+       (``signoff run``) and 47.6 deg at the worst setting, fs, 125 C, 1.32 V
+       (``geometrysizer crossings``, First sizing, section Corners and
+       crossings). Open: the mismatch spread at fs_hot.
    * - 20
      - The offset rule fails
      - The 3-sigma output offset is 144 mV in gain 13.04 at tt and 136 mV at

@@ -131,7 +131,7 @@ def main(argv=None):
     timing.add_argument("--cell", default=str(performance.CELL))
     timing.add_argument("--core", type=int, help="the core every ngspice process is pinned to")
 
-    study = commands.add_parser("crossings", help="run the closed and supply benches at the corners and crossings")
+    study = commands.add_parser("crossings", help="run the closed, supply and loop benches at the corners and crossings")
     study.add_argument("sizes", help="sizes file whose netlists are run")
     study.add_argument("--limits", default=LIMITS, help="limits file whose corners and rows are used")
     study.add_argument("--setting", action="append", help="a setting of the study by name; repeatable, default every one")

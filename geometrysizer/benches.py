@@ -18,6 +18,20 @@ CELLS = tuple(
 FIGURES = {
     "closed": {"gain_g4_db": 1, "gain_g13_db": 1, "bw_g4_mhz": 1, "bw_g13_mhz": 1, "vcm_out_v": 2},
     "supply": {"idd_ma": 2, "vcm_out_v": 2},
+    "loop": {
+        "pm_g4_deg": 1,
+        "pm_g13_deg": 1,
+        "pm_cm_deg": 2,
+        "fc_g4_mhz": 1,
+        "fc_g13_mhz": 1,
+        "fc_cm_g4_mhz": 1,
+        "fc_cm_g13_mhz": 1,
+        "joined_gain_g4_db": 1,
+        "joined_gain_g13_db": 1,
+        "joined_bw_g4_mhz": 1,
+        "joined_bw_g13_mhz": 1,
+        "vcm_out_v": 2,
+    },
 }
 
 # signoff spells the nominal passives "typ"

@@ -1,4 +1,4 @@
-"""The crossing study: the closed and supply benches at the corners and at the supply and temperature crossings."""
+"""The crossing study: the closed, supply and loop benches at the corners and at the supply and temperature crossings."""
 
 import datetime
 import math
@@ -13,8 +13,8 @@ from . import benches, kit, netlist, sizes, spice
 LIMITS = Path("signoff/line_driver.limits.toml")
 RUNS = Path("build/runs/crossings")
 COMMAND = "geometrysizer crossings"
-BENCHES = ("closed", "supply")
-ROWS = ("gain_g4", "gain_g13", "bw_g4", "bw_g13", "idd")
+BENCHES = ("closed", "supply", "loop")
+ROWS = ("gain_g4", "gain_g13", "bw_g4", "bw_g13", "idd", "pm_g4", "pm_g13", "pm_cm")
 
 # name, source and supply in V. The source is a corner of the limits file, whose process,
 # temperature and passives the setting takes, or those fields as kit.parse_corner reads them.
@@ -47,7 +47,7 @@ COMMON_MODE_BENCH = "closed"
 COMMON_MODE_WINDOW_V = 0.05
 
 GAINS = ("gain 4", "gain 13.04")
-DECIMALS = {"dB": 3, "MHz": 2, "mA": 3, "V": 3}
+DECIMALS = {"dB": 3, "MHz": 2, "mA": 3, "V": 3, "deg": 1}
 MISS = " (miss)"
 
 

@@ -64,9 +64,18 @@ def supply(idd=(1.1, 1.1), vcm=(0.6, 0.6)):
     return crossings.Outcome(figures={"idd_ma": list(idd), "vcm_out_v": list(vcm)})
 
 
-def result(rows, name="tt", corner=True, vdd=1.2, closed_outcome=None, supply_outcome=None):
+def loop(pm_g4=60.0, pm_g13=70.0, pm_cm=(65.0, 66.0), vcm=(0.6, 0.6)):
+    figures = {"pm_g4_deg": [pm_g4], "pm_g13_deg": [pm_g13], "pm_cm_deg": list(pm_cm), "vcm_out_v": list(vcm)}
+    return crossings.Outcome(figures=figures)
+
+
+def result(rows, name="tt", corner=True, vdd=1.2, closed_outcome=None, supply_outcome=None, loop_outcome=None):
     setting = kit.Corner(name, "tt", 27.0, vdd)
-    outcomes = {"closed": closed_outcome or closed(), "supply": supply_outcome or supply()}
+    outcomes = {
+        "closed": closed_outcome or closed(),
+        "supply": supply_outcome or supply(),
+        "loop": loop_outcome or loop(),
+    }
     return crossings.assess(setting, corner, outcomes, rows)
 
 
@@ -117,9 +126,12 @@ def test_rows_read_from_limits_file(rows):
         ("closed", "bw_g4_mhz"),
         ("closed", "bw_g13_mhz"),
         ("supply", "idd_ma"),
+        ("loop", "pm_g4_deg"),
+        ("loop", "pm_g13_deg"),
+        ("loop", "pm_cm_deg"),
     ]
     sides = [(row.minimum is not None, row.maximum is not None) for row in rows]
-    assert sides == [(True, True), (True, True), (True, False), (True, False), (False, True)]
+    assert sides == [(True, True), (True, True), (True, False), (True, False), (False, True)] + [(True, False)] * 3
 
 
 @pytest.mark.parametrize(
@@ -128,7 +140,7 @@ def test_rows_read_from_limits_file(rows):
         ("crossings_limits_no_idd.toml", "has no row idd"),
         ("crossings_limits_no_figure.toml", "row bw_g13 has no figure"),
         ("crossings_limits_bare_figure.toml", "row idd: figure 'idd_ma' is not of the form bench.figure"),
-        ("crossings_limits_unknown_bench.toml", "row bw_g4: unknown bench 'loop'"),
+        ("crossings_limits_unknown_bench.toml", "row bw_g4: unknown bench 'hd3_g4'"),
         ("crossings_limits_no_limit.toml", "row bw_g4 has neither min nor max"),
         ("crossings_limits_text_limit.toml", "row idd: max = '2.5' is not a finite number"),
         ("crossings_limits_twice.toml", "row gain_g13 is given 2 times"),
@@ -266,10 +278,11 @@ def test_failed_bench_shown_as_failed(rows):
     line = table_line(crossings.setting_table([judged], rows), "tt")
     cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line)[1:-1]]
     assert cells[2:6] == ["failed"] * 4
-    assert cells[7] == "failed"
-    assert cells[8].startswith("failed: bench closed")
+    assert cells[7:10] == ["60.0", "70.0", "65.0 / 66.0"]
+    assert cells[10] == "failed"
+    assert cells[11].startswith("failed: bench closed")
     # the runner's " | " is escaped, so the message stays in one cell
-    assert "off \\| gain 13.04" in cells[8]
+    assert "off \\| gain 13.04" in cells[11]
     assert not re.search(r"\bpass\b", line)
 
 
@@ -310,7 +323,22 @@ def test_missing_figure_fails(rows):
 def test_missing_bench_fails(rows):
     setting = kit.Corner("tt", "tt", 27.0, 1.2)
     judged = crossings.assess(setting, True, {"closed": closed()}, rows)
-    assert crossings.verdict(judged) == "failed: bench supply was not run"
+    assert crossings.verdict(judged) == "failed: bench supply was not run; bench loop was not run"
+
+
+def test_loop_failure_fails_only_its_rows(rows):
+    judged = result(rows, loop_outcome=crossings.Outcome(error="bench loop, corner tt: no crossover"))
+    assert crossings.verdict(judged) == "failed: bench loop, corner tt: no crossover"
+    assert all(judged.entries[name].failed for name in ("pm_g4", "pm_g13", "pm_cm"))
+    assert not any(judged.entries[name].failed for name in ("gain_g4", "bw_g13", "idd"))
+
+
+def test_low_phase_margin_is_a_miss(rows):
+    judged = result(rows, loop_outcome=loop(pm_cm=(46.0, 44.9)))
+    assert crossings.verdict(judged) == "miss: pm_cm"
+    assert judged.entries["pm_cm"].worst == 1
+    judged = result(rows, loop_outcome=loop(pm_cm=(44.9, 46.0)))
+    assert judged.entries["pm_cm"].worst == 0
 
 
 def test_clean_setting_passes(rows):
@@ -350,7 +378,7 @@ def test_command_garbled_sizes_file(cases, tmp_path, capsys):
 
 @pytest.mark.parametrize(
     "case, message",
-    [("crossings_limits_no_idd.toml", "has no row idd"), ("crossings_limits_unknown_bench.toml", "unknown bench 'loop'")],
+    [("crossings_limits_no_idd.toml", "has no row idd"), ("crossings_limits_unknown_bench.toml", "unknown bench 'hd3_g4'")],
 )
 def test_command_bad_limits(cases, tmp_path, capsys, case, message):
     status, output = run_command(
@@ -405,18 +433,17 @@ def test_command_runs_tt(tmp_path):
     )
     print(process.stdout, process.stderr)
     assert process.returncode == 0, process.stderr
-    assert "crossings: 2/2" in process.stderr
+    assert "crossings: 3/3" in process.stderr
 
     line = table_line(process.stdout.splitlines(), "tt")
     cells = [cell.strip() for cell in line.split("|")[1:-1]]
-    assert len(cells) == 9
+    assert len(cells) == 12
     number = r"-?\d+\.\d+(?: \(miss\))?"
-    for text in cells[2:5]:
+    for text in cells[2:6] + cells[7:9]:
         assert re.fullmatch(number, text), line
-    assert re.fullmatch(number, cells[5]), line
-    assert re.fullmatch(rf"{number} / {number}", cells[6]), line
-    assert re.fullmatch(rf"{number} / {number}", cells[7]), line
-    assert cells[8] == "pass" or cells[8].startswith("miss: ") or cells[8] == "pass, output common mode off target", line
+    for text in (cells[6], cells[9], cells[10]):
+        assert re.fullmatch(rf"{number} / {number}", text), line
+    assert cells[11] == "pass" or cells[11].startswith("miss: ") or cells[11] == "pass, output common mode off target", line
 
     page = report.read_text()
     command = "geometrysizer crossings " + " ".join(arguments[1:])

@@ -58,7 +58,7 @@ about = "closed-loop gain at 100 kHz, gain 13.04"
 
 [[spec]]
 name = "bw_g4"
-figure = "loop.bw_g4_mhz"
+figure = "hd3_g4.bw_g4_mhz"
 min = 30
 unit = "MHz"
 about = "-3 dB bandwidth, gain 4"

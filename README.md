@@ -42,7 +42,7 @@ The sizing tool composes each corner of the limits file from the kit's `libs.tec
 | `make design` | the first sizing from the targets and the tables, `design/sizes.json` |
 | `make design-check` | the same sizing into `build/design/`, which sign-off compares with the committed file |
 | `make netlists` | every cell netlist from the sizes file, under `build/cells/` (`make cells` copies them into `cells/`) |
-| `make crossings` | the closed and supply benches at the five corners and at the range crossings, with their table |
+| `make crossings` | the closed, supply and loop benches at the five corners and at the range crossings, with their table |
 
 `JOBS` sets the number of ngspice processes (default: the number of cores).
 

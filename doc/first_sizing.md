@@ -59,19 +59,9 @@ Where the first sizing departs from the targets of the geometrysizer architectur
 | tail arrangement | chosen by a stated figure | common tail | The 40-sample mismatch run gives a split-tail term of 0.95 mV against the pair's own 0.86 mV. The common tail costs 32 mV at the gain-4 sources. |
 | degeneration | res_high_po units | res_high_po_5p73 bodies | Half of the gain-13.04 resistor a side is shorter than the narrow model's shortest body, and with two shortest narrow bodies bw_g13 fell to 9.81 MHz at sf, -40 C, 1.08 V. |
 
-Two constants of the equations come from AC runs of a Middlebrook voltage injection at the amplifier inputs and at cms, made outside the project's benches while the loop bench does not exist. They are the first cut's common-mode crossover at Cc 0.15 pF (78.3 and 80.0 MHz in the two gains) and the capacitance at o1 beside Cc (0.2 pF, missing from the tables because their cgd and cdd hold only the intrinsic charges). The design review of this sizing found that the voltage injection reads the margin 4 to 6 deg high, so both constants are rough.
+Two constants of the equations come from AC runs of a Middlebrook voltage injection at the amplifier inputs and at cms, made outside the project's benches before the loop bench existed. They are the first cut's common-mode crossover at Cc 0.15 pF (78.3 and 80.0 MHz in the two gains) and the capacitance at o1 beside Cc (0.2 pF, missing from the tables because their cgd and cdd hold only the intrinsic charges). The design review of this sizing found that the voltage injection reads the margin 4 to 6 deg high, so both constants are rough.
 
-The margins below come from a Tian probe of two injections at the core outputs, between amp_core and gain_network, which the loop bench will also use. It was run by the design review's script on the final netlists, outside the project's benches, so the loop bench must confirm them.
-
-| Setting | Differential, gain 4 | Differential, gain 13.04 | Common mode, gain 4 | Common mode, gain 13.04 |
-|---|---|---|---|---|
-| tt | 63.8 deg | 71.2 deg | 70.2 deg | 68.7 deg |
-| fs_hot | 49.9 deg | 62.1 deg | 68.7 deg | 67.1 deg |
-| ff, 125 C, 1.2 V | 49.9 deg | 62.8 deg | 67.8 deg | 66.3 deg |
-| ff, 125 C, 1.08 V | 52.3 deg | 65.5 deg | 67.9 deg | 66.2 deg |
-| fs, 125 C, 1.08 V | 56.9 deg | 68.5 deg | 69.9 deg | 67.9 deg |
-| ff, 125 C, 1.32 V | 48.4 deg | 61.1 deg | 68.0 deg | 66.7 deg |
-| fs, 125 C, 1.32 V | 47.6 deg | 60.1 deg | 68.8 deg | 67.4 deg |
+The phase margins come from the loop bench, a Tian probe of two injections at the core outputs between amp_core and gain_network. The crossing study below gives them at every setting. The design review's probe, run earlier on the same netlists outside the project's benches, read the same margins to 0.1 deg at tt and fs_hot, and also 49.9 deg in gain 4 at ff, 125 C, 1.2 V and 48.4 deg at ff, 125 C, 1.32 V, two settings that the study does not run.
 
 ## Changes against the first cut
 
@@ -96,34 +86,34 @@ The design review's settling script, run again here on the final netlists, puts 
 
 ## Corners and crossings
 
-This section is written by `geometrysizer crossings` and was made by `geometrysizer crossings design/sizes.json --jobs 4 --runs build/runs/crossings --report build/crossings.md` on 2026-12-21.
+This section is written by `geometrysizer crossings` and was made by `geometrysizer crossings design/sizes.json --jobs 3 --report build/crossings_loop.md` on 2026-12-21.
 
 Each figure is judged against its row of the limits file, and the output common mode
 against the design target of VDD/2 within 50 mV. A value marked (miss) is past
 its limit or target. Where a gain gives its own value, gain 4 comes first. A bench that did
 not give its figures is shown as failed, with its message in the verdict.
 
-| Setting | Process, supply, temperature, passives | gain_g4, 11.54 to 12.54 dB | gain_g13, 21.81 to 22.81 dB | bw_g4, at least 30 MHz | bw_g13, at least 10 MHz | idd, at most 2.5 mA | vcm_out_v, VDD/2 within 50 mV (target) | Verdict |
-|---|---|---|---|---|---|---|---|---|
-| tt | tt, 1.2 V, 27 C, nominal passives | 12.074 | 22.516 | 76.42 | 26.10 | 1.021 / 1.020 | 0.612 / 0.613 | pass |
-| ss_hot | ss, 1.2 V, 125 C, res high, cap high | 12.072 | 22.487 | 62.50 | 21.07 | 1.143 / 1.142 | 0.599 / 0.600 | pass |
-| ff_cold | ff, 1.2 V, -40 C, res low, cap low | 12.073 | 22.537 | 99.00 | 36.28 | 1.021 / 1.021 | 0.622 / 0.623 | pass |
-| sf_cold | sf, 1.2 V, -40 C, res high, cap high | 12.007 | 22.443 | 38.80 | 15.15 | 0.586 / 0.586 | 0.619 / 0.620 | pass |
-| fs_hot | fs, 1.2 V, 125 C, res low, cap low | 12.104 | 22.482 | 97.87 | 42.87 | 1.958 / 1.960 | 0.577 / 0.579 | pass |
-| tt_1v08 | tt, 1.08 V, 27 C, nominal passives | 12.065 | 22.479 | 68.60 | 23.18 | 0.937 / 0.936 | 0.554 / 0.555 | pass |
-| ss_cold_1v08 | ss, 1.08 V, -40 C, res high, cap high | 12.008 | 22.398 | 31.38 | 12.81 | 0.535 / 0.534 | 0.564 / 0.565 | pass |
-| sf_cold_1v08 | sf, 1.08 V, -40 C, res high, cap high | 11.987 | 22.390 | 30.82 | 12.80 | 0.518 / 0.518 | 0.562 / 0.562 | pass |
-| fs_cold_1v08 | fs, 1.08 V, -40 C, res low, cap low | 12.088 | 22.496 | 87.20 | 31.07 | 0.948 / 0.948 | 0.566 / 0.567 | pass |
-| sf_hot_1v08 | sf, 1.08 V, 125 C, res high, cap high | 12.036 | 22.438 | 56.51 | 20.07 | 1.047 / 1.047 | 0.542 / 0.543 | pass |
-| ff_hot_1v08 | ff, 1.08 V, 125 C, res low, cap low | 12.053 | 22.409 | 90.02 | 37.63 | 1.740 / 1.740 | 0.536 / 0.537 | pass |
-| fs_hot_1v08 | fs, 1.08 V, 125 C, res low, cap low | 11.893 | 22.047 | 86.68 | 35.99 | 1.847 / 1.849 | 0.518 / 0.520 | pass |
-| ff_cold_high | ff, 1.2 V, -40 C, res high, cap high | 12.035 | 22.495 | 58.61 | 19.06 | 0.764 / 0.764 | 0.622 / 0.623 | pass |
-| ss_hot_low | ss, 1.2 V, 125 C, res low, cap low | 12.115 | 22.513 | 93.58 | 37.16 | 1.533 / 1.532 | 0.597 / 0.598 | pass |
-| tt_1v32 | tt, 1.32 V, 27 C, nominal passives | 12.076 | 22.534 | 83.40 | 28.98 | 1.107 / 1.106 | 0.670 / 0.671 | pass |
-| ff_cold_1v32 | ff, 1.32 V, -40 C, res low, cap low | 12.075 | 22.552 | 108.02 | 40.94 | 1.122 / 1.122 | 0.680 / 0.681 | pass |
-| fs_hot_1v32 | fs, 1.32 V, 125 C, res low, cap low | 12.127 | 22.547 | 103.35 | 46.27 | 2.064 / 2.066 | 0.636 / 0.638 | pass |
-| sf_cold_1v32 | sf, 1.32 V, -40 C, res high, cap high | 12.019 | 22.477 | 48.71 | 17.55 | 0.656 / 0.656 | 0.676 / 0.677 | pass |
-| ss_hot_1v32 | ss, 1.32 V, 125 C, res high, cap high | 12.077 | 22.511 | 68.07 | 21.74 | 1.219 / 1.219 | 0.658 / 0.659 | pass |
+| Setting | Process, supply, temperature, passives | gain_g4, 11.54 to 12.54 dB | gain_g13, 21.81 to 22.81 dB | bw_g4, at least 30 MHz | bw_g13, at least 10 MHz | idd, at most 2.5 mA | pm_g4, at least 45 deg | pm_g13, at least 45 deg | pm_cm, at least 45 deg | vcm_out_v, VDD/2 within 50 mV (target) | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | tt, 1.2 V, 27 C, nominal passives | 12.074 | 22.516 | 76.42 | 26.10 | 1.021 / 1.020 | 63.8 | 71.2 | 70.2 / 68.7 | 0.612 / 0.613 | pass |
+| ss_hot | ss, 1.2 V, 125 C, res high, cap high | 12.072 | 22.487 | 62.50 | 21.07 | 1.143 / 1.142 | 67.5 | 71.6 | 75.7 / 74.4 | 0.599 / 0.600 | pass |
+| ff_cold | ff, 1.2 V, -40 C, res low, cap low | 12.073 | 22.537 | 99.00 | 36.28 | 1.021 / 1.021 | 59.6 | 69.0 | 64.7 / 62.8 | 0.622 / 0.623 | pass |
+| sf_cold | sf, 1.2 V, -40 C, res high, cap high | 12.007 | 22.443 | 38.80 | 15.15 | 0.586 / 0.586 | 76.6 | 79.2 | 71.3 / 69.8 | 0.619 / 0.620 | pass |
+| fs_hot | fs, 1.2 V, 125 C, res low, cap low | 12.104 | 22.482 | 97.87 | 42.87 | 1.958 / 1.960 | 49.9 | 62.1 | 68.7 / 67.1 | 0.577 / 0.579 | pass |
+| tt_1v08 | tt, 1.08 V, 27 C, nominal passives | 12.065 | 22.479 | 68.60 | 23.18 | 0.937 / 0.936 | 65.4 | 72.8 | 69.7 / 68.1 | 0.554 / 0.555 | pass |
+| ss_cold_1v08 | ss, 1.08 V, -40 C, res high, cap high | 12.008 | 22.398 | 31.38 | 12.81 | 0.535 / 0.534 | 77.4 | 80.9 | 71.0 / 69.5 | 0.564 / 0.565 | pass |
+| sf_cold_1v08 | sf, 1.08 V, -40 C, res high, cap high | 11.987 | 22.390 | 30.82 | 12.80 | 0.518 / 0.518 | 77.9 | 81.0 | 70.5 / 68.9 | 0.562 / 0.562 | pass |
+| fs_cold_1v08 | fs, 1.08 V, -40 C, res low, cap low | 12.088 | 22.496 | 87.20 | 31.07 | 0.948 / 0.948 | 60.8 | 70.8 | 64.3 / 62.5 | 0.566 / 0.567 | pass |
+| sf_hot_1v08 | sf, 1.08 V, 125 C, res high, cap high | 12.036 | 22.438 | 56.51 | 20.07 | 1.047 / 1.047 | 66.9 | 71.6 | 75.6 / 73.7 | 0.542 / 0.543 | pass |
+| ff_hot_1v08 | ff, 1.08 V, 125 C, res low, cap low | 12.053 | 22.409 | 90.02 | 37.63 | 1.740 / 1.740 | 52.3 | 65.5 | 67.9 / 66.2 | 0.536 / 0.537 | pass |
+| fs_hot_1v08 | fs, 1.08 V, 125 C, res low, cap low | 11.893 | 22.047 | 86.68 | 35.99 | 1.847 / 1.849 | 56.9 | 68.5 | 69.9 / 67.9 | 0.518 / 0.520 | pass |
+| ff_cold_high | ff, 1.2 V, -40 C, res high, cap high | 12.035 | 22.495 | 58.61 | 19.06 | 0.764 / 0.764 | 72.0 | 75.6 | 74.4 / 73.0 | 0.622 / 0.623 | pass |
+| ss_hot_low | ss, 1.2 V, 125 C, res low, cap low | 12.115 | 22.513 | 93.58 | 37.16 | 1.533 / 1.532 | 54.7 | 66.4 | 66.0 / 64.3 | 0.597 / 0.598 | pass |
+| tt_1v32 | tt, 1.32 V, 27 C, nominal passives | 12.076 | 22.534 | 83.40 | 28.98 | 1.107 / 1.106 | 62.4 | 69.9 | 70.8 / 69.4 | 0.670 / 0.671 | pass |
+| ff_cold_1v32 | ff, 1.32 V, -40 C, res low, cap low | 12.075 | 22.552 | 108.02 | 40.94 | 1.122 / 1.122 | 57.8 | 67.3 | 65.1 / 63.4 | 0.680 / 0.681 | pass |
+| fs_hot_1v32 | fs, 1.32 V, 125 C, res low, cap low | 12.127 | 22.547 | 103.35 | 46.27 | 2.064 / 2.066 | 47.6 | 60.1 | 68.8 / 67.4 | 0.636 / 0.638 | pass |
+| sf_cold_1v32 | sf, 1.32 V, -40 C, res high, cap high | 12.019 | 22.477 | 48.71 | 17.55 | 0.656 / 0.656 | 75.5 | 77.7 | 72.2 / 70.9 | 0.676 / 0.677 | pass |
+| ss_hot_1v32 | ss, 1.32 V, 125 C, res high, cap high | 12.077 | 22.511 | 68.07 | 21.74 | 1.219 / 1.219 | 66.4 | 72.1 | 76.3 / 75.1 | 0.658 / 0.659 | pass |
 
 The worst of the five corners in each row is the one with the least margin to the nearer limit.
 A failed bench is the worst of all.
@@ -135,9 +125,12 @@ A failed bench is the worst of all.
 | bw_g4 | at least 30 MHz | sf_cold | 38.80 | 8.80 MHz |
 | bw_g13 | at least 10 MHz | sf_cold | 15.15 | 5.15 MHz |
 | idd | at most 2.5 mA | fs_hot | 1.960 (gain 13.04) | 0.540 mA |
+| pm_g4 | at least 45 deg | fs_hot | 49.9 | 4.9 deg |
+| pm_g13 | at least 45 deg | fs_hot | 62.1 | 17.1 deg |
+| pm_cm | at least 45 deg | ff_cold | 62.8 (gain 13.04) | 17.8 deg |
 | vcm_out_v | VDD/2 within 50 mV (target) | fs_hot | 0.577 (gain 4) | 0.027 V |
 
-signoff run signoff/line_driver.toml on the same netlists gives the same worst corners and values for the gain, bw and idd rows on the schematic.
+`signoff run signoff/line_driver.toml` on the same netlists gives the same worst corners and values for the gain, bw, idd and pm rows on the schematic, to the printed digits.
 
 ## Misses and open points
 
