@@ -294,7 +294,12 @@ the work that builds it.
      - The loop bench on the final netlists: 49.85 deg at fs_hot
        (``signoff run``) and 47.6 deg at the worst setting, fs, 125 C, 1.32 V
        (``geometrysizer crossings``, First sizing, section Corners and
-       crossings). Open: the mismatch spread at fs_hot.
+       crossings). A run outside the project's benches put the loop bench
+       through the tool's runner on 40 mismatch samples at fs_hot (fs_mm
+       models, seeds 1 to 40): pm_g4 reads 48.55 deg at least, with a mean
+       of 50.03 and a sigma of 0.94 deg, on 39 samples. The fortieth (seed
+       11) is refused, because its output common mode lies 116 mV under
+       VDD/2 (row 25).
    * - 20
      - The offset rule fails
      - The 3-sigma output offset is 144 mV in gain 13.04 at tt and 136 mV at

@@ -1,6 +1,4 @@
-import importlib.util
 import math
-import os
 import shutil
 import subprocess
 import sys
@@ -9,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from geometrysizer import benches, kit, spice
+from posts import post_script, run_post
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "line_driver.limits.toml"
@@ -18,17 +17,6 @@ FREQUENCIES = [1e4 * 10 ** (step / 40) for step in range(201)]
 CELL_FILES = ("line_driver", "amp_core", "gain_network", "input_pairs", "feedback_array")
 # a case sits this share of a limit inside or past it
 MARGIN = 0.02
-
-
-def post_script(path):
-    # the script's main() runs only as __main__, so loading it just reads its constants; it
-    # imports its readers from its own folder, as it does when signoff runs it
-    if str(path.parent) not in sys.path:
-        sys.path.insert(0, str(path.parent))
-    spec = importlib.util.spec_from_file_location(path.stem, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 POSTS = {CLOSED_POST: post_script(CLOSED_POST), SUPPLY_POST: post_script(SUPPLY_POST)}
@@ -115,26 +103,6 @@ def supply_data(folder, idd_a=(1.1e-3, 1.1e-3), vcm=(0.6, 0.6), supply=1.2):
     for gain, current, level in (("g4", idd_a[0], vcm[0]), ("g13", idd_a[1], vcm[1])):
         write_point(folder / f"supply_{gain}_op.txt", ("vcm_out_v", "supply_v", "idd_a"), (level, supply, current))
     return folder
-
-
-def run_post(script, folder):
-    """Exit code, figures and messages of a post script run as signoff runs it."""
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    process = subprocess.run(
-        [shutil.which("python3"), str(script.relative_to(ROOT))],
-        cwd=ROOT,
-        env=environment,
-        stdin=subprocess.DEVNULL,
-        capture_output=True,
-        text=True,
-    )
-    figures = {}
-    for line in process.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures.setdefault(name, []).append(float(value))
-    return process.returncode, figures, process.stderr
 
 
 # bandwidth search

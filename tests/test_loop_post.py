@@ -1,13 +1,12 @@
 import cmath
-import importlib.util
 import math
-import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from posts import post_script, run_post as run_script
 
 ROOT = Path(__file__).resolve().parent.parent
 LOOP_POST = ROOT / "benches" / "loop_post.py"
@@ -17,16 +16,6 @@ GAINS = ("g4", "g13")
 LABELS = {"g4": "gain 4", "g13": "gain 13.04", "dm": "differential loop", "cm": "common-mode loop"}
 # a case sits this share of a limit inside or past it
 MARGIN = 0.02
-
-
-def post_script(path):
-    # loading the script runs none of its main(); it imports its readers from its own folder
-    if str(path.parent) not in sys.path:
-        sys.path.insert(0, str(path.parent))
-    spec = importlib.util.spec_from_file_location(path.stem, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 loop_post = post_script(LOOP_POST)
@@ -194,23 +183,7 @@ def loop_data(folder, loops=None, current_ratios=None, closed=None, vcm=(0.6, 0.
 
 
 def run_post(folder):
-    """Exit code, figures and messages of the post script run as signoff runs it."""
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    process = subprocess.run(
-        [shutil.which("python3"), str(LOOP_POST.relative_to(ROOT))],
-        cwd=ROOT,
-        env=environment,
-        stdin=subprocess.DEVNULL,
-        capture_output=True,
-        text=True,
-    )
-    figures = {}
-    for line in process.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures.setdefault(name, []).append(float(value))
-    return process.returncode, figures, process.stderr
+    return run_script(LOOP_POST, folder)
 
 
 def figure_name(gain, loop, kind):

@@ -1,0 +1,39 @@
+import importlib.util
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def post_script(path):
+    # the script's main() runs only as __main__, so loading it just reads its constants; it
+    # imports its readers from its own folder, as it does when signoff runs it
+    if str(path.parent) not in sys.path:
+        sys.path.insert(0, str(path.parent))
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_post(script, folder):
+    """Exit code, figures and messages of a post script run as signoff runs it."""
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    process = subprocess.run(
+        [shutil.which("python3"), str(script.relative_to(ROOT))],
+        cwd=ROOT,
+        env=environment,
+        stdin=subprocess.DEVNULL,
+        capture_output=True,
+        text=True,
+    )
+    figures = {}
+    for line in process.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return process.returncode, figures, process.stderr
