@@ -14,7 +14,7 @@ crossings beside it. A loop gain that never crosses unity within the sweep gives
 import math
 import sys
 
-from closed_post import bandwidth, level_at, read_response
+from closed_post import REFERENCE_HZ, bandwidth, level_at, read_response
 from working_point import GAINS, POINT, DataError, read_point, read_table, run_folder, working_point_problem
 
 LOOPS = {"dm": "differential loop", "cm": "common-mode loop"}
@@ -171,7 +171,7 @@ def main():
         if problem:
             refusals.append(f"{label}: {problem}, so the block is not at its working point and no loop figure is given")
             continue
-        print(f"joined_gain_{gain}_db = {level_at(response, 1e5):.6f}")
+        print(f"joined_gain_{gain}_db = {level_at(response, REFERENCE_HZ):.6f}")
         try:
             print(f"joined_bw_{gain}_mhz = {bandwidth(response) / 1e6:.6f}")
         except DataError as error:

@@ -161,14 +161,14 @@ def peaking_check(folder, gain):
     frequencies, gains = loop_post.read_loop(folder / "loop", gain, "dm")
     found = loop_post.margins(frequencies, gains)
     response = closed_post.read_response(folder / "closed" / f"closed_{gain}_ac.txt")
-    reference = closed_post.level_at(response, 1e5)
+    reference = closed_post.level_at(response, closed_post.REFERENCE_HZ)
     level = closed_post.level_at(response, found["fc_hz"]) - reference
     implied = 2 * math.degrees(math.asin(1 / (2 * 10 ** (level / 20))))
 
     predicted = [(f, 20 * math.log10(abs(t / (1 + t)))) for f, t in zip(frequencies, gains)]
-    predicted_reference = closed_post.level_at(predicted, 1e5)
-    predicted_peak = max(level for f, level in predicted if f >= 1e5) - predicted_reference
-    measured_peak = max(level for f, level in response if f >= 1e5) - reference
+    predicted_reference = closed_post.level_at(predicted, closed_post.REFERENCE_HZ)
+    predicted_peak = max(level for f, level in predicted if f >= closed_post.REFERENCE_HZ) - predicted_reference
+    measured_peak = max(level for f, level in response if f >= closed_post.REFERENCE_HZ) - reference
     return found["pm_deg"], implied, predicted_peak, measured_peak
 
 
