@@ -421,8 +421,10 @@ proc feedback::slot_free {usedVar slot low high} {
 }
 
 # Every net that spans channels or leaves by an edge gets one vertical
-# metal3 strap on a slot of half the column pitch. Straps on one slot must
-# not share a channel. A p net and its n mirror take mirrored slots.
+# metal3 strap. Slots lie at half the column pitch, and only the odd ones,
+# in the gaps between columns, are used, so that no strap crosses a
+# resistor body. Straps on one slot must not share a channel. A p net and
+# its n mirror take mirrored slots.
 proc feedback::assign_straps {nets rows columns} {
     variable slot_pitch
     set last_slot [expr {2 * $columns + 1}]
@@ -455,7 +457,7 @@ proc feedback::assign_straps {nets rows columns} {
         set middle [expr {($all_low + $all_high) / 2.0}]
 
         set best ""
-        for {set slot 1} {$slot <= $last_slot} {incr slot} {
+        for {set slot 1} {$slot <= $last_slot} {incr slot 2} {
             set image [expr {$mirror_sum - $slot}]
             if {![slot_free used $slot $low $high]} continue
             if {$mate ne $name && ($image == $slot || ![slot_free used $image $low $high])} continue
@@ -632,6 +634,16 @@ proc feedback::main {} {
         set track_count($h) $count
     }
 
+    # The inner channels all take the most tracks that any of them needs,
+    # and the two outer ones the most of either, so the row pitch is equal
+    # and the units' centroids agree in y as well as in x.
+    set inner 0
+    for {set h 1} {$h < $rows} {incr h} {set inner [expr {max($inner, $track_count($h))}]}
+    set outer [expr {max($track_count(0), $track_count($rows))}]
+    for {set h 0} {$h <= $rows} {incr h} {
+        set track_height($h) [expr {$h == 0 || $h == $rows ? $outer : $inner}]
+    }
+
     for {set r [expr {$rows - 1}]} {$r >= 0} {incr r -1} {
         set line {}
         for {set c 0} {$c < $columns} {incr c} {lappend line [dict get $grid $r,$c]}
@@ -647,7 +659,7 @@ proc feedback::main {} {
     set y 0
     for {set h 0} {$h <= $rows} {incr h} {
         set channel_low($h) $y
-        set height [expr {2 * $track_margin + max($track_count($h) - 1, 0) * $track_pitch}]
+        set height [expr {2 * $track_margin + max($track_height($h) - 1, 0) * $track_pitch}]
         set y [expr {$y + $height}]
         if {$h < $rows} {
             set row_y($h) [expr {$y + $half_height}]
