@@ -9,9 +9,11 @@ LIMITS := signoff/line_driver.limits.toml
 JOBS ?= $(shell nproc)
 TABLES := build/gmid
 GMID_REPORT ?= doc/gmid_check.md
+LAYOUT_REPORT ?= doc/layout_check.md
+PYTHON_EXE ?= python3
 TOOL := $(wildcard geometrysizer/*.py)
 
-.PHONY: signoff test venv netlists cells layout lock clean tables check-tables fixture performance design design-check crossings
+.PHONY: signoff test venv netlists cells layout check-layout lock clean tables check-tables fixture performance design design-check crossings
 
 signoff: netlists layout design-check
 	signoff run signoff/line_driver.toml
@@ -55,6 +57,11 @@ layout: venv
 	    && test -s build/layout/$$cell/$$cell.gds \
 	    || { tail -n 20 build/layout/$$cell/magic.log; echo "layout of $$cell failed"; exit 1; }; \
 	done
+
+# guard rings, dummies, centroids and metal over resistor bodies, on the GDS that make layout drew;
+# PYTHON_EXE must have the klayout module
+check-layout:
+	$(PYTHON_EXE) checks/layout_check.py $(DRAWN) --sizes $(SIZES) --report $(LAYOUT_REPORT)
 
 # gm/ID tables of every device at every corner of the limits file
 tables: $(TABLES)/built

@@ -634,7 +634,7 @@ def main(argv=None):
             status = max(status, 1)
         results.append(result)
     if args.report:
-        command = "python3 checks/layout_check.py " + " ".join(shlex.quote(a) for a in (argv if argv is not None else sys.argv[1:]))
+        command = "$PYTHON_EXE checks/layout_check.py " + " ".join(shlex.quote(a) for a in (argv if argv is not None else sys.argv[1:]))
         report(args.report, command, results)
     return status
 

@@ -221,6 +221,25 @@ proc feedback::label_grid {quadrant rows columns} {
     return $grid
 }
 
+# Every resistor must have its units centred on the array in x and in y,
+# on the rows as drawn. Row heights are in internal units.
+proc feedback::check_placement {grid columns row_heights} {
+    set rows [llength $row_heights]
+    set twice_middle [expr {[lindex $row_heights 0] + [lindex $row_heights end]}]
+    set sums {}
+    dict for {key resistor} $grid {
+        lassign [split $key ,] r c
+        dict incr sums $resistor,x [expr {2 * $c - ($columns - 1)}]
+        dict incr sums $resistor,y [expr {2 * [lindex $row_heights $r] - $twice_middle}]
+    }
+    dict for {key sum} $sums {
+        if {$sum != 0} {
+            lassign [split $key ,] resistor axis
+            error "placement: $resistor is not centred in $axis on the drawn rows"
+        }
+    }
+}
+
 # The p chain walks the quadrant as a serpentine that ends next to the
 # centre, then walks the point reflection of that path backwards, so the link
 # across the centre is short. The n chain is its mirror image.
@@ -667,6 +686,9 @@ proc feedback::main {} {
         }
     }
     set top_edge $y
+    set row_heights {}
+    for {set r 0} {$r < $rows} {incr r} {lappend row_heights $row_y($r)}
+    check_placement $grid $columns $row_heights
 
     set dummy 0
     for {set r 0} {$r < $rows} {incr r} {

@@ -25,9 +25,9 @@ make signoff
 make test
 ```
 
-Both make a Python virtual environment under `build/` first. The flow needs ngspice, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT` and the sign-off command `signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`, each with its reason.
+Both make a Python virtual environment under `build/` first. The flow needs ngspice, Magic, Netgen, KLayout, a Python with the klayout module in `$PYTHON_EXE`, the sky130A PDK under `$PDK_ROOT` and the sign-off command `signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`, each with its reason.
 
-`.ci/run` is what CI runs: it checks the tools, builds, runs `make test` and the whole sign-off, and prints the pending list.
+`.ci/run` is what CI runs: it checks the tools, builds, runs the layout check, `make test` and the whole sign-off, and prints the pending list.
 
 Every size lives in `design/sizes.json`, which `python3 -m geometrysizer design` writes. The netlists of every cell are written from it by `python3 -m geometrysizer netlist` and committed in `cells/`. After a change of sizes, `make cells` refreshes them, and sign-off compares the committed files with freshly written ones. The Magic generators in `layout/` read the same file. The benches in `benches/` are plain ngspice decks with Python post scripts, which signoff runs at its corners and the tool runs with its own corner header. doc/first_sizing.md gives the sizes and the figures at every corner and crossing.
 
@@ -42,6 +42,7 @@ The sizing tool composes each corner of the limits file from the kit's `libs.tec
 | `make design` | the first sizing from the targets and the tables, `design/sizes.json` |
 | `make design-check` | the same sizing into `build/design/`, which sign-off compares with the committed file |
 | `make netlists` | every cell netlist from the sizes file, under `build/cells/` (`make cells` copies them into `cells/`) |
+| `make check-layout` | the layout check of the drawn cells (guard ring and its contact gaps, dummies at every row end, drawn sizes, centroids, metal over resistor bodies) on the GDS of `make layout`, with the report `doc/layout_check.md` |
 | `make crossings` | the closed, supply and loop benches at the five corners and at the range crossings, with their table |
 
 `JOBS` sets the number of ngspice processes (default: the number of cores).
@@ -56,7 +57,8 @@ The sizing tool composes each corner of the limits file from the kit's `libs.tec
 | `cells/` | netlists, written by the tool |
 | `benches/` | ngspice decks and their post scripts |
 | `layout/` | Magic Tcl generators |
+| `checks/` | the layout check, a KLayout Python script run with `$PYTHON_EXE` |
 | `signoff/` | the sign-off configuration, the copied limits file and the pending list |
 | `design/` | the sizes file |
 | `doc/` | the design review, the bench descriptions and the tool's reports |
-| `tests/` | pytest cases, with their inputs in `cases/` |
+| `tests/` | pytest cases, with their inputs in `cases/` and the planted faults in `faults/` |

@@ -43,3 +43,15 @@ The deck is the drawn input_pairs cell (both native pairs and the dummies, 56 de
 The loop evaluates 4.0 times as many samples per second. Every one of the 40 values of both figures is the same in both ways, in all 10 printed digits. Over the samples, idiff_ua runs from -1.45622 to 2.80223 uA and gm_us from 854.89 to 855.13 uS.
 
 This section is written by geometrysizer.performance from the run above.
+
+## Layout check
+
+The layout check reads one cell's GDS with the klayout module, joins its layers into nets, and judges the ring, the dummies, the sizes, the centroids and the metal over resistor bodies. The figures below come from one run on 2026-12-22 01:58 UTC (load average 0.53), each command pinned to core 5 by `taskset -c 5` and timed by `/usr/bin/time`, with KLayout 0.30.12 under `$PYTHON_EXE`.
+
+| Command | Devices | Wall time | CPU time | Peak memory |
+|---|---|---|---|---|
+| `checks/layout_check.py input_pairs` | 104 fingers | 0.57 s | 0.56 s | 90 MB |
+| `checks/layout_check.py feedback_array` | 240 units | 0.59 s | 0.58 s | 91 MB |
+| `checks/layout_check.py input_pairs feedback_array` | both | 0.84 s | 0.84 s | |
+
+The start of Python with the klayout module takes 0.13 s of it (`import klayout.db` alone, timed the same way). Each of the four planted faults of the check redraws both cells with `make layout` before the check runs, which took 7.6 s of wall time in one run of its own.
