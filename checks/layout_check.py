@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import json
+import math
 import shlex
 import sys
 from dataclasses import dataclass, field
@@ -24,6 +25,7 @@ BODY_END_ALLOWANCE_UM = 0.10
 LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
+    "psdm": (94, 20),
     "poly": (66, 20),
     "poly_res": (66, 13),
     "licon": (66, 44),
@@ -145,13 +147,6 @@ def within(value, bound):
     return abs(value) <= bound
 
 
-def largest(values):
-    """The (key, value) with the largest value of {key: value}."""
-    if not values:
-        raise CheckError("nothing to compare")
-    return max(values.items(), key=lambda item: item[1])
-
-
 # sizes file
 
 def read_sizes(path, cell):
@@ -175,7 +170,7 @@ def size_number(section, path, cell, *keys):
         if not isinstance(value, dict) or key not in value:
             raise CheckError(f"sizes file {path} has no {cell}.{'.'.join(keys)}")
         value = value[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise CheckError(f"sizes file {path}: {cell}.{'.'.join(keys)} = {value!r} is not a positive number")
     return value
 
@@ -505,6 +500,13 @@ def judge_ring(result, extraction, devices):
     if tap.is_empty():
         result.item(False, "ring", "the cell has no tap, so no guard ring")
         return False
+    bare = tap - regions["psdm"]
+    if bare.is_empty():
+        result.item(True, "ring", "every tap of the ring is p+ (psdm)")
+    else:
+        box = bare.bbox()
+        result.item(False, "ring", f"{bare.area() * dbu * dbu:.3f} um2 of tap is not p+ (psdm), within "
+                    f"({um(box.left, dbu):.3f}, {um(box.bottom, dbu):.3f}) to ({um(box.right, dbu):.3f}, {um(box.top, dbu):.3f}) um")
     bands = {"tap": tap}
     for layer in ("li", "met1"):
         bands[layer] = regions[layer].interacting(tap)

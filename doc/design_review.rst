@@ -437,3 +437,50 @@ quiescent current on signal peaks and the signal-peak term of the rule is
 conservative. The DC offset current has no such help. The HD3 run on mismatch
 samples at sf_cold shows whether the sized part, with the offset it actually
 has, still meets the HD3 rows.
+
+Layout of the matched cells
+---------------------------
+
+A reading of the built GDS of feedback_array with klayout.db, outside the
+project, found two faults of the drawn array. The layout check
+(``checks/layout_check.py``, ``make check-layout``) now judges both on every
+build, and its report is ``doc/layout_check.md``. The figures in rows L1 and
+L2 are the layout check's own reading of the cell drawn by the generator of
+commit b37fa22 from today's sizes file. They differ from the figures of the
+reading outside the project (rows at 5.85, 17.15, 29.65 and 40.35 um,
+centroids 0.138 to 0.300 um above the centre, six units under metal3), which
+may have been taken on another build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 8 26 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - L1
+     - feedback_array is common-centroid in x only
+     - Each channel between rows was as tall as its own tracks, so the six
+       rows sat at 5.36, 13.28, 21.80, 30.92, 39.44 and 48.56 um, and the
+       centroids of rin, rf4, rf13 and sense lay 0.300, 0.450, 0.400 and
+       0.390 um below the centre of the array.
+     - moderate
+     - The inner channels all take the largest inner track count and the
+       two outer channels the larger of theirs, so the row pitch is equal
+       (9.12 um). The generator checks every resistor's centroid on the
+       drawn rows before it writes the cell.
+     - The centroid item of the layout check (every centroid within
+       0.005 um in both axes) and the fault entry ``rf13_swapped``.
+   * - L2
+     - metal3 straps over working resistor bodies
+     - Ten working units lay under a metal3 strap (two units each of
+       rf13_p, rf13_n, sense_p and sense_n, and one each of rin_p and
+       rin_n), because a strap could take a slot over the middle of a
+       column.
+     - minor
+     - Straps take only the slots in the gaps between columns.
+     - The metal-over-body item of the layout check and the fault entry
+       ``strap_over_body``.

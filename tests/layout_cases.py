@@ -8,6 +8,7 @@ import klayout.db as db
 LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
+    "psdm": (94, 20),
     "poly": (66, 20),
     "licon": (66, 44),
     "li": (67, 20),
@@ -129,7 +130,10 @@ def ring(drawing, description, parameters):
         middle = (left + right) // 2
         opening = db.Box(middle - gap // 2, top - 2 * half, middle + gap - gap // 2, top + 2 * half)
         band -= db.Region(opening)
-    for layer in ("tap", "li", "met1"):
+    layers = ["tap", "li", "met1"]
+    if not description.get("ring_without_psdm"):
+        layers.append("psdm")
+    for layer in layers:
         drawing.cell.shapes(drawing.index[layer]).insert(band)
 
     centres = [(left + i * pitch, y) for i in range(across + 1) for y in (bottom, top)]

@@ -19,7 +19,6 @@ from layout_check import (  # noqa: E402
     CheckError,
     box_centre,
     centroid,
-    largest,
     largest_offset,
     read_sizes,
     size_number,
@@ -40,6 +39,7 @@ LAYOUTS = {
     "moved_10nm": {"rows": TWO_ROWS, "shift_nm": [[0, 1, 10]]},
     "moved_12nm": {"rows": TWO_ROWS, "shift_nm": [[0, 1, 12]]},
     "ring_open": {"rows": TWO_ROWS, "ring_gap_um": 1.0},
+    "ring_without_psdm": {"rows": TWO_ROWS, "ring_without_psdm": True},
     "licon_missing": {"rows": TWO_ROWS, "missing_contact": "licon"},
     "mcon_missing": {"rows": TWO_ROWS, "missing_contact": "mcon"},
     "dummy_left": {"rows": TWO_ROWS, "missing_dummy": [0, "left"]},
@@ -153,12 +153,9 @@ def test_sizes_differ_from_drawing(drawn, case, fragments):
 
 
 @pytest.mark.klayout
-@pytest.mark.xfail(strict=True, reason="size_number takes NaN for a positive number, and no W or L differs from NaN "
-                                       "by more than the tolerance, so every drawn length passes")
 def test_length_not_a_number(drawn):
-    result = check(drawn / "input_pairs.gds", CASES / "layout_check_l_nan.json")
-    assert result.returncode != 0
-    assert result.stdout.splitlines()[-1] == FAILED
+    sizes = CASES / "layout_check_l_nan.json"
+    assert_refused(check(drawn / "input_pairs.gds", sizes), f"sizes file {sizes}: input_pairs.l_um = nan is not a positive number")
 
 
 # the clean array
@@ -230,9 +227,16 @@ def test_ring_open(drawn):
 
 
 @pytest.mark.klayout
+def test_ring_without_psdm(drawn):
+    result = check(drawn / "ring_without_psdm.gds")
+    assert_failed(result, 1, "of tap is not p+ (psdm)")
+    assert len(failures(result)) == 1
+
+
+@pytest.mark.klayout
 @pytest.mark.parametrize("cut, name", [("licon", "licon (tap to li)"), ("mcon", "mcon (li to metal1)")])
 def test_ring_contact_missing(drawn, cut, name):
-    # three 0.17 um spaces and the missing 0.17 um cut
+    # two 0.17 um spaces and the missing 0.17 um cut between them
     result = check(drawn / f"{cut}_missing.gds")
     assert_failed(result, 1, f"FAIL ring: {name} largest contact gap 0.510 um")
     assert len(failures(result)) == 1
@@ -263,15 +267,6 @@ def test_largest_offset_tie_goes_to_first():
     assert largest_offset({"b": (0, -2), "a": (2, 0)}) == ("b", "y", -2)
 
 
-@pytest.mark.parametrize("values", [{"a": 0.17, "b": 0.51}, {"b": 0.51, "a": 0.17}])
-def test_largest_either_order(values):
-    assert largest(values) == ("b", 0.51)
-
-
-def test_largest_of_negatives():
-    assert largest({"a": -3, "b": -1}) == ("b", -1)
-
-
 def test_within():
     assert within(Fraction(5), 5)
     assert within(Fraction(-5), 5)
@@ -292,7 +287,7 @@ def test_box_centre():
 
 @pytest.mark.parametrize(
     "figure, empty",
-    [(centroid, []), (box_centre, []), (largest_offset, {}), (largest, {})],
+    [(centroid, []), (box_centre, []), (largest_offset, {})],
 )
 def test_empty_input_raises(figure, empty):
     with pytest.raises(CheckError):
@@ -343,10 +338,10 @@ def test_size_number_refused(section, message):
         size_number(section, "sizes.json", "cell", "rows")
 
 
-@pytest.mark.xfail(strict=True, reason="NaN is not below or equal to 0, so size_number passes it as a positive number")
-def test_size_number_not_a_number():
-    with pytest.raises(CheckError):
-        size_number({"l_um": math.nan}, "sizes.json", "input_pairs", "l_um")
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_size_number_not_finite(value):
+    with pytest.raises(CheckError, match="is not a positive number"):
+        size_number({"l_um": value}, "sizes.json", "input_pairs", "l_um")
 
 
 def test_whole():
