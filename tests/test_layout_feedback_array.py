@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from generators import CASES, ROOT, assert_refused, generate
@@ -38,3 +40,53 @@ def test_case_refused(tmp_path, case, message):
 
 def test_missing_sizes_file_refused(tmp_path):
     assert_refused("feedback_array", tmp_path, tmp_path / "absent.json", "cannot be read")
+
+
+# The generator's own placement check, run in tclsh on hand-made grids. Its
+# last line would start Magic, so generate is made a no-op once common.tcl
+# has defined it.
+def check_placement(tmp_path, grid, columns, heights):
+    script = tmp_path / "placement.tcl"
+    script.write_text(f"""
+rename source tcl_source
+proc source {{args}} {{
+    uplevel 1 [list tcl_source {{*}}$args]
+    if {{[file tail [lindex $args end]] eq "common.tcl"}} {{
+        proc ::layout::generate {{cell body}} {{}}
+    }}
+}}
+source {ROOT / "layout" / "feedback_array.tcl"}
+if {{[catch {{feedback::check_placement {{{grid}}} {columns} {{{heights}}}}} message]}} {{
+    puts "refused: $message"
+}} else {{
+    puts centred
+}}
+""")
+    result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return result.stdout.strip()
+
+
+# four rows of two columns: a in the outer rows, b in the inner ones
+GRID = "0,0 a_p 3,1 a_p 0,1 a_n 3,0 a_n 1,0 b_p 2,1 b_p 1,1 b_n 2,0 b_n"
+
+
+def test_placement_centred_on_equal_pitch(tmp_path):
+    assert check_placement(tmp_path, GRID, 2, "0 10 20 30") == "centred"
+
+
+def test_placement_centred_on_symmetric_rows(tmp_path):
+    assert check_placement(tmp_path, GRID, 2, "0 10 30 40") == "centred"
+
+
+def test_placement_refused_on_unequal_rows(tmp_path):
+    # b sits at 10 and 25 about a middle of 20
+    result = check_placement(tmp_path, GRID, 2, "0 10 25 40")
+    assert result == "refused: placement: b_p is not centred in y on the drawn rows"
+
+
+def test_placement_refused_off_centre_in_x(tmp_path):
+    grid = GRID.replace("3,1 a_p", "3,1 a_x").replace("3,0 a_n", "3,0 a_p").replace("3,1 a_x", "3,1 a_n")
+    # a_p now sits in column 0 of rows 0 and 3
+    result = check_placement(tmp_path, grid, 2, "0 10 20 30")
+    assert result == "refused: placement: a_p is not centred in x on the drawn rows"

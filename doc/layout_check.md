@@ -8,6 +8,7 @@ Each line is one item of the check: the guard ring and its contact gaps, the dum
 
 ```
 ok   devices: 96 working fingers and 8 dummies, ring net vss
+ok   ring: every tap of the ring is p+ (psdm)
 ok   ring: tap band closed around all 104 devices
 ok   ring: li band closed around all 104 devices
 ok   ring: metal1 band closed around all 104 devices
@@ -36,6 +37,7 @@ layout_check input_pairs: PASS
 
 ```
 ok   devices: 228 working units and 12 dummies, ring net vss
+ok   ring: every tap of the ring is p+ (psdm)
 ok   ring: tap band closed around all 240 devices
 ok   ring: li band closed around all 240 devices
 ok   ring: metal1 band closed around all 240 devices
