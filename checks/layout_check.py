@@ -235,8 +235,6 @@ class Extraction:
         import klayout.db as db
 
         self.db = db
-        self.layout = layout
-        self.cell = cell
         self.dbu = layout.dbu
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         self.l2n.threads = 1
@@ -264,10 +262,7 @@ class Extraction:
         self.regions["poly_wire"] = self.regions["poly"] - self.regions["poly_res"]
 
     def net_at(self, layer, x, y):
-        net = self.l2n.probe_net(self.deep[layer], self.db.Point(x, y))
-        if net is None:
-            return None
-        return net
+        return self.l2n.probe_net(self.deep[layer], self.db.Point(x, y))
 
     def net_name(self, net):
         if net is None:
