@@ -338,10 +338,8 @@ def name_resistors(result, working):
     for index, device in enumerate(working):
         for net in device.nets:
             by_net.setdefault(net, []).append(index)
-    ends = {}
-    for name, (a, b, _) in RESISTORS.items():
-        ends[frozenset((a, b))] = name
-    named = {a for a, b, _ in RESISTORS.values()} | {b for a, b, _ in RESISTORS.values()}
+    ends = {frozenset((a, b)): name for name, (a, b, _) in RESISTORS.items()}
+    named = set().union(*ends)
 
     seen = set()
     for start in sorted(named):
