@@ -5,6 +5,7 @@
 * current sources driven. The two probes are driven in antiphase for the differential loop and
 * in phase for the common-mode loop. With every probe source at zero the deck is line_driver,
 * and the run from the inputs gives the joined cells' closed-loop response.
+* The yield bench runs this same deck (yield.sp links here) with a post script of its own.
 xcore ap an ocp ocn cms gain_hi vdd 0 amp_core
 xnetwork inp inn ap an outp outn cms gain_hi vdd 0 gain_network
 vvdd vdd 0 dc {vdd}
@@ -39,6 +40,9 @@ foreach gain g4 g13
   print vcm_out_v
   set file = loop_{$gain}_op.txt
   wrdata $file vcm_out_v supply_v idd_a
+  let vos_out_v = v(outp) - v(outn)
+  set file = loop_{$gain}_offset.txt
+  wrdata $file vos_out_v
 
   * closed loop from the inputs, every probe source at zero
   alter @vinp[acmag] = 0.5

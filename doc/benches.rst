@@ -3,9 +3,9 @@ Benches
 
 The driver is judged by plain ngspice decks in ``benches/``, which signoff
 runs on the extracted cells at its corners and mismatch samples, and which the
-tool runs with its own corner header. The closed, supply and loop benches
-are built. The others are not yet, and their sections give the plan they will
-be built to.
+tool runs with its own corner header. The closed, supply, loop and yield
+benches are built. The others are not yet, and their sections give the plan
+they will be built to.
 
 Every deck has a title line, instantiates the cells by name, feeds them from
 ``{vdd}`` and prints its figures as ``name = value`` lines. Each run uses one
@@ -24,8 +24,8 @@ Set-up
    * - Item
      - Setting
    * - Device under test
-     - line_driver, except in the loop bench, which joins amp_core and
-       gain_network
+     - line_driver, except in the loop and yield benches, which join amp_core
+       and gain_network
    * - Load
      - 1 kOhm between outp and outn, and 1 pF from each output to vss
    * - Inputs
@@ -161,8 +161,9 @@ core output (ocp, ocn) and the output node (outp, outn), and a current source
 into the output node. The load sits on the output node, on the side of
 gain_network. With every probe source at zero the deck is line_driver.
 
-In each gain the deck takes an operating point and then five AC analyses from
-1 kHz to 10 GHz at 40 points per decade:
+In each gain the deck takes an operating point, where it writes the output
+common mode and v(outp) - v(outn), and then five AC analyses from 1 kHz to
+10 GHz at 40 points per decade:
 
 .. list-table::
    :header-rows: 1
@@ -340,13 +341,42 @@ hand.
 Yield
 -----
 
-One run is one mismatch sample at tt and 1.08 V. The deck measures the
-closed-loop and loop figures of both gains as the closed and loop benches do.
-The post script compares gain, bandwidth and phase margin of both gains with
-the project's locked limits file, and prints rows_pass as 1 when every one
-holds and 0 otherwise. pm_cm counts in both gains, because it is a
-phase-margin row that holds in each gain. A figure that cannot be measured
-counts as a miss. signoff takes the mean over 40 samples.
+One run is one mismatch sample at tt and 1.08 V. The yield bench is the loop
+deck itself (``benches/yield.sp`` is a link to ``loop.sp``) with a post script
+of its own, so all eight figures come from one draw of the mismatch of the
+joined cells. The closed-loop figures are read from the closed run of that
+deck, with every probe source at zero, which is line_driver.
+
+``yield_post.py`` reads the limits of gain_g4, gain_g13, bw_g4, bw_g13, pm_g4,
+pm_g13 and pm_cm from ``signoff/line_driver.limits.toml`` and refuses a limits
+file without the yield row or without any of those rows. pm_cm holds in each
+gain, so it judges two figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Figure
+     - Meaning
+   * - gain_g4_db, gain_g13_db, bw_g4_mhz, bw_g13_mhz
+     - gain at 100 kHz and -3 dB bandwidth, read as the closed bench reads
+       them
+   * - pm_g4_deg, pm_g13_deg, pm_cm_g4_deg, pm_cm_g13_deg
+     - phase margins of the differential and common-mode loops, read as the
+       loop bench reads them
+   * - gain_g4_margin_db and the like
+     - the distance of each of the eight figures to its nearer limit,
+       negative past it
+   * - vos_g4_mv, vos_g13_mv
+     - v(outp) - v(outn) at the operating point, for the tool's offset rule
+   * - rows_pass
+     - 1 when all eight figures lie within their limits, ends included, and
+       0 otherwise
+
+signoff takes the mean of rows_pass over 40 samples. A sample whose block is
+not at its working point, or whose figure cannot be measured, prints no
+figure, and the post script exits non-zero. signoff then counts the run as
+failed, so a lost measurement never reads as a pass or as a zero.
 
 Offset
 ------

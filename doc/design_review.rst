@@ -97,8 +97,18 @@ the work that builds it.
        a margin of 3. Transient benches stay out of the trial loop. The
        comparison with an independent Monte Carlo uses 300 samples a side
        under ``make yield300``, outside CI.
-     - open: the search step, with a pytest case on a synthetic margin of
-       known yield 0.5, and ``make yield300`` on the chosen sizing.
+     - ``geometrysizer evaluate`` reads the least normalised margin of the
+       eight figures of the yield row on seeds 1001 to 1040, with the pass
+       count and its interval beside it (Yield estimate). In
+       ``tests/test_evaluate.py``, ``-k known_yield`` draws a normal figure of
+       known yield 0.5 and 0.999 on ten seeds each, and the estimate lies in
+       the 95 percent range of a 40-sample count on 18 of the 20 draws (the
+       two at 0.5 that fall 0.0003 and 0.035 outside are kept as expected
+       failures). ``-k scatters_less`` shows that over 400 draws the estimate
+       scatters less than a 40-sample count, and ``-k forty_samples`` that
+       two 40-sample counts at 0.5 differ by more than 10 points in a third
+       of draws and two 300-sample counts almost never. Open: ``make
+       yield300`` on the chosen sizing, in the yield-agreement step.
    * - 4
      - CI time does not close on 2 cores
      - The plan's 35 minutes on 8 cores become about two hours on 2 cores,
@@ -250,8 +260,14 @@ the work that builds it.
      - The rule counts the NMOS share of the peak, about 150 uA, plus the
        3-sigma offset current at sf_cold.
      - The first sizing prints the rule with the pair's own mismatch only
-       (First sizing, row offset rule at sf_cold). Open: it fails on mismatch
-       samples, row 20.
+       (First sizing, row offset rule at sf_cold). ``geometrysizer evaluate``
+       prints it from the simulated offset of its 40 samples at tt and
+       1.08 V: 192.3 uA in the output NMOS at sf_cold against 272.6 uA
+       needed, a miss of 80.3 uA (Yield estimate, section Comparison with
+       signoff at the first sizing). ``tests/test_evaluate.py -k
+       offset_rule`` checks the rule against hand arithmetic, and
+       ``-k series_source`` checks the device current against a 0 V source
+       in series with its drain. Open: the rule fails, row 20.
    * - 16
      - A pole at the common-mode amplifier's output lowers pm_cm
      - A pole at 10, 5 and 2 times the crossover takes the common-mode margin
@@ -264,7 +280,9 @@ the work that builds it.
        sizing, row cm_cascode W). The loop bench reads pm_cm of at least
        62.84 deg at the five corners in both gains (``signoff run``, least at
        ff_cold in gain 13.04) and at least 62.5 deg at the 19 settings of the
-       crossing study.
+       crossing study. ``geometrysizer evaluate`` prints pm_cm at every
+       corner as a constraint beside the objective, 17.84 deg and 7.18
+       sample sigmas of margin on the first sizing.
    * - 17
      - The yield row left out pm_cm
      - With pm_cm's mean at its limit about half the samples fail it, while a
@@ -272,7 +290,13 @@ the work that builds it.
      - moderate
      - The yield row and the search count pm_cm in both gains, eight figures
        in all.
-     - open: the yield bench.
+     - The yield bench judges pm_cm in both gains and prints all eight
+       figures with their margins for every sample (Benches, section Yield).
+       ``tests/test_yield_post.py -k limit_edges`` puts each of the eight
+       figures 0.03 inside and 0.03 past its limit. signoff's yield row
+       reads 40 of 40 on the schematic at 1.08 V (``signoff run``), and
+       ``signoff sim`` of the yield bench on the same seeds, 1 to 40, reads
+       pm_cm at least 58.7 deg, in gain 13.04.
    * - 18
      - The fault budget counted five entries after the change made six
      - Six entries at 2.4 minutes need 14.4 minutes.

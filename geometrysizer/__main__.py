@@ -4,7 +4,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import crossings, design, gmid, kit, netlist, performance, schematics, sizes, spice
+from . import crossings, design, evaluate, gmid, kit, netlist, performance, schematics, sizes, spice
 
 LIMITS = "signoff/line_driver.limits.toml"
 
@@ -139,6 +139,13 @@ def main(argv=None):
     study.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
     study.add_argument("--report", help="write the report fragment here")
 
+    estimate = commands.add_parser("evaluate", help="the yield estimate at 1.08 V, the corner figures and the constraints")
+    estimate.add_argument("sizes", help="sizes file whose netlists are run")
+    estimate.add_argument("--limits", default=LIMITS, help="limits file whose yield row, corners and rows are used")
+    estimate.add_argument("--runs", default=str(evaluate.RUNS), help="folder of the ngspice run folders")
+    estimate.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
+    estimate.add_argument("--first-seed", type=int, default=evaluate.FIRST_SEED, help="seed of the first sample")
+
     arguments = parser.parse_args(argv)
     arguments.command_line = argv[1:]
     try:
@@ -159,6 +166,8 @@ def main(argv=None):
             return tables(arguments)
         elif arguments.command == "crossings":
             return crossings.main(arguments)
+        elif arguments.command == "evaluate":
+            return evaluate.main(arguments)
         elif arguments.command == "fixture":
             return fixture(arguments)
         elif arguments.command == "performance":

@@ -137,6 +137,8 @@ def read_limits(path):
         return tomllib.loads(path.read_text())
     except OSError as error:
         raise KitError(f"{path}: cannot read the limits file ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise KitError(f"{path}: cannot read the limits file (not UTF-8 text)") from None
     except tomllib.TOMLDecodeError as error:
         raise KitError(f"{path}: not valid TOML ({error})") from None
 

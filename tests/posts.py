@@ -19,14 +19,14 @@ def post_script(path):
     return module
 
 
-def run_post(script, folder):
-    """Exit code, figures and messages of a post script run as signoff runs it."""
+def run_post(script, folder, cwd=None):
+    """Exit code, figures and messages of a post script run as signoff runs it, from the project's root unless cwd is given."""
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
     process = subprocess.run(
-        [shutil.which("python3"), str(script.relative_to(ROOT))],
-        cwd=ROOT,
+        [shutil.which("python3"), str(script.relative_to(ROOT) if cwd is None else script)],
+        cwd=ROOT if cwd is None else cwd,
         env=environment,
         stdin=subprocess.DEVNULL,
         capture_output=True,

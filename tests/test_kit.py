@@ -126,6 +126,13 @@ def test_bad_limits_file_fails(cases, name, message):
         kit.corners_from_limits(cases / name)
 
 
+def test_limits_file_not_utf8_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_bytes(b"# margins in \xb0\n")
+    with pytest.raises(kit.KitError, match="not UTF-8 text"):
+        kit.read_limits(path)
+
+
 def test_signoff_spelling_of_nominal_reads(cases):
     # signoff spells the nominal passives "typ" and refuses "nominal"
     corner = kit.corners_from_limits(cases / "kit_limits_typ.toml")[0]

@@ -55,3 +55,17 @@ The layout check reads one cell's GDS with the klayout module, joins its layers 
 | `checks/layout_check.py input_pairs feedback_array` | both | 0.84 s | 0.84 s | |
 
 The start of Python with the klayout module takes 0.13 s of it (`import klayout.db` alone, timed the same way). Each of the four planted faults of the check redraws both cells with `make layout` before the check runs, which took 7.6 s of wall time in one run of its own.
+
+## Yield evaluation
+
+`geometrysizer evaluate` runs the yield bench on 40 mismatch samples at tt and 1.08 V, ten samples to an ngspice process with `setseed` and `reset`, and the closed, supply and loop benches at the five corners. signoff's yield row runs the same deck once per sample, each in a process of its own with a seed option. Both were timed on 2026-12-22 between 02:25 and 02:32 UTC (load average 2.3 to 2.9 on 8 cores), each pinned to one core of its own with `taskset` and timed by `/usr/bin/time`, on the first sizing's netlists.
+
+| Command | Samples | Processes | Wall time | CPU time |
+|---|---|---|---|---|
+| `taskset -c 5 geometrysizer evaluate design/sizes.json --jobs 1` | 40, with the five corners and the output current | 4 for the samples | 260 s | 259 s |
+| the samples alone, from its progress lines | 40 | 4 | | 232 s |
+| `taskset -c 6 signoff sim signoff/line_driver.toml yield --schematic --corner tt --samples 40 --at vdd=1.08` | 40 | 40 | 284 s | 282 s |
+
+A sample costs 5.8 s of CPU in the loop and 7.0 s as a process of its own, so the loop does the same work in 0.82 of the time. signoff's figure includes its own work for each sample. The saving is small because a sample spends most of its time in the ten AC sweeps of 281 points, not in the start of ngspice. The five corners and the output current take 28 s of the evaluation. On the same seeds both ways give the same figures in every printed digit (Yield estimate, section Same seeds).
+
+Each block ends its samples with `destroy all`. Without it, ngspice keeps every vector of every sweep, and one block of ten samples grew to 1.2 GB. With it, the whole evaluation peaks at 218 MB.
