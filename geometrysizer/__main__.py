@@ -145,6 +145,7 @@ def main(argv=None):
     estimate.add_argument("--runs", default=str(evaluate.RUNS), help="folder of the ngspice run folders")
     estimate.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
     estimate.add_argument("--first-seed", type=int, default=evaluate.FIRST_SEED, help="seed of the first sample")
+    estimate.add_argument("--block", type=int, default=evaluate.BLOCK, help="samples to one ngspice process")
 
     arguments = parser.parse_args(argv)
     arguments.command_line = argv[1:]

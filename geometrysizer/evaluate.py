@@ -224,6 +224,8 @@ def plan(limits=LIMITS, first_seed=FIRST_SEED):
 
 
 def blocks(seeds, size=BLOCK):
+    if size < 1:
+        raise EvaluateError(f"a block of {size} samples; give at least 1")
     return [tuple(seeds[start:start + size]) for start in range(0, len(seeds), size)]
 
 
@@ -393,7 +395,7 @@ def pm_cm_everywhere(results, row, spreads):
 
 # the whole evaluation
 
-def evaluate(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, first_seed=FIRST_SEED, progress=None):
+def evaluate(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, first_seed=FIRST_SEED, block=BLOCK, progress=None):
     sampling = plan(limits, first_seed)
     sample_rows = {row.name: row for row in crossings.read_rows(limits, tuple(dict.fromkeys(row for _, row in FIGURES)))}
     corner_rows = crossings.read_rows(limits, CORNER_ROWS)
@@ -413,8 +415,8 @@ def evaluate(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, first_seed=FIRST_SEED
     tasks = [(f"corner {corner.name}", run_corner, (corner, runs / "corners" / corner.name, cells)) for corner in corners]
     tasks.append((f"output current at {quiescent_corner.name}", run_quiescent, (quiescent_corner, runs / "quiescent", cells)))
     tasks.extend(
-        (f"samples {block[0]} to {block[-1]}", run_block, (block, sampling.corner, cells, runs / "samples"))
-        for block in blocks(sampling.seeds)
+        (f"samples {seeds[0]} to {seeds[-1]}", run_block, (seeds, sampling.corner, cells, runs / "samples"))
+        for seeds in blocks(sampling.seeds, block)
     )
     outputs = run_tasks(tasks, jobs, progress)
 
@@ -505,8 +507,7 @@ def report(evaluation):
     low, high = binomial_interval(evaluation.pass_count, count)
     worst = least(evaluation.spreads)
     lines = [
-        f"samples: {count} at {plan.corner.describe()}, seeds {plan.seeds[0]} to {plan.seeds[-1]}, "
-        f"{BLOCK} to an ngspice process",
+        f"samples: {count} at {plan.corner.describe()}, seeds {plan.seeds[0]} to {plan.seeds[-1]}",
         "",
         f"{'figure':15} {'limit':18} {'mean':>10} {'sigma':>9} {'least':>10} {'greatest':>10} {'passed':>7} {'margin/sigma':>13}",
     ]
@@ -547,7 +548,13 @@ def progress_line(label, done, total, seconds):
 def main(arguments):
     try:
         evaluation = evaluate(
-            arguments.sizes, arguments.runs, arguments.limits, arguments.jobs, arguments.first_seed, progress_line
+            arguments.sizes,
+            arguments.runs,
+            arguments.limits,
+            arguments.jobs,
+            arguments.first_seed,
+            arguments.block,
+            progress_line,
         )
     except (EvaluateError, crossings.CrossingsError, kit.KitError, spice.SpiceError) as error:
         print(f"geometrysizer: {error}", file=sys.stderr)

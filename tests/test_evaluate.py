@@ -1,3 +1,4 @@
+import json
 import math
 import shutil
 from pathlib import Path
@@ -359,3 +360,86 @@ def test_failed_sample_is_an_error(sample_corner, tmp_path):
     cells = [broken if cell.name == "amp_core.spice" else cell for cell in CELLS]
     with pytest.raises(evaluate.EvaluateError, match="sample"):
         evaluate.run_block((1001, 1002), sample_corner, cells, tmp_path / "run")
+
+
+# tasks and the report
+
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_tasks_in_order_with_progress(jobs):
+    lines = []
+    tasks = [(f"root of {value}", math.sqrt, (value,)) for value in (4.0, 9.0, 16.0)]
+    results = evaluate.run_tasks(tasks, jobs, lambda label, done, total, seconds: lines.append((label, total)))
+    assert results == [2.0, 3.0, 4.0]
+    assert sorted(lines) == [("root of 16.0", 3), ("root of 4.0", 3), ("root of 9.0", 3)]
+
+
+def test_tasks_need_a_job():
+    with pytest.raises(evaluate.EvaluateError):
+        evaluate.run_tasks([("one", math.sqrt, (1.0,))], 0, None)
+
+
+def small_evaluation():
+    plan = evaluate.Plan(kit.Corner("tt_1.08v", "tt", 27.0, 1.08), (1001, 1002, 1003), 0.95)
+    samples = {seed: {"rows_pass": flag} for seed, flag in zip(plan.seeds, (1.0, 1.0, 0.0))}
+    spreads = (
+        evaluate.Spread("bw_g4_mhz", BW_G4, (30.0, 32.0, 34.0)),
+        evaluate.Spread("pm_cm_g4_deg", PM_CM, (47.0, 48.0, 49.0)),
+    )
+    corner = corner_result("tt", (70.0, 60.0))
+    constraints = (evaluate.Constraint("offset rule", 190.0, 250.0, -60.0, "uA", "sf_cold, gain 13.04, outn"),)
+    return evaluate.Evaluation(plan, samples, spreads, [corner], [PM_CM], {("g4", "outp"): 190.0}, constraints)
+
+
+def test_report_by_hand():
+    found = small_evaluation()
+    # bw_g4: (32 - 30) / 2 = 1.0; pm_cm: (48 - 45) / 1 = 3.0
+    assert found.objective == pytest.approx(1.0)
+    assert found.estimated_yield == pytest.approx(0.841345, abs=1e-6)
+    assert found.pass_count == 2
+    text = evaluate.report(found)
+    assert "objective, the least normalised margin: 1.00 (bw_g4_mhz, lower limit)" in text
+    assert "pass count: 2 of 3" in text
+    assert "offset rule: 190.00 uA against 250.00 uA at sf_cold, gain 13.04, outn, margin -60.00 uA" in text
+
+
+def test_figures_written(tmp_path):
+    evaluate.write_figures(small_evaluation(), tmp_path / "evaluation.json")
+    data = json.loads((tmp_path / "evaluation.json").read_text())
+    assert data["seeds"] == [1001, 1002, 1003] and data["samples"]["1003"]["rows_pass"] == 0.0
+    assert data["corners"]["tt"]["pm_cm"] == [70.0, 60.0]
+
+
+def test_block_of_nothing_fails():
+    with pytest.raises(evaluate.EvaluateError):
+        evaluate.blocks((1, 2), 0)
+
+
+STAND_IN_DECK = """* stand-in for the yield deck
+vsupply top 0 1
+rupper top middle 1k
+rlower middle 0 1k
+.control
+op
+.endc
+.end
+"""
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize(
+    "printed, message",
+    [
+        ('print("gain_g4_db = 12.0abc")', "cannot read figure line"),
+        ("import sys; sys.exit(1)", "exited with 1"),
+    ],
+    ids=["garbled", "post_fails"],
+)
+def test_bad_post_output_is_an_error(sample_corner, tmp_path, monkeypatch, printed, message):
+    folder = tmp_path / "benches"
+    folder.mkdir()
+    (folder / "yield.sp").write_text(STAND_IN_DECK)
+    (folder / "yield_post.py").write_text(printed + "\n")
+    monkeypatch.setattr(benches, "BENCHES", folder)
+    monkeypatch.setattr(benches, "ROOT", tmp_path)
+    with pytest.raises(evaluate.EvaluateError, match=f"sample 1001: .*{message}"):
+        evaluate.run_block((1001,), sample_corner, CELLS, tmp_path / "run")
