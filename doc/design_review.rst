@@ -303,7 +303,11 @@ the work that builds it.
      - moderate
      - The budget counts six entries and the layout check's planted cases in
        14 minutes, under 50 minutes in all.
-     - open: the timed run of the first extracted block.
+     - A fresh clone's ``.ci/run`` at commit 04c6050, under ``taskset -c
+       0,1`` on the schematic netlists with the yield row's 40 samples,
+       took 417 s in all, 162 s of it in the spec check and 40 s in the
+       seven fault entries. Open: the timed run of the first extracted
+       block.
    * - 19
      - pm_g4 fails at the fast hot corners
      - The Tian probe read 44.75 deg in gain 4 at fs_hot (23 of 40 mismatch

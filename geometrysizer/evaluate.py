@@ -3,6 +3,7 @@
 import json
 import math
 import resource
+import shutil
 import statistics
 import sys
 import time
@@ -271,9 +272,12 @@ def failing_seed(log, seeds):
 
 def run_block(seeds, corner, cells, folder):
     """{seed: figures} of one block of samples, run in one ngspice process."""
+    # each sample starts from an empty folder, because the post script would otherwise read a file
+    # that an earlier run left behind
     folder = Path(folder)
     for seed in seeds:
-        (folder / f"sample_{seed}").mkdir(parents=True, exist_ok=True)
+        shutil.rmtree(folder / f"sample_{seed}", ignore_errors=True)
+        (folder / f"sample_{seed}").mkdir(parents=True)
     header = kit.Kit().header(corner, mismatch=True)
     try:
         result = spice.run(sample_deck(header, cells, seeds, corner), folder, name="samples")
@@ -318,10 +322,8 @@ def sample_values(seed, printed, rows):
 # corners and the output current
 
 def run_corner(corner, folder, cells):
-    outcomes = {
-        bench: crossings.run_bench(bench, corner, Path(folder) / bench, cells, kit.Kit()) for bench in crossings.BENCHES
-    }
-    return outcomes
+    sky130 = kit.Kit()
+    return {bench: crossings.run_bench(bench, corner, Path(folder) / bench, cells, sky130) for bench in crossings.BENCHES}
 
 
 def run_quiescent(corner, folder, cells):

@@ -443,3 +443,18 @@ def test_bad_post_output_is_an_error(sample_corner, tmp_path, monkeypatch, print
     monkeypatch.setattr(benches, "ROOT", tmp_path)
     with pytest.raises(evaluate.EvaluateError, match=f"sample 1001: .*{message}"):
         evaluate.run_block((1001,), sample_corner, CELLS, tmp_path / "run")
+
+
+@pytest.mark.ngspice
+def test_sample_folder_emptied_first(sample_corner, tmp_path, monkeypatch):
+    folder = tmp_path / "benches"
+    folder.mkdir()
+    (folder / "yield.sp").write_text(STAND_IN_DECK)
+    (folder / "yield_post.py").write_text('import os; print("files =", len(os.listdir(os.environ["SIGNOFF_DIR"])))\n')
+    monkeypatch.setattr(benches, "BENCHES", folder)
+    monkeypatch.setattr(benches, "ROOT", tmp_path)
+    stale = tmp_path / "run" / "sample_1001"
+    stale.mkdir(parents=True)
+    (stale / "loop_g4_offset.txt").write_text("left behind\n")
+    found = evaluate.run_block((1001,), sample_corner, CELLS, tmp_path / "run")
+    assert found[1001]["files"] == [0.0]
