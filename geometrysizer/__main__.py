@@ -4,7 +4,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import crossings, design, evaluate, gmid, kit, netlist, performance, schematics, sizes, spice
+from . import crossings, design, evaluate, gmid, kit, netlist, performance, sizes, spice
 
 LIMITS = "signoff/line_driver.limits.toml"
 
@@ -99,10 +99,6 @@ def main(argv=None):
     check = commands.add_parser("check-sizes", help="read and check the sizes file")
     check.add_argument("--sizes", default="design/sizes.json")
 
-    write = commands.add_parser("schematics", help="write the schematics of the drawn cells")
-    write.add_argument("--sizes", default="design/sizes.json")
-    write.add_argument("--out", default="build/cells")
-
     first = commands.add_parser("design", help="size the driver from the targets and the gm/ID tables")
     first.add_argument("--tables", default="build/gmid")
     first.add_argument("--runs", default="build/runs/design")
@@ -153,9 +149,6 @@ def main(argv=None):
         if arguments.command == "check-sizes":
             sizes.load(arguments.sizes)
             print(f"{arguments.sizes}: sizes are within the generators' limits")
-        elif arguments.command == "schematics":
-            for path in schematics.write(arguments.sizes, arguments.out):
-                print(f"wrote {path}")
         elif arguments.command == "design":
             for choice in design.write(arguments.tables, arguments.runs, arguments.out):
                 print(f"{choice.quantity:28} {choice.value:12.4g} {choice.unit:4} {choice.equation}  [{choice.point}]")

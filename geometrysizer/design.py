@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import gmid, kit, schematics, spice
+from . import gmid, kit, netlist, spice, topology
 from . import sizes as sizes_file
 
 GENERATOR = "python3 -m geometrysizer design"
@@ -155,14 +155,14 @@ def mismatch_spread(corner, folder, tail_width, tail_count, vgs_tail, pair_width
     lines = [
         "vgt gt 0 dc {:.6g}".format(vgs_tail),
         "vdt d 0 dc 0.42",
-        f"xta d gt 0 0 sky130_fd_pr__nfet_01v8_lvt w={tail_width:.6g} l=2 m={tail_count}",
-        f"xtb d gt 0 0 sky130_fd_pr__nfet_01v8_lvt w={tail_width:.6g} l=2 m={tail_count}",
+        netlist.kit_transistor("ta", "d", "gt", "0", "0", topology.NFET, tail_width, 2.0, tail_count),
+        netlist.kit_transistor("tb", "d", "gt", "0", "0", topology.NFET, tail_width, 2.0, tail_count),
         "vdp dp 0 dc 0.9",
         "vgp gp 0 dc 0.6",
         f"ia sa 0 dc {pair_current:.6g}",
         f"ib sb 0 dc {pair_current:.6g}",
-        *schematics.native_lines("pa", "dp", "gp", "sa", "0", pair_width, 0.9),
-        *schematics.native_lines("pb", "dp", "gp", "sb", "0", pair_width, 0.9),
+        *netlist.native_lines("pa", "dp", "gp", "sa", "0", pair_width, 0.9),
+        *netlist.native_lines("pb", "dp", "gp", "sb", "0", pair_width, 0.9),
         ".control",
         *spice.samples_loop(
             MISMATCH_SEEDS,

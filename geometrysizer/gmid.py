@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit as kit_module
-from . import schematics, spice
+from . import netlist, spice
 
 GENERATOR = "geometrysizer tables"
 FIXTURE_GENERATOR = "geometrysizer fixture"
@@ -52,8 +52,8 @@ class Device:
         """Instance lines of the swept device of one length, native ones split at the model's last bin."""
         if self.native:
             check_native_length(length)
-            return schematics.native_lines(f"m{index}", "d", "g", "0", "b", self.w_um, length)
-        return [f"xm{index} d g 0 b {self.model} w={self.w_um:g} l={length:g}"]
+            return netlist.native_lines(f"m{index}", "d", "g", "0", "b", self.w_um, length)
+        return [netlist.kit_transistor(f"m{index}", "d", "g", "0", "b", self.model, self.w_um, length)]
 
     def terminals(self, index, length):
         """The inner MOSFET of every instance of one length, for @m[...] vectors."""

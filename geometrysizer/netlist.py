@@ -1,160 +1,86 @@
-"""Netlists of amp_core, gain_network and line_driver, written from the sizes file."""
+"""Netlists of every cell of the driver, written from the sizes file."""
 
+import math
 from pathlib import Path
 
-from . import schematics
 from . import sizes as sizes_file
+from .topology import (
+    AMP_CAPACITORS,
+    AMP_DEVICES,
+    AMP_RESISTORS,
+    FEEDBACK_RESISTORS,
+    MIM,
+    NATIVE,
+    NETWORK_CAPACITORS,
+    NETWORK_DEVICES,
+    PAIR_DEVICES,
+    degeneration,
+    tails,
+)
 
 GENERATOR = "python3 -m geometrysizer netlist"
-NFET = "sky130_fd_pr__nfet_01v8_lvt"
-PFET = "sky130_fd_pr__pfet_01v8_lvt"
-NATIVE = sizes_file.NATIVE_MODEL
-MIM = "sky130_fd_pr__cap_mim_m3_1"
-# the wide body keeps the degeneration of a common tail, half the resistor a side, above the shortest body
-DEGENERATION = "sky130_fd_pr__res_high_po_5p73"
-
-# drain, gate, source and body of every transistor of amp_core; the tails depend on the arrangement
-AMP_DEVICES = {
-    # tail select; the idle pair's tails are held off
-    "select_inv_p": ("gain_lo", "gain_hi", "vdd", "vdd", PFET),
-    "select_inv_n": ("gain_lo", "gain_hi", "vss", "vss", NFET),
-    "select4_n": ("vb_tail", "gain_lo", "g4", "vss", NFET),
-    "select4_p": ("vb_tail", "gain_hi", "g4", "vdd", PFET),
-    "select4_off": ("g4", "gain_hi", "vss", "vss", NFET),
-    "select13_n": ("vb_tail", "gain_hi", "g13", "vss", NFET),
-    "select13_p": ("vb_tail", "gain_lo", "g13", "vdd", PFET),
-    "select13_off": ("g13", "gain_lo", "vss", "vss", NFET),
-    # folded cascode; the p side folds at dn and drives outp, so a rise of ap lowers outp
-    "fold_p": ("dn", "vb_fold", "vdd", "vdd", PFET),
-    "pcas_p": ("o1p", "vb_pcas", "dn", "vdd", PFET),
-    "ncas_p": ("o1p", "vb_ncas", "sink_p", "vss", NFET),
-    "sink_p": ("sink_p", "vb_sink", "vss", "vss", NFET),
-    "steer_p": ("sink_p", "vb_cmfb", "vss", "vss", NFET),
-    "fold_n": ("dp", "vb_fold", "vdd", "vdd", PFET),
-    "pcas_n": ("o1n", "vb_pcas", "dp", "vdd", PFET),
-    "ncas_n": ("o1n", "vb_ncas", "sink_n", "vss", NFET),
-    "sink_n": ("sink_n", "vb_sink", "vss", "vss", NFET),
-    "steer_n": ("sink_n", "vb_cmfb", "vss", "vss", NFET),
-    # class-AB output stage
-    "nout_p": ("outp", "o1p", "vss", "vss", NFET),
-    "pout_p": ("outp", "gate_p", "vdd", "vdd", PFET),
-    "ref_p": ("ref_p", "ref_p", "vdd", "vdd", PFET),
-    "classab_p": ("ref_p", "vb_tail", "vss", "vss", NFET),
-    "nout_n": ("outn", "o1n", "vss", "vss", NFET),
-    "pout_n": ("outn", "gate_n", "vdd", "vdd", PFET),
-    "ref_n": ("ref_n", "ref_n", "vdd", "vdd", PFET),
-    "classab_n": ("ref_n", "vb_tail", "vss", "vss", NFET),
-    # common-mode amplifier; the sense device draws its current out of the feed of a folded node,
-    # and the rest flows through cm_cascode into the steering diode, so a high output common mode
-    # turns the steered part of the sinks down. The folded node sits near vdd, so the sense device
-    # stays saturated when cms rises. With its drain on the steering diode, a native pair, which
-    # conducts at zero VGS, held the block with its outputs at vdd.
-    "cm_sense": ("cm_fold", "cms", "cm_source", "vss", NATIVE),
-    "cm_ref": ("vdd", "vref", "cm_source", "vss", NATIVE),
-    "cm_tail": ("cm_source", "vb_tail", "vss", "vss", NFET),
-    "cm_feed": ("cm_fold", "vb_p", "vdd", "vdd", PFET),
-    "cm_cascode": ("vb_cmfb", "vb_pcas", "cm_fold", "vdd", PFET),
-    "cm_out": ("vb_cmfb", "vb_cmfb", "vss", "vss", NFET),
-    # constant-gm bias
-    "beta_diode": ("vb_n", "vb_n", "vss", "vss", NFET),
-    "beta_wide": ("vb_p", "vb_n", "beta_source", "vss", NFET),
-    "beta_pdiode": ("vb_p", "vb_p", "vdd", "vdd", PFET),
-    "beta_pmirror": ("vb_n", "vb_p", "vdd", "vdd", PFET),
-    # start-up: the kick pulls vb_p down until the bias current lifts vb_n and the sense
-    # device takes start low; it never joins vb_p to vb_n, which needs two gate voltages
-    "start_pull": ("start", "vss", "vdd", "vdd", PFET),
-    "start_sense": ("start", "vb_n", "vss", "vss", NFET),
-    "start_kick": ("vb_p", "start", "vss", "vss", NFET),
-    # bias lines; the fold and sink lines copy their device with its cascode, so each copy
-    # sits at the drain voltage of the device it biases
-    "tail_feed": ("vb_tail", "vb_p", "vdd", "vdd", PFET),
-    "tail_diode": ("vb_tail", "vb_tail", "vss", "vss", NFET),
-    "sink_feed": ("vb_sink", "vb_p", "vdd", "vdd", PFET),
-    "sink_replica": ("sink_copy", "vb_sink", "vss", "vss", NFET),
-    "sink_cascode": ("vb_sink", "vb_ncas", "sink_copy", "vss", NFET),
-    "ncas_feed": ("vb_ncas", "vb_p", "vdd", "vdd", PFET),
-    "ncas_diode": ("vb_ncas", "vb_ncas", "ncas_source", "vss", NFET),
-    # the pulls from vb_n are cascoded, so their current does not follow the fold bias voltage
-    "fold_pull": ("fold_pull_drain", "vb_n", "vss", "vss", NFET),
-    "fold_pull_cascode": ("vb_fold", "vb_ncas", "fold_pull_drain", "vss", NFET),
-    "fold_replica": ("fold_copy", "vb_fold", "vdd", "vdd", PFET),
-    "fold_cascode": ("vb_fold", "vb_pcas", "fold_copy", "vdd", PFET),
-    "pcas_pull": ("pcas_pull_drain", "vb_n", "vss", "vss", NFET),
-    "pcas_pull_cascode": ("vb_pcas", "vb_ncas", "pcas_pull_drain", "vss", NFET),
-    "pcas_diode": ("vb_pcas", "vb_pcas", "pcas_source", "vdd", PFET),
-}
-SPLIT_TAILS = {
-    "tail4_p": ("s4p", "g4", "vss", "vss", NFET),
-    "tail4_n": ("s4n", "g4", "vss", "vss", NFET),
-    "tail13_p": ("s13p", "g13", "vss", "vss", NFET),
-    "tail13_n": ("s13n", "g13", "vss", "vss", NFET),
-}
-COMMON_TAILS = {
-    "tail4": ("t4", "g4", "vss", "vss", NFET),
-    "tail13": ("t13", "g13", "vss", "vss", NFET),
-}
-# resistors: the two ends and the model; the body is vss
-AMP_RESISTORS = {
-    "rz_p": ("o1p", "zero_p", "sky130_fd_pr__res_high_po_1p41"),
-    "rz_n": ("o1n", "zero_n", "sky130_fd_pr__res_high_po_1p41"),
-    "rab_p": ("gate_p", "ref_p", "sky130_fd_pr__res_xhigh_po_0p35"),
-    "rab_n": ("gate_n", "ref_n", "sky130_fd_pr__res_xhigh_po_0p35"),
-    "beta_res": ("beta_source", "vss", "sky130_fd_pr__res_xhigh_po_1p41"),
-    "ncas_res": ("ncas_source", "vss", "sky130_fd_pr__res_xhigh_po_0p35"),
-    "pcas_res": ("vdd", "pcas_source", "sky130_fd_pr__res_xhigh_po_0p35"),
-    "ref_top": ("vdd", "vref", "sky130_fd_pr__res_xhigh_po_0p35"),
-    "ref_bottom": ("vref", "vss", "sky130_fd_pr__res_xhigh_po_0p35"),
-}
-SPLIT_DEGENERATION = {
-    "deg4": ("s4p", "s4n", DEGENERATION),
-    "deg13": ("s13p", "s13n", DEGENERATION),
-}
-COMMON_DEGENERATION = {
-    "deg4_p": ("s4p", "t4", DEGENERATION),
-    "deg4_n": ("s4n", "t4", DEGENERATION),
-    "deg13_p": ("s13p", "t13", DEGENERATION),
-    "deg13_n": ("s13n", "t13", DEGENERATION),
-}
-# MIM capacitors, top plate first
-AMP_CAPACITORS = {
-    # both halves of each degeneration capacitor, of opposite orientation
-    "cdeg4_p": ("s4p", "s4n"),
-    "cdeg4_n": ("s4n", "s4p"),
-    "cdeg13_p": ("s13p", "s13n"),
-    "cdeg13_n": ("s13n", "s13p"),
-    # Cab has its top plate on the pmos gate, so its bottom-plate parasitic loads o1 instead
-    "cab_p": ("gate_p", "o1p"),
-    "cab_n": ("gate_n", "o1n"),
-    "cc_p": ("zero_p", "outp"),
-    "cc_n": ("zero_n", "outn"),
-    "ref_cap": ("vref", "vss"),
-}
-NETWORK_DEVICES = {
-    "select_inv_p": ("gain_lo", "gain_hi", "vdd", "vdd", PFET),
-    "select_inv_n": ("gain_lo", "gain_hi", "vss", "vss", NFET),
-    # feedback switches at the virtual ground
-    "switch4_p": ("f4p", "gain_lo", "ap", "vss", NATIVE),
-    "switch4_n": ("f4n", "gain_lo", "an", "vss", NATIVE),
-    "switch13_p": ("f13p", "gain_hi", "ap", "vss", NATIVE),
-    "switch13_n": ("f13n", "gain_hi", "an", "vss", NATIVE),
-}
-NETWORK_CAPACITORS = {
-    "sense_cap_p": ("cms", "outp"),
-    "sense_cap_n": ("cms", "outn"),
-}
-TAILS = ("split", "common")
+SOURCE = "design/sizes.json"
+NATIVE_MAX_W_UM = 100.0
+# the kit symbols' diffusion length beside a one-finger gate, um
+DIFFUSION_UM = 0.29
+CELLS = ("line_driver", "amp_core", "gain_network", "input_pairs", "feedback_array")
 
 
 def number(value):
     return f"{value:.6g}"
 
 
-def tails(sizes):
-    return SPLIT_TAILS if sizes["amp"]["tail"] == "split" else COMMON_TAILS
+def junctions(width_um):
+    """Drain and source areas (um^2) and perimeters (um) of a one-finger device, by the kit symbols' formulas.
+
+    With nf = 1 the symbols give ad = int((nf+1)/2) W/nf 0.29 = 0.29 W, as = int((nf+2)/2) W/nf 0.29 = 0.29 W,
+    pd = 2 int((nf+1)/2) (W/nf + 0.29) = 2 (W + 0.29) and ps the same.
+    """
+    area = width_um * DIFFUSION_UM
+    perimeter = 2 * (width_um + DIFFUSION_UM)
+    return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
 
 
-def degeneration(sizes):
-    return SPLIT_DEGENERATION if sizes["amp"]["tail"] == "split" else COMMON_DEGENERATION
+# The kit's device subcircuits take zero junction area unless told, and scale mismatch by
+# 1/sqrt(l w mult) with one draw per instance, so an m=N without mult varies as one finger.
+def kit_transistor(name, drain, gate, source, body, model, width_um, length_um, count=1):
+    """One kit transistor instance with its junctions, and with mult equal to m where m is over 1."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ValueError(f"x{name}: m = {count!r} is not a whole number of at least 1")
+    areas = " ".join(f"{key}={number(value)}" for key, value in junctions(width_um).items())
+    multiplier = f" mult={count} m={count}" if count > 1 else ""
+    return f"x{name} {drain} {gate} {source} {body} {model} w={number(width_um)} l={number(length_um)} {areas}{multiplier}"
+
+
+def split_native(width_um, max_um=NATIVE_MAX_W_UM):
+    """Equal widths, none over the model's last bin, that add up to width_um."""
+    if not width_um > 0:
+        raise ValueError(f"native width {width_um} um is not positive")
+    count = math.ceil(width_um / max_um)
+    return [width_um / count] * count
+
+
+def native_line(name, drain, gate, source, body, width_um, l_um):
+    if width_um > NATIVE_MAX_W_UM:
+        raise ValueError(f"{name}: one native instance of {width_um} um is past the model's {NATIVE_MAX_W_UM} um")
+    return kit_transistor(name, drain, gate, source, body, NATIVE, width_um, l_um)
+
+
+def native_lines(name, drain, gate, source, body, width_um, l_um):
+    widths = split_native(width_um)
+    if len(widths) == 1:
+        return [native_line(name, drain, gate, source, body, width_um, l_um)]
+    return [
+        native_line(f"{name}_{index}", drain, gate, source, body, width, l_um)
+        for index, width in enumerate(widths, start=1)
+    ]
+
+
+def header(cell, source, generator):
+    return [
+        f"* {cell}: generated by '{generator}' from {source}",
+        "* edit the sizes file and regenerate, never this file",
+    ]
 
 
 def transistor_lines(name, terminals, size):
@@ -164,10 +90,9 @@ def transistor_lines(name, terminals, size):
         lines = []
         for index in range(1, size["m"] + 1):
             label = name if size["m"] == 1 else f"{name}_{index}"
-            lines.extend(schematics.native_lines(label, drain, gate, source, body, size["w_um"], size["l_um"]))
+            lines.extend(native_lines(label, drain, gate, source, body, size["w_um"], size["l_um"]))
         return lines
-    multiplier = f" m={size['m']}" if size["m"] > 1 else ""
-    return [f"x{name} {drain} {gate} {source} {body} {model} w={number(size['w_um'])} l={number(size['l_um'])}{multiplier}"]
+    return [kit_transistor(name, drain, gate, source, body, model, size["w_um"], size["l_um"], size["m"])]
 
 
 def resistor_lines(name, ends, size):
@@ -191,9 +116,9 @@ def group(lines, label, entries, writer, table):
         lines.extend(writer(name, terminals, table[name]))
 
 
-def amp_core(sizes, source=schematics.SOURCE, generator=GENERATOR):
+def amp_core(sizes, source=SOURCE, generator=GENERATOR):
     amp = sizes["amp"]
-    lines = schematics.header("amp_core", source, generator)
+    lines = header("amp_core", source, generator)
     lines.append(".subckt amp_core ap an outp outn cms gain_hi vdd vss")
     lines.append("* input pairs")
     lines.append("xpairs ap an dp dn s4p s4n s13p s13n vss input_pairs")
@@ -206,9 +131,9 @@ def amp_core(sizes, source=schematics.SOURCE, generator=GENERATOR):
     return "\n".join(lines) + "\n"
 
 
-def gain_network(sizes, source=schematics.SOURCE, generator=GENERATOR):
+def gain_network(sizes, source=SOURCE, generator=GENERATOR):
     network = sizes["network"]
-    lines = schematics.header("gain_network", source, generator)
+    lines = header("gain_network", source, generator)
     lines.append(".subckt gain_network inp inn ap an outp outn cms gain_hi vdd vss")
     lines.append("xarray inp inn ap an outp outn f4p f4n f13p f13n cms vss feedback_array")
     group(lines, "gain select and feedback switches", NETWORK_DEVICES, transistor_lines, network["devices"])
@@ -217,8 +142,8 @@ def gain_network(sizes, source=schematics.SOURCE, generator=GENERATOR):
     return "\n".join(lines) + "\n"
 
 
-def line_driver(sizes, source=schematics.SOURCE, generator=GENERATOR):
-    lines = schematics.header("line_driver", source, generator)
+def line_driver(sizes, source=SOURCE, generator=GENERATOR):
+    lines = header("line_driver", source, generator)
     lines += [
         ".subckt line_driver inp inn outp outn gain_hi vdd vss",
         "xcore ap an outp outn cms gain_hi vdd vss amp_core",
@@ -228,19 +153,48 @@ def line_driver(sizes, source=schematics.SOURCE, generator=GENERATOR):
     return "\n".join(lines) + "\n"
 
 
-WRITERS = {"amp_core": amp_core, "gain_network": gain_network, "line_driver": line_driver}
-CELLS = ("line_driver", "amp_core", "gain_network", "input_pairs", "feedback_array")
+def input_pairs(sizes, source=SOURCE, generator=GENERATOR):
+    pairs = sizes["input_pairs"]
+    finger = pairs["finger_w_um"]
+    length = pairs["l_um"]
+    lines = header("input_pairs", source, generator)
+    lines.append(".subckt input_pairs ap an dp dn s4p s4n s13p s13n vss")
+    for name, drain, gate, source_node, key in PAIR_DEVICES:
+        lines.append(f"* {name}, {number(pairs[key])} um in {sizes_file.fingers(pairs, key)} fingers")
+        for index in range(1, sizes_file.fingers(pairs, key) + 1):
+            lines.append(native_line(f"{name}_{index}", drain, gate, source_node, "vss", finger, length))
+    lines.append("* dummies at both ends of every row")
+    for index in range(1, 2 * pairs["rows"] + 1):
+        lines.append(native_line(f"dummy_{index}", "vss", "vss", "vss", "vss", finger, length))
+    lines.append(".ends input_pairs")
+    return "\n".join(lines) + "\n"
 
 
-def expected_entries(sizes):
-    """The names that the sizes file must give, per table, for its tail arrangement."""
-    return {
-        "amp.devices": {**AMP_DEVICES, **tails(sizes)},
-        "amp.resistors": {**AMP_RESISTORS, **degeneration(sizes)},
-        "amp.capacitors": AMP_CAPACITORS,
-        "network.devices": NETWORK_DEVICES,
-        "network.capacitors": NETWORK_CAPACITORS,
-    }
+def feedback_array(sizes, source=SOURCE, generator=GENERATOR):
+    array = sizes["feedback_array"]
+    unit = f"{sizes_file.RESISTOR_MODEL} l={number(array['unit_l_um'])}"
+    lines = header("feedback_array", source, generator)
+    lines.append(".subckt feedback_array inp inn ap an outp outn f4p f4n f13p f13n cms vss")
+    for name, start, end, key in FEEDBACK_RESISTORS:
+        count = array["units"][key]
+        lines.append(f"* {name}, {count} units in series")
+        nodes = [start] + [f"{name}_{index}" for index in range(1, count)] + [end]
+        for index in range(count):
+            lines.append(f"x{name}_{index + 1} {nodes[index]} {nodes[index + 1]} vss {unit}")
+    lines.append("* dummies at both ends of every row")
+    for index in range(1, 2 * array["rows"] + 1):
+        lines.append(f"xdummy_{index} vss vss vss {unit}")
+    lines.append(".ends feedback_array")
+    return "\n".join(lines) + "\n"
+
+
+WRITERS = {
+    "input_pairs": input_pairs,
+    "feedback_array": feedback_array,
+    "amp_core": amp_core,
+    "gain_network": gain_network,
+    "line_driver": line_driver,
+}
 
 
 def write(sizes_path, folder):
@@ -248,7 +202,7 @@ def write(sizes_path, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for cell, writer in {**schematics.WRITERS, **WRITERS}.items():
+    for cell, writer in WRITERS.items():
         path = folder / f"{cell}.spice"
         path.write_text(writer(sizes, source=str(sizes_path), generator=GENERATOR))
         written.append(path)

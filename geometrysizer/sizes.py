@@ -4,7 +4,9 @@ import json
 import math
 from pathlib import Path
 
-NATIVE_MODEL = "sky130_fd_pr__nfet_03v3_nvt"
+from . import topology
+
+NATIVE_MODEL = topology.NATIVE
 NATIVE_L_UM = (0.5, 0.9)
 # fingers wider than 20 um put diffusion more than 15 um from the taps between rows (LU.2)
 NATIVE_FINGER_W_UM = (0.42, 20.0)
@@ -130,13 +132,11 @@ DRIVER_RESISTOR_L_UM = (0.51, 500.0)
 
 
 def check_driver(path, sizes):
-    from . import netlist
-
     amp = section(path, sizes, "amp")
-    if amp.get("tail") not in netlist.TAILS:
-        raise SizesError(f"{path}: amp.tail = {amp.get('tail')!r}, expected one of {', '.join(netlist.TAILS)}")
+    if amp.get("tail") not in topology.TAILS:
+        raise SizesError(f"{path}: amp.tail = {amp.get('tail')!r}, expected one of {', '.join(topology.TAILS)}")
     section(path, sizes, "network")
-    expected = netlist.expected_entries(sizes)
+    expected = topology.expected_entries(sizes)
     for part, known in (("amp", {"tail", "devices", "resistors", "capacitors"}), ("network", {"devices", "capacitors"})):
         unknown = sorted(set(sizes[part]) - known)
         if unknown:

@@ -154,7 +154,8 @@ def test_native_length_past_the_model_fails(length):
 @pytest.mark.parametrize("length", [0.5, 0.9])
 def test_native_length_inside_the_model_passes(length):
     gmid.check_native_length(length)
-    assert NATIVE.instance(0, length) == [f"xm0 d g 0 b {NATIVE.model} w=10 l={length:g}"]
+    # the kit symbols' junctions of a 10 um finger: 0.29 * 10 um^2 and 2 * (10 + 0.29) um
+    assert NATIVE.instance(0, length) == [f"xm0 d g 0 b {NATIVE.model} w=10 l={length:g} ad=2.9 as=2.9 pd=20.58 ps=20.58"]
 
 
 # stored tables

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from geometrysizer import benches, kit, netlist, schematics, sizes
+from geometrysizer import benches, kit, netlist, sizes, topology
 from geometrysizer.__main__ import main
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "line_driver.limits.toml"
@@ -120,7 +120,7 @@ def test_native_instances_within_last_bin(cells):
     natives = [instance for text in cells.values() for instance in instances(text) if instance.model == sizes.NATIVE_MODEL]
     assert natives
     for instance in natives:
-        assert value(instance, "w") <= schematics.NATIVE_MAX_W_UM, f"x{instance.name}"
+        assert value(instance, "w") <= netlist.NATIVE_MAX_W_UM, f"x{instance.name}"
         assert "m" not in instance.parameters, f"x{instance.name}"
 
 
@@ -180,12 +180,15 @@ def check_device(found, name, terminals, size):
     assert all(value(instance, "l") == pytest.approx(size["l_um"], rel=1e-6) for instance in lines), name
     if terminals[4] == sizes.NATIVE_MODEL:
         widths = [value(instance, "w") for instance in lines]
-        assert len(widths) == size["m"] * len(schematics.split_native(size["w_um"])), name
+        assert len(widths) == size["m"] * len(netlist.split_native(size["w_um"])), name
         assert sum(widths) == pytest.approx(size["m"] * size["w_um"], rel=1e-5), name
     else:
         assert len(lines) == 1 and lines[0].name == name
         assert value(lines[0], "w") == pytest.approx(size["w_um"], rel=1e-6), name
         assert lines[0].parameters.get("m", "1") == str(size["m"]), name
+        assert lines[0].parameters.get("mult", "1") == str(size["m"]), name
+    for instance in lines:
+        assert [key for key in instance.parameters if key in ("ad", "as", "pd", "ps")] == ["ad", "as", "pd", "ps"], name
     return lines
 
 
@@ -229,7 +232,7 @@ def check_every_entry(data, text, part):
     cell, subcells = SUBCELLS[part]
     found = instances(text)
     claimed = []
-    for where, entries in netlist.expected_entries(data).items():
+    for where, entries in topology.expected_entries(data).items():
         table_part, table_name = where.split(".")
         if table_part != part:
             continue
@@ -245,6 +248,76 @@ def test_every_entry_drawn(cells, sizes_first_cut, part):
     check_every_entry(sizes_first_cut, cells[SUBCELLS[part][0]], part)
 
 
+# mult and junctions of kit transistors
+
+TRANSISTOR_MODELS = (topology.NFET, topology.PFET, topology.NATIVE)
+
+
+@pytest.mark.parametrize("cell", OWN_CELLS)
+def test_every_kit_instance_with_m_carries_mult(cells, cell):
+    for instance in instances(cells[cell]):
+        if instance.model.startswith(KIT_PREFIX) and "m" in instance.parameters:
+            assert instance.parameters.get("mult") == instance.parameters["m"], f"{cell}: x{instance.name}"
+        if instance.model.startswith(KIT_PREFIX) and "mult" in instance.parameters:
+            assert instance.parameters.get("m") == instance.parameters["mult"], f"{cell}: x{instance.name}"
+
+
+def test_some_kit_instance_has_m(cells):
+    """The mult test above reads something: the first cut has kit transistors with m over 1."""
+    found = [i for i in instances(cells["amp_core"]) if i.model.startswith(KIT_PREFIX) and "m" in i.parameters]
+    assert found and all(int(i.parameters["m"]) > 1 for i in found)
+
+
+@pytest.mark.parametrize("cell", OWN_CELLS)
+def test_every_kit_transistor_has_junctions(cells, cell):
+    for instance in instances(cells[cell]):
+        if instance.model in TRANSISTOR_MODELS:
+            assert {"ad", "as", "pd", "ps"} <= set(instance.parameters), f"{cell}: x{instance.name}"
+
+
+def test_cm_feed_junctions_by_hand(cells, sizes_first_cut):
+    """cm_feed of the first cut (40 um, m = 2), worked by hand from the kit symbols' formulas with nf = 1."""
+    size = sizes_first_cut["amp"]["devices"]["cm_feed"]
+    assert size == {"w_um": 40.0, "l_um": 2.0, "m": 2}
+    (fold,) = [i for i in instances(cells["amp_core"]) if i.name == "cm_feed"]
+    w = size["w_um"]
+    assert value(fold, "w") == pytest.approx(w, rel=1e-6)
+    # ad = int((1+1)/2) * W/1 * 0.29, as = int((1+2)/2) * W/1 * 0.29
+    assert value(fold, "ad") == pytest.approx(w * 0.29, rel=1e-5)
+    assert value(fold, "as") == pytest.approx(w * 0.29, rel=1e-5)
+    # pd = 2 * int((1+1)/2) * (W/1 + 0.29), ps = 2 * int((1+2)/2) * (W/1 + 0.29)
+    assert value(fold, "pd") == pytest.approx(2 * w + 0.58, rel=1e-5)
+    assert value(fold, "ps") == pytest.approx(2 * w + 0.58, rel=1e-5)
+    # 40 um: 11.6 um^2 and 80.58 um a side
+    assert (fold.parameters["ad"], fold.parameters["pd"]) == ("11.6", "80.58")
+    assert fold.parameters["mult"] == fold.parameters["m"] == "2"
+
+
+def test_junctions_of_a_10um_device():
+    """The numbers of one device written out: 10 um wide gives 2.9 um^2 and 20.58 um."""
+    line = netlist.kit_transistor("m1", "d", "g", "s", "b", topology.NFET, 10.0, 0.5, 3)
+    assert line == f"xm1 d g s b {topology.NFET} w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=3 m=3"
+
+
+def test_one_instance_writes_no_multiplier():
+    line = netlist.kit_transistor("m1", "d", "g", "s", "b", topology.PFET, 2.0, 1.0)
+    assert " m=" not in line and "mult=" not in line and "ad=0.58" in line
+
+
+@pytest.mark.parametrize("count", [0, -2, 1.5, True, "4"])
+def test_bad_multiplier_refused(count):
+    with pytest.raises(ValueError, match="whole number"):
+        netlist.kit_transistor("m1", "d", "g", "s", "b", topology.NFET, 2.0, 1.0, count)
+
+
+def test_committed_amp_core_carries_mult():
+    """The committed netlist, the one the benches read, has mult beside every m."""
+    text = (Path(__file__).resolve().parent.parent / "cells" / "amp_core.spice").read_text()
+    with_m = [i for i in instances(text) if "m" in i.parameters]
+    assert with_m
+    assert all(i.parameters.get("mult") == i.parameters["m"] for i in with_m)
+
+
 # wide native devices
 
 def test_native_250um_in_the_sizes_file(tmp_path):
@@ -253,7 +326,7 @@ def test_native_250um_in_the_sizes_file(tmp_path):
     text = written(netlist.write(case("driver_native_250um"), tmp_path))["amp_core"]
     lines = drawn(instances(text), "cm_sense")
     assert len(lines) == 4
-    assert all(value(instance, "w") <= schematics.NATIVE_MAX_W_UM for instance in lines)
+    assert all(value(instance, "w") <= netlist.NATIVE_MAX_W_UM for instance in lines)
     assert sum(value(instance, "w") for instance in lines) == pytest.approx(250.0)
     check_every_entry(data, text, "amp")
 
@@ -265,7 +338,7 @@ def test_native_250um_in_one_entry(sizes_first_cut):
     found = instances(netlist.gain_network(data))
     lines = drawn(found, "switch13_p")
     assert [instance.name for instance in lines] == ["switch13_p_1", "switch13_p_2", "switch13_p_3"]
-    assert all(value(instance, "w") <= schematics.NATIVE_MAX_W_UM for instance in lines)
+    assert all(value(instance, "w") <= netlist.NATIVE_MAX_W_UM for instance in lines)
     assert sum(value(instance, "w") for instance in lines) == pytest.approx(250.0, rel=1e-5)
     assert all("m" not in instance.parameters for instance in lines)
     assert all(instance.nodes == ["f13p", "gain_hi", "ap", "vss"] for instance in lines)
@@ -284,7 +357,7 @@ def test_common_tail(tmp_path):
             half = drawn(found.values(), f"deg{gain}_{side}")
             size = data["amp"]["resistors"][f"deg{gain}_{side}"]
             assert len(half) == size["series"]
-            ends = (f"s{gain}{side}", f"t{gain}", netlist.DEGENERATION)
+            ends = (f"s{gain}{side}", f"t{gain}", topology.DEGENERATION)
             check_resistor(list(found.values()), f"deg{gain}_{side}", ends, size)
         for split in (f"tail{gain}_p", f"tail{gain}_n", f"deg{gain}"):
             assert not drawn(found.values(), split), split

@@ -1,45 +1,47 @@
+"""The writers of the drawn cells, input_pairs and feedback_array, and the split of a wide native device."""
+
 import re
 from collections import defaultdict
 from pathlib import Path
 
 import pytest
 
-from geometrysizer import kit, schematics, sizes, spice
+from geometrysizer import kit, netlist, sizes, spice
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "line_driver.limits.toml"
 
 
 def test_split_keeps_narrow_device_whole():
-    assert schematics.split_native(100.0) == [100.0]
+    assert netlist.split_native(100.0) == [100.0]
 
 
 def test_split_200um_in_two():
-    assert schematics.split_native(200.0) == [100.0, 100.0]
+    assert netlist.split_native(200.0) == [100.0, 100.0]
 
 
 def test_split_just_past_limit():
-    widths = schematics.split_native(100.5)
+    widths = netlist.split_native(100.5)
     assert len(widths) == 2 and sum(widths) == pytest.approx(100.5)
 
 
 def test_split_250um_in_equal_thirds():
-    widths = schematics.split_native(250.0)
+    widths = netlist.split_native(250.0)
     assert len(widths) == 3 and max(widths) <= 100.0
     assert widths[0] == pytest.approx(250.0 / 3)
 
 
 def test_split_refuses_zero_width():
     with pytest.raises(ValueError):
-        schematics.split_native(0.0)
+        netlist.split_native(0.0)
 
 
 def test_one_instance_past_limit_refused():
     with pytest.raises(ValueError, match="past the model"):
-        schematics.native_line("m1", "d", "g", "s", "b", 100.5, 0.9)
+        netlist.native_line("m1", "d", "g", "s", "b", 100.5, 0.9)
 
 
 def test_wide_native_repeated_without_m():
-    lines = schematics.native_lines("m1", "d", "g", "s", "vss", 200.0, 0.9)
+    lines = netlist.native_lines("m1", "d", "g", "s", "vss", 200.0, 0.9)
     assert len(lines) == 2
     assert all(" w=100 " in line for line in lines)
     assert not any(re.search(r"\bm\s*=", line) for line in lines)
@@ -51,11 +53,12 @@ def instances(text):
 
 def test_input_pairs_fingers_and_dummies(cases):
     data = sizes.load(cases / "sizes_first_cut.json")
-    text = schematics.input_pairs(data)
+    text = netlist.input_pairs(data)
     assert ".subckt input_pairs ap an dp dn s4p s4n s13p s13n vss" in text
     width = defaultdict(float)
-    for name, drain, gate, source, body, model, w, l in instances(text):
+    for name, drain, gate, source, body, model, w, l, *junctions in instances(text):
         assert model == sizes.NATIVE_MODEL and body == "vss" and l == "l=0.9"
+        assert [word.split("=")[0] for word in junctions] == ["ad", "as", "pd", "ps"]
         width[(drain, gate, source)] += float(w.removeprefix("w="))
     assert width == {
         ("dp", "ap", "s4p"): 20.0,
@@ -92,7 +95,7 @@ def units_between(links, start, end):
 
 def test_feedback_array_chains(cases):
     data = sizes.load(cases / "sizes_first_cut.json")
-    text = schematics.feedback_array(data)
+    text = netlist.feedback_array(data)
     links = chains(text)
     assert units_between(links, "inp", "ap") == 2
     assert units_between(links, "outn", "f13n") == 26
@@ -101,8 +104,8 @@ def test_feedback_array_chains(cases):
 
 
 def test_written_files_name_their_generator(cases, tmp_path):
-    for path in schematics.write(cases / "sizes_first_cut.json", tmp_path):
-        assert schematics.GENERATOR in path.read_text().splitlines()[0]
+    for path in netlist.write(cases / "sizes_first_cut.json", tmp_path):
+        assert netlist.GENERATOR in path.read_text().splitlines()[0]
 
 
 @pytest.mark.ngspice
@@ -115,7 +118,7 @@ def test_native_200um_simulates(tmp_path):
         text = spice.deck(f"native width {name}", header, body, temp=corner.temp, vdd=corner.vdd)
         return spice.run(text, tmp_path / name, expected=["id_a"]).one("id_a")
 
-    split = drain_current(schematics.native_lines("m1", "d", "g", "0", "0", 200.0, 0.9), "split")
-    one = drain_current([schematics.native_line("m1", "d", "g", "0", "0", 100.0, 0.9)], "one")
+    split = drain_current(netlist.native_lines("m1", "d", "g", "0", "0", 200.0, 0.9), "split")
+    one = drain_current([netlist.native_line("m1", "d", "g", "0", "0", 100.0, 0.9)], "one")
     assert split == pytest.approx(2 * one, rel=1e-6)
     assert one > 1e-6
