@@ -29,6 +29,12 @@ settings, start-up transients and a sweep of 225 settings of process,
 temperature, supply and passives. Its findings are rows 19 to 27. The figures
 in those rows come from the reviewer's runs unless a row names another run.
 
+"Design review of the plan" (section Review of the search and the findings
+after the first sizing) then read the plan's change for the search, the `mult`
+rule and the gain-change bench, after runs outside the project on the first
+sizing. Its eight findings are rows 28 to 35, numbered as there, and their
+failing cases quote that section.
+
 A cover that does not exist yet is marked "open:" and is named by the step of
 the work that builds it.
 
@@ -62,7 +68,8 @@ the work that builds it.
        ``tests/test_loop.py -k macromodel`` and ``tests/test_loop_post.py``
        check the probe against hand values. In ``signoff run`` the fault
        entries miller_quarter_g4, miller_quarter_g13 and miller_quarter_cm
-       fail their rows through a real crossover, at 9.8, 37.7 and 13.6 deg.
+       fail their rows through a real crossover, at 15.6, 38.9 and 5.7 deg
+       on the netlists with junction areas.
        Open: the joined cells against the extracted block, which waits for
        the layout of amp_core and gain_network.
    * - 2
@@ -155,18 +162,18 @@ the work that builds it.
      - ``geometrysizer crossings design/sizes.json`` and ``signoff run`` on
        the first sizing (First sizing, section Corners and crossings): the
        supply bench reads 1.96 mA at fs_hot, under the 2.0 mA target, and
-       the closed bench 41.6 MHz in gain 4 and 16.3 MHz in gain 13.04 at
-       sf_cold. The loop bench reads pm_g4 49.85 deg at fs_hot and 76.6 deg
-       at sf_cold (``signoff run``).
+       the closed bench 37.35 MHz in gain 4 and 14.47 MHz in gain 13.04 at
+       sf_cold. The loop bench reads pm_g4 48.16 deg at fs_hot and 73.1 deg
+       at sf_cold (``signoff run``, netlists with junction areas).
    * - 8
      - The native model stops at W = 101 um
      - Gain 13.04 needs about 2.3 mS from its pair, which the native device
        reaches only near W = 100 um. A wider device stops ngspice with
        "could not find a valid modelname", so the search loses that region.
      - moderate
-     - The schematic writer repeats native instances of at most 100 um,
+     - The netlist writer repeats native instances of at most 100 um,
        without ``m=``, and the gm/ID sweeps keep L within 0.5 to 0.908 um.
-     - Split: ``tests/test_schematics.py``, case
+     - Split: ``tests/test_netlist_drawn.py``, case
        ``test_native_200um_simulates``, and ``tests/test_gmid.py``, case
        ``test_wide_native_is_two_instances``. Sweep limit:
        ``tests/test_gmid.py``, cases
@@ -262,8 +269,8 @@ the work that builds it.
      - The first sizing prints the rule with the pair's own mismatch only
        (First sizing, row offset rule at sf_cold). ``geometrysizer evaluate``
        prints it from the simulated offset of its 40 samples at tt and
-       1.08 V: 192.3 uA in the output NMOS at sf_cold against 272.6 uA
-       needed, a miss of 80.3 uA (Yield estimate, section Comparison with
+       1.08 V: 192.3 uA in the output NMOS at sf_cold against 240.8 uA
+       needed, a miss of 48.4 uA (Yield estimate, section Comparison with
        signoff at the first sizing). ``tests/test_evaluate.py -k
        offset_rule`` checks the rule against hand arithmetic, and
        ``-k series_source`` checks the device current against a 0 V source
@@ -278,11 +285,12 @@ the work that builds it.
        steering mirror at L 0.5 um. A folding cascode of 1.7 pF put such a
        pole in an earlier sizing and cost 50 deg, so it was made short (First
        sizing, row cm_cascode W). The loop bench reads pm_cm of at least
-       62.84 deg at the five corners in both gains (``signoff run``, least at
-       ff_cold in gain 13.04) and at least 62.5 deg at the 19 settings of the
-       crossing study. ``geometrysizer evaluate`` prints pm_cm at every
-       corner as a constraint beside the objective, 17.84 deg and 7.18
-       sample sigmas of margin on the first sizing.
+       54.95 deg at the five corners in both gains (``signoff run``,
+       least at ff_cold in gain 13.04) and at least 54.7 deg at the 19
+       settings of the crossing study. ``geometrysizer evaluate`` prints
+       pm_cm at every corner as a constraint beside the objective, 9.95 deg
+       and 3.70 sample sigmas of margin on the first sizing. The junction
+       areas took about 8 deg of pm_cm at ff_cold.
    * - 17
      - The yield row left out pm_cm
      - With pm_cm's mean at its limit about half the samples fail it, while a
@@ -296,7 +304,7 @@ the work that builds it.
        figures 0.03 inside and 0.03 past its limit. signoff's yield row
        reads 40 of 40 on the schematic at 1.08 V (``signoff run``), and
        ``signoff sim`` of the yield bench on the same seeds, 1 to 40, reads
-       pm_cm at least 58.7 deg, in gain 13.04.
+       pm_cm at least 49.5 deg, in gain 13.04.
    * - 18
      - The fault budget counted five entries after the change made six
      - Six entries at 2.4 minutes need 14.4 minutes.
@@ -319,26 +327,31 @@ the work that builds it.
      - Rz of 3.2 kOhm puts the Miller zero at six times the gain-4 crossover,
        and the degeneration zero moves to 1.4 times the crossover. The
        first sizing's table now comes from the Tian probe.
-     - The loop bench on the final netlists: 49.85 deg at fs_hot
-       (``signoff run``) and 47.6 deg at the worst setting, fs, 125 C, 1.32 V
-       (``geometrysizer crossings``, First sizing, section Corners and
-       crossings). A run outside the project's benches put the loop bench
-       through the tool's runner on 40 mismatch samples at fs_hot (fs_mm
-       models, seeds 1 to 40): pm_g4 reads 48.55 deg at least, with a mean
-       of 50.03 and a sigma of 0.94 deg, on 39 samples. The fortieth (seed
-       11) is refused, because its output common mode lies 116 mV under
-       VDD/2 (row 25).
+     - The loop bench on the netlists with junction areas: 48.16 deg
+       at fs_hot (``signoff run``) and 45.9 deg at the worst setting, fs,
+       125 C, 1.32 V (``geometrysizer crossings``, First sizing, section
+       Corners and crossings). A run outside the project's benches, on the
+       netlists without junction areas, put the loop bench through the
+       tool's runner on 40 mismatch samples at fs_hot (fs_mm models, seeds 1
+       to 40): pm_g4 read 48.55 deg at least, with a mean of 50.03 and a
+       sigma of 0.94 deg, on 39 samples, while the nominal then read 49.85
+       deg. Open: the search, which must win back the margin the junction
+       areas took.
    * - 20
      - The offset rule fails
      - The 3-sigma output offset is 144 mV in gain 13.04 at tt and 136 mV at
        sf_cold. At 192 uA a side at sf_cold the rule allows 41 mV. The
        tool's rule counts only the pair and a bias factor of 0.69, while the
-       output stage runs at 0.54 of its tt current there.
+       output stage runs at 0.54 of its tt current there. These offsets were
+       read on netlists without ``mult``.
      - serious
      - None in this sizing. The steering devices carry about half of the
        offset variance, and four times their area lowers 3 sigma to 110 mV
        but takes 18 deg off pm_cm.
-     - HD3 in gain 13.04 on 40 mismatch samples read -46.0 dBc at worst at
+     - With ``mult`` written, ``geometrysizer evaluate`` reads a 3-sigma
+       output offset of 90.8 mV in gain 13.04 at tt and 1.08 V (seeds 1001
+       to 1040), and the rule misses by 48.4 uA (row 15). The reviewer's HD3
+       runs, on netlists without ``mult``, read -46.0 dBc at worst at
        sf_cold and -45.2 dBc at tt and 1.08 V. Open: the offset bench, the
        crossing study's HD3 run on mismatch samples, and a class-AB bias
        that droops less at sf_cold.
@@ -359,10 +372,12 @@ the work that builds it.
        10 MHz in gain 13.04, with 34 MHz nominal. The bandwidth follows the
        class-AB current, which sample 14 has at 111 to 128 uA.
      - moderate
-     - None. The final sizing has 30.8 MHz nominal there, because the fix of
-       row 19 trades cold bandwidth for hot margin.
-     - open: a bias with less spread, and the crossing study on mismatch
-       samples.
+     - None. The fix of row 19 traded cold bandwidth for hot margin, and
+       the junction areas then took the nominal from 30.82 to 29.76 MHz, so
+       the setting now misses without mismatch (``geometrysizer
+       crossings``, First sizing, section Corners and crossings).
+     - open: a bias with less spread, the search, and the crossing study on
+       mismatch samples.
    * - 23
      - The open-loop gain falls at fs, 125 C, 1.08 V
      - The crossing study left this setting out. The loop gain in gain 13.04
@@ -378,7 +393,10 @@ the work that builds it.
      - The gain trim leaves gain_g13 off centre with a mismatch spread
      - gain_g13 reads 22.41 to 22.56 dB against the 22.31 dB centre, and its
        sigma of 0.10 dB comes from Rin units of 1.35 um² each. Its upper limit
-       gives the yield row's least normalised margin, 2.9 at tt.
+       gives the yield row's least normalised margin, 2.9 at tt. With
+       ``mult`` and junction areas, ``geometrysizer evaluate`` reads a sigma
+       of 0.073 dB and a margin of 4.64 on seeds 1001 to 1040, and 0.103 dB
+       and 3.30 on seeds 1 to 40 (Yield estimate).
      - moderate
      - None in this sizing. Larger units and a trim centred on measured
        figures are the fix.
@@ -386,7 +404,10 @@ the work that builds it.
    * - 25
      - The output common mode strays under mismatch
      - Its sigma is 26 to 32 mV, so 4 to 7 of 40 samples lie more than 50 mV
-       from VDD/2, up to 122 mV at fs, 125 C, 1.08 V.
+       from VDD/2, up to 122 mV at fs, 125 C, 1.08 V. With ``mult`` and
+       junction areas, signoff's 40 samples of the yield bench at tt and
+       1.08 V (``signoff sim``, seeds 1 to 40) read a sigma of 23 and 22 mV,
+       with 4 and 3 samples more than 50 mV away, in the two gains.
      - moderate
      - None. It is a design target, and the benches refuse a working point
        only beyond 100 mV.
@@ -409,8 +430,115 @@ the work that builds it.
        source stepping. cm_cascode runs in triode at fs, 125 C, 1.08 V. The
        feedback switches reach 109 to 135 Ohm at 125 C.
      - minor
-     - None in this sizing.
-     - open: the HD3 benches, and the crossing study's headroom print.
+     - The source stepping came from the tail gate g4, fed through a select
+       gate below threshold at the cold corners. The select devices are 80
+       and 160 um wide (First sizing, section Operating point). The rest has
+       no fix in this sizing.
+     - ``tests/test_operating_point.py`` fails on a singular matrix, a
+       failed gmin stepping or a source stepping at ss and sf, -40 C,
+       1.08 V in both gains. Open: the HD3 benches, and the crossing study's
+       headroom print.
+   * - 28
+     - Pruning hides the constraints that the search must move
+     - The first sizing passes the tt samples with a least margin of 4.4,
+       while 16 of 40 samples at sf, -40 C, 1.08 V miss bw_g4. A pruned
+       trial has no value, so the sampler learns nothing from it, and the
+       dear tt stage (about 3,200 AC points a sample) ran before the cheap sf
+       stage (about 200).
+     - serious
+     - Only a dead design is pruned (no operating point, bias off, supply
+       current over its row). Every other shortfall is a constraint with a
+       margin, an unreached constraint takes a stated worst value, and the sf
+       samples run before the tt samples.
+     - open: the search, with tests of a pruned and a failed trial and of a
+       trial that misses a constraint, which must rank below every feasible
+       one.
+   * - 29
+     - The yield agreement compared two circuits and a biased estimate
+     - The tool's estimate carried the layout allowance and the independent
+       run did not. 50 fF at each output moves pm_g4 by about 0.8 deg, which
+       near a yield of 50 percent moves it by about 29 points. The least of
+       two margins of 0.5 reads 69 percent against a joint yield of 48
+       percent.
+     - serious
+     - Both sides simulate the same circuit. The predicted yield is the
+       tool's pass count with a multivariate normal estimate beside it, and
+       the least margin is the search's objective only.
+     - The 40-sample comparison at the specification's limits (Yield
+       estimate, section Comparison with signoff at the first sizing).
+       Open: ``make yield300`` and its report.
+   * - 30
+     - The offset split and the search's areas were taken before ``mult``
+     - A kit instance with ``m=N`` and no ``mult`` has the mismatch of one
+       finger. With ``mult`` the offset variance in gain 4 falls to about
+       half, and the pairs hold 20 to 37 percent of it. With every other
+       group at zero, the pairs alone leave 38 to 51 mV in gain 13.04.
+     - serious
+     - The netlist writer writes ``mult`` beside every ``m`` on kit
+       instances, and the figures that used mismatch samples are read again
+       on that netlist. The pair area goes into the search space.
+     - ``tests/test_mult_mismatch.py``: an ``m=4 mult=4`` device against four
+       instances over 200 samples each, and ``m=4`` without ``mult`` at about
+       twice the sigma. ``tests/test_netlist.py -k mult`` checks every kit
+       instance of the written cells. ``geometrysizer evaluate`` reads a
+       3-sigma output offset of 34.0 and 90.8 mV in the two gains (Yield
+       estimate). Open: the offset split in the search's report.
+   * - 31
+     - The gain-change bench overdrove gain 13.04
+     - A drive of 0.6 Vpp in gain 4 gives 1.96 Vpp in gain 13.04, so each
+       output swings from 0.11 to 1.09 V with 0.98 mA peaks and the bench
+       measures the output stage in overload.
+     - serious
+     - The drive gives 0.6 Vpp in gain 13.04. The excursion is read against
+       the same run without the change, and the settling against the steady
+       sine of the new gain.
+     - open: the gain_change bench at tt, sf_cold and fs_hot.
+   * - 32
+     - The schematic had no junction capacitance
+     - The kit's device subcircuits take ad, as, pd and ps as zero, so the
+       schematic lacked about 0.2 pF at each folding node, 40 to 80 fF at
+       each output and 30 to 60 fF at each amplifier input, worth 1 to 3 deg
+       of pm_g4 after extraction.
+     - serious
+     - The netlist writer writes the kit symbols' ad, as, pd and ps on every
+       kit transistor. The layout allowance adds ap, an and cms and stays for
+       wiring only, and after extraction it becomes the difference of the
+       extracted netlists node by node.
+     - ``tests/test_netlist.py -k junctions`` compares the written values of
+       cm_feed and of a 10 um device with the symbols' formulas worked by
+       hand. The crossing study and ``geometrysizer evaluate`` were run again
+       on the netlists with junctions (First sizing, section Corners and
+       crossings). Open: the first extracted block against its schematic,
+       and the allowance in the search.
+   * - 33
+     - The HD3 and fault lines of the CI budget did not close
+     - An HD3 run on the schematic took 41 to 58 s of CPU, so ten runs on
+       the extracted block take about 12 minutes on 2 cores, and the class-AB
+       fault entries as much again.
+     - minor
+     - The HD3 record starts as early as the 0.1 dB settling rule allows,
+       and the budget is set again from the first timed run.
+     - open: the HD3 benches, then the timed ``.ci/run`` under ``taskset -c
+       0,1``.
+   * - 34
+     - Seeded workers repeat each other, and three seeds cannot rank two
+       samplers
+     - K workers with one seed draw the same start-up points K times. A
+       first-hit count over three seeds has a 95 percent range of about a
+       factor of 8.
+     - minor
+     - Each worker's seed is the study seed plus its number, and the sampler
+       comparison runs single-process studies over at least ten seeds.
+     - open: the search's report.
+   * - 35
+     - A gradient refinement stops on one stair of the rounded sizes
+     - Widths are rounded to 0.01 um, fingers and units, so a
+       finite-difference gradient reads zero and the refinement stops at its
+       start.
+     - minor
+     - The refinement is derivative-free on the unsnapped sizing, snapped
+       once at the end and evaluated again.
+     - open: the refinement's test on a toy objective with a rounded step.
 
 
 Finding 4
@@ -429,7 +557,7 @@ The split is covered by ``test_native_200um_simulates``. The case writes a
 200 um native device as repeated instances, simulates it at one operating
 point in ngspice with the tool's composed tt header, and requires twice the
 drain current of one 100 um instance within one part in a million. The other
-split cases of ``tests/test_schematics.py`` check the widths and the absence
+split cases of ``tests/test_netlist_drawn.py`` check the widths and the absence
 of ``m=`` without simulating. The gm/ID sweep writes a wide native device the
 same way, and ``test_wide_native_is_two_instances`` sweeps a 200 um device as
 two 100 um instances, which must give twice the current, gm and gds of one

@@ -13,7 +13,7 @@ GENERATOR = "python3 -m geometrysizer design"
 # targets at tt and 1.2 V unless named otherwise
 TARGETS = {
     # the architecture's 250 MHz costs the gain-4 loop its margin at the fast hot corners; 180 MHz
-    # keeps 47.6 deg there and still 30.8 MHz of bandwidth at sf, -40 C, 1.08 V
+    # keeps 45.9 deg there, but leaves 29.8 MHz of bandwidth at sf, -40 C, 1.08 V, under the row
     "gbw_g4_hz": 180e6,
     "gbw_g13_hz": 600e6,
     "open_loop_db": 55.0,
@@ -429,8 +429,11 @@ class Designer:
         devices["select_inv_p"] = device(2.0, 0.35)
         devices["select_inv_n"] = device(1.0, 0.35)
         for gain in ("4", "13"):
-            devices[f"select{gain}_n"] = device(1.0, 0.35)
-            devices[f"select{gain}_p"] = device(2.0, 0.35)
+            # The gate passes vb_tail at mid-rail, where both devices sit below threshold at -40 C
+            # and 1.08 V. At 1 and 2 um the tail gate hung on 2 to 3 uS and the operating point
+            # needed source stepping there, so the gate is made 80 and 160 um wide.
+            devices[f"select{gain}_n"] = device(5.0, 0.35, 16)
+            devices[f"select{gain}_p"] = device(5.0, 0.35, 32)
             devices[f"select{gain}_off"] = device(1.0, 0.35)
 
         # vdd/2 reference

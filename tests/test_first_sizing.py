@@ -12,7 +12,9 @@ COLD_LOW_SUPPLY = {
     "sf": "process=sf,temp=-40,vdd=1.08,res=high,cap=high",
     "fs": "process=fs,temp=-40,vdd=1.08,res=low,cap=low",
 }
-# every node starts at 0 V and vdd ramps in 1 us; the working point is the operating point at full supply
+# Every node starts at 0 V and vdd ramps in 1 us, and the working point is the operating point at full
+# supply. Trapezoidal integration left the supply current ringing by about 2.5 percent after the
+# ramp's end, so the ramp is integrated with Gear.
 RAMP = """xdut inp inn outp outn gain_hi vdd 0 line_driver
 vvdd vdd 0 dc {{vdd}} pwl 0 0 1u {{vdd}}
 egain gain_hi 0 vdd 0 {gain}
@@ -26,6 +28,7 @@ op
 let op_idd = -i(vvdd)
 let op_vbn = v(xdut.xcore.vb_n)
 print op_idd op_vbn
+option method=gear
 tran 10n 11u 0 20n uic
 let vcm = (v(outp) + v(outn)) / 2
 meas tran end_vcm find vcm at=11u

@@ -4,7 +4,7 @@ The first sizing of the line driver is written by the sizing tool from the archi
 
 ## Sizes and the equations behind them
 
-The table is the printout of `python3 -m geometrysizer design` (2026-12-21, with the tables of `make tables`). Currents are at tt and 1.2 V. `make design-check` writes the same sizes file again, and sign-off compares the two.
+The table is the printout of `python3 -m geometrysizer design` (2026-12-22, with the tables of `make tables`, on the tool that writes `mult` beside `m`). Currents are at tt and 1.2 V. `make design-check` writes the same sizes file again, and sign-off compares the two.
 
 | Quantity | Value | Equation | Operating point or input |
 |---|---|---|---|
@@ -37,7 +37,7 @@ The table is the printout of `python3 -m geometrysizer design` (2026-12-21, with
 | GBW13 | 2.788e+08 Hz | GBW = Gm A2 / ((1 + A2) 2 pi C_eff) | target 600 MHz |
 | cdeg13 | 4e-12 F | C = 1 / (2 pi R 1.4 f_c), the zero at 1.4 times the crossover, at most 4 pF | f_c 19.9 MHz |
 | tail W | 53.02 um | W = n W_unit ID/W(VDS = VGS) / ID/W(VDS = 0.42 V) | nfet L 2 um, VGS 0.566 V, tt |
-| tail arrangement | 0.486 | common tails: the tail term R4/2 sigma(dI) = 0.95 mV adds 48.6% to the pair's 0.86 mV; a common tail drops 32 mV | 40 mismatch samples at tt, sigma(dI) 1.506 uA |
+| tail arrangement | 0.1143 | common tails: the tail term R4/2 sigma(dI) = 0.42 mV adds 11.4% to the pair's 0.86 mV; a common tail drops 32 mV | 40 mismatch samples at tt, sigma(dI) 0.674 uA |
 | sink | 3 I_b | I_sink = I_cascode - K I_cm / 2, the rest of the NMOS current is steered | steered 20.0 uA at balance |
 | steering W | 6.005 um | W = K W_diode ID/W(VDS = VGS) / ID/W(VDS = 0.2 V) | nfet L 0.5 um, gm/ID 14, K 2.00, tt |
 | Rf13 units | 54 | the even count that keeps the gain nearest 22.31 dB at 55 dB and 50 dB open-loop gain | 22.39 and 22.22 dB |
@@ -52,16 +52,16 @@ Where the first sizing departs from the targets of the geometrysizer architectur
 
 | Target | Architecture | First sizing | Reason |
 |---|---|---|---|
-| GBW, gain 4 | 250 MHz | 180 MHz | With 180 MHz the gain-4 loop keeps 47.6 deg at fs, 125 C, 1.32 V, and the bandwidth at sf, -40 C, 1.08 V is 30.8 MHz. A higher GBW loses one or the other. |
-| GBW, gain 13.04 | 600 MHz | 279 MHz by the equation | At 50 uA the native pair reaches about 1 mS, and 600 MHz would need 2 mS. bw_g13 keeps 2.8 MHz to spare at every setting. |
+| GBW, gain 4 | 250 MHz | 180 MHz | With 180 MHz the gain-4 loop keeps 45.9 deg at fs, 125 C, 1.32 V, and the bandwidth at sf, -40 C, 1.08 V is 29.76 MHz, under its row. Without junction areas they were 47.6 deg and 30.8 MHz. A higher GBW loses the margin, a lower one the bandwidth, so the spread between these two settings has to shrink. |
+| GBW, gain 13.04 | 600 MHz | 279 MHz by the equation | At 50 uA the native pair reaches about 1 mS, and 600 MHz would need 2 mS. bw_g13 keeps 2.06 MHz to spare at every setting. |
 | common-mode crossover | 4.4 dB below the first cut's | 60 MHz, 2.4 dB below the first cut's 79 MHz | The short steering mirror (L 0.5 um) puts the common-mode loop's second pole far above the first cut's. |
 | Cc | set by the differential loop | set by the common-mode loop | Once the capacitance at o1 beside Cc is counted, the common-mode loop has the least margin. |
-| tail arrangement | chosen by a stated figure | common tail | The 40-sample mismatch run gives a split-tail term of 0.95 mV against the pair's own 0.86 mV. The common tail costs 32 mV at the gain-4 sources. |
+| tail arrangement | chosen by a stated figure | common tail | The 40-sample mismatch run gives a split-tail term of 0.42 mV against the pair's own 0.86 mV, which adds 11.4 percent to the pair's offset, past the tool's bound of 10 percent. The common tail costs 32 mV at the gain-4 sources. Before `mult` was written beside `m`, the same run read 0.95 mV. |
 | degeneration | res_high_po units | res_high_po_5p73 bodies | Half of the gain-13.04 resistor a side is shorter than the narrow model's shortest body, and with two shortest narrow bodies bw_g13 fell to 9.81 MHz at sf, -40 C, 1.08 V. |
 
 Two constants of the equations come from AC runs of a Middlebrook voltage injection at the amplifier inputs and at cms, made outside the project's benches before the loop bench existed. They are the first cut's common-mode crossover at Cc 0.15 pF (78.3 and 80.0 MHz in the two gains) and the capacitance at o1 beside Cc (0.2 pF, missing from the tables because their cgd and cdd hold only the intrinsic charges). The design review of this sizing found that the voltage injection reads the margin 4 to 6 deg high, so both constants are rough.
 
-The phase margins come from the loop bench, a Tian probe of two injections at the core outputs between amp_core and gain_network. The crossing study below gives them at every setting. The design review's probe, run earlier on the same netlists outside the project's benches, read the same margins to 0.1 deg at tt and fs_hot, and also 49.9 deg in gain 4 at ff, 125 C, 1.2 V and 48.4 deg at ff, 125 C, 1.32 V, two settings that the study does not run.
+The phase margins come from the loop bench, a Tian probe of two injections at the core outputs between amp_core and gain_network. The crossing study below gives them at every setting. The design review's probe, run earlier outside the project's benches on the netlists without junction areas, read the same margins as the loop bench on those netlists to 0.1 deg at tt and fs_hot, and also 49.9 deg in gain 4 at ff, 125 C, 1.2 V and 48.4 deg at ff, 125 C, 1.32 V, two settings that the study does not run.
 
 ## Changes against the first cut
 
@@ -77,16 +77,28 @@ Each change below was found on a run of the tool's netlist, and the run showed i
 | Rin is four units of 0.5 kOhm and Rf13 54 units | The finer unit lets the trim centre gain 13.04 between the open-loop gains of 55 and 50 dB. |
 | Rz is 3.2 kOhm, the Miller zero at six times the gain-4 crossover | With the shortest body (0.4 kOhm) the Tian probe read 44.8 deg in gain 4 at fs_hot, under the 45 deg row. |
 | Rab is 250 kOhm | With 500 kOhm the supply current took 11 to 12 us after the ramp to settle within 2 percent at sf_cold. |
+| The tail select devices are 80 um (NMOS) and 160 um (PMOS) wide | At 1 and 2 um the gate passed vb_tail to the tail below threshold at -40 C and 1.08 V, and the operating point needed source stepping there (section Operating point). |
+| Every kit transistor carries the kit symbols' junction areas and perimeters, and `mult` beside `m` | The kit's subcircuits take zero junction area unless told, and draw one mismatch value per instance scaled by `mult`, so an `m=N` without `mult` varied as one finger. |
+
+## Operating point
+
+ngspice (version 45, SPARSE 1.3, with the runner's one thread and `ngbehavior=hsa`) never finds the operating point of line_driver by a direct Newton solve from its own starting guess. The last iterate has o1 near 0 V, the output NMOS devices off and the outputs near vdd. Every operating point is therefore reached by gmin stepping. A nodeset on o1p and o1n, or on the outputs, lets the direct solve converge, but the benches do not need it.
+
+With the first select devices (1 um NMOS and 2 um PMOS) gmin stepping stalled in gain 4 at ss, sf and ff at -40 C and 1.08 V and at ss, 27 C, 1.08 V, and source stepping found the point. The stall is on g4, the gate of the active tail. g4 carries no DC current and takes vb_tail through the transmission gate select4_n and select4_p. At the cold corners and 1.08 V vb_tail (0.53 to 0.58 V) lies below the threshold of both devices, so the gate conducts only 2.1 uS at ss and 3.1 uS at sf, -40 C, 1.08 V, against 48 uS at tt. Under the gmin load g4 sagged about 33 mV below vb_tail, the gain-4 tail current fell and the common-mode loop ran out of steering range, with o1 at 0.91 V and the outputs near 13 mV. No node lacked a DC path, gate_n had its path through Rab to ref_n and sat at its working value, and the start-up ramps reached the same working point, so the circuit has one state. "singular matrix" did not appear in ngspice 45 at either corner, on these netlists or on those before the junction areas were written. These figures come from scratch decks of the netlists in `cells/`, with a 10 MOhm probe on each internal node of amp_core and `.option rshunt` only as diagnosis.
+
+The select devices are now 16 fingers of 5 um (NMOS) and 32 fingers of 5 um (PMOS) at L 0.35 um in both gains. On the netlists of this sizing, the deck of `tests/test_operating_point.py` (line_driver with its load and the inputs at VDD/2) reaches the operating point by gmin stepping alone in both gains at tt at 1.2 V, at tt, ss, sf, ff and fs at -40 C and 1.08 V, at ss and tt at 27 C and 1.08 V, at ss and sf at -40 C and 1.2 V, at ff, 125 C, 1.32 V and at fs, 125 C, 1.08 V. On 20 mismatch samples (seeds 1 to 20, one process) at tt, 1.08 V and at ss, -40 C, 1.08 V none needed source stepping, where the first select devices needed it on 8 and 17 of 20. `tests/test_operating_point.py` fails on a singular matrix, a failed gmin stepping or a source stepping at ss and sf, -40 C, 1.08 V in both gains, and it fails both gain-4 cases on the first select devices.
+
+A false operating point is possible where a bench changes gain between two operating points. With the first select devices the closed bench at ss, -40 C, 1.08 V converged in gain 13.04 to a point with beta_source at 4.1e5 V, 22 uA of supply current and the outputs at 0.735 V. The kit's xhigh_po body resistance turns negative above about 31 V across beta_res, and at that voltage the node's relative tolerance is about 400 V, so ngspice accepts the point. The post scripts refuse any output common mode more than 100 mV from VDD/2, so such a point fails the bench instead of giving figures.
 
 ## Start-up
 
-`tests/test_first_sizing.py` ramps vdd from 0 V to 1.08 V in 1 us with every node at 0 V, at ss, sf and fs at -40 C in both gains. At 11 us vb_n lies within 1 mV of its operating point, the output common mode within 27 mV of VDD/2 and the supply current within 2 percent of its operating point in each of the six runs (1.9 percent at sf, the closest). A copy whose start-up device is held off stays at 5 uA, so the ramp does catch a dead start-up. The same ramp with a maximum step of 20 ns is needed, because without it the current at 11 us read 2.5 percent high at sf.
+`tests/test_first_sizing.py` ramps vdd from 0 V to 1.08 V in 1 us with every node at 0 V, at ss, sf and fs at -40 C in both gains. At 11 us vb_n lies within 1 mV of its operating point, the output common mode within 27 mV of VDD/2 and the supply current within 0.13 percent of its operating point in each of the six runs (the test's bound is 2 percent). A copy whose start-up device is held off stays at 5 uA, so the ramp does catch a dead start-up. The ramp is integrated with Gear and a maximum step of 20 ns. With the trapezoidal rule the supply current rang by about 2.5 percent around its working point after the end of the ramp while the outputs stayed within 5 uV, so a single point of it missed the 2 percent bound at ss and sf on these netlists. A run to 30 us with Gear at ss, -40 C, 1.08 V ends on the operating point's current to 0.01 percent.
 
-The design review's settling script, run again here on the final netlists, puts the supply current within 2 percent of its working point 2.4 to 6.4 us after the end of the ramp at the five corners (the longest at sf_cold), 6.5 us at ss, -40 C, 1.08 V and 9.3 us at sf, -40 C, 1.08 V. The output common mode settles within 10 mV in 1.1 us at the corners and 2.6 us at -40 C and 1.08 V.
+The design review's settling script, run again on the netlists before the junction areas and the wider select devices, puts the supply current within 2 percent of its working point 2.4 to 6.4 us after the end of the ramp at the five corners (the longest at sf_cold), 6.5 us at ss, -40 C, 1.08 V and 9.3 us at sf, -40 C, 1.08 V. The output common mode settles within 10 mV in 1.1 us at the corners and 2.6 us at -40 C and 1.08 V.
 
 ## Corners and crossings
 
-This section is written by `geometrysizer crossings` and was made by `geometrysizer crossings design/sizes.json --jobs 3 --report build/crossings_loop.md` on 2026-12-21.
+This section is written by `geometrysizer crossings` and was made by `geometrysizer crossings design/sizes.json --jobs 3 --runs build/runs/crossings --report build/crossings.md` on 2026-12-22.
 
 Each figure is judged against its row of the limits file, and the output common mode
 against the design target of VDD/2 within 50 mV. A value marked (miss) is past
@@ -95,51 +107,52 @@ not give its figures is shown as failed, with its message in the verdict.
 
 | Setting | Process, supply, temperature, passives | gain_g4, 11.54 to 12.54 dB | gain_g13, 21.81 to 22.81 dB | bw_g4, at least 30 MHz | bw_g13, at least 10 MHz | idd, at most 2.5 mA | pm_g4, at least 45 deg | pm_g13, at least 45 deg | pm_cm, at least 45 deg | vcm_out_v, VDD/2 within 50 mV (target) | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt, 1.2 V, 27 C, nominal passives | 12.074 | 22.516 | 76.42 | 26.10 | 1.021 / 1.020 | 63.8 | 71.2 | 70.2 / 68.7 | 0.612 / 0.613 | pass |
-| ss_hot | ss, 1.2 V, 125 C, res high, cap high | 12.072 | 22.487 | 62.50 | 21.07 | 1.143 / 1.142 | 67.5 | 71.6 | 75.7 / 74.4 | 0.599 / 0.600 | pass |
-| ff_cold | ff, 1.2 V, -40 C, res low, cap low | 12.073 | 22.537 | 99.00 | 36.28 | 1.021 / 1.021 | 59.6 | 69.0 | 64.7 / 62.8 | 0.622 / 0.623 | pass |
-| sf_cold | sf, 1.2 V, -40 C, res high, cap high | 12.007 | 22.443 | 38.80 | 15.15 | 0.586 / 0.586 | 76.6 | 79.2 | 71.3 / 69.8 | 0.619 / 0.620 | pass |
-| fs_hot | fs, 1.2 V, 125 C, res low, cap low | 12.104 | 22.482 | 97.87 | 42.87 | 1.958 / 1.960 | 49.9 | 62.1 | 68.7 / 67.1 | 0.577 / 0.579 | pass |
-| tt_1v08 | tt, 1.08 V, 27 C, nominal passives | 12.065 | 22.479 | 68.60 | 23.18 | 0.937 / 0.936 | 65.4 | 72.8 | 69.7 / 68.1 | 0.554 / 0.555 | pass |
-| ss_cold_1v08 | ss, 1.08 V, -40 C, res high, cap high | 12.008 | 22.398 | 31.38 | 12.81 | 0.535 / 0.534 | 77.4 | 80.9 | 71.0 / 69.5 | 0.564 / 0.565 | pass |
-| sf_cold_1v08 | sf, 1.08 V, -40 C, res high, cap high | 11.987 | 22.390 | 30.82 | 12.80 | 0.518 / 0.518 | 77.9 | 81.0 | 70.5 / 68.9 | 0.562 / 0.562 | pass |
-| fs_cold_1v08 | fs, 1.08 V, -40 C, res low, cap low | 12.088 | 22.496 | 87.20 | 31.07 | 0.948 / 0.948 | 60.8 | 70.8 | 64.3 / 62.5 | 0.566 / 0.567 | pass |
-| sf_hot_1v08 | sf, 1.08 V, 125 C, res high, cap high | 12.036 | 22.438 | 56.51 | 20.07 | 1.047 / 1.047 | 66.9 | 71.6 | 75.6 / 73.7 | 0.542 / 0.543 | pass |
-| ff_hot_1v08 | ff, 1.08 V, 125 C, res low, cap low | 12.053 | 22.409 | 90.02 | 37.63 | 1.740 / 1.740 | 52.3 | 65.5 | 67.9 / 66.2 | 0.536 / 0.537 | pass |
-| fs_hot_1v08 | fs, 1.08 V, 125 C, res low, cap low | 11.893 | 22.047 | 86.68 | 35.99 | 1.847 / 1.849 | 56.9 | 68.5 | 69.9 / 67.9 | 0.518 / 0.520 | pass |
-| ff_cold_high | ff, 1.2 V, -40 C, res high, cap high | 12.035 | 22.495 | 58.61 | 19.06 | 0.764 / 0.764 | 72.0 | 75.6 | 74.4 / 73.0 | 0.622 / 0.623 | pass |
-| ss_hot_low | ss, 1.2 V, 125 C, res low, cap low | 12.115 | 22.513 | 93.58 | 37.16 | 1.533 / 1.532 | 54.7 | 66.4 | 66.0 / 64.3 | 0.597 / 0.598 | pass |
-| tt_1v32 | tt, 1.32 V, 27 C, nominal passives | 12.076 | 22.534 | 83.40 | 28.98 | 1.107 / 1.106 | 62.4 | 69.9 | 70.8 / 69.4 | 0.670 / 0.671 | pass |
-| ff_cold_1v32 | ff, 1.32 V, -40 C, res low, cap low | 12.075 | 22.552 | 108.02 | 40.94 | 1.122 / 1.122 | 57.8 | 67.3 | 65.1 / 63.4 | 0.680 / 0.681 | pass |
-| fs_hot_1v32 | fs, 1.32 V, 125 C, res low, cap low | 12.127 | 22.547 | 103.35 | 46.27 | 2.064 / 2.066 | 47.6 | 60.1 | 68.8 / 67.4 | 0.636 / 0.638 | pass |
-| sf_cold_1v32 | sf, 1.32 V, -40 C, res high, cap high | 12.019 | 22.477 | 48.71 | 17.55 | 0.656 / 0.656 | 75.5 | 77.7 | 72.2 / 70.9 | 0.676 / 0.677 | pass |
-| ss_hot_1v32 | ss, 1.32 V, 125 C, res high, cap high | 12.077 | 22.511 | 68.07 | 21.74 | 1.219 / 1.219 | 66.4 | 72.1 | 76.3 / 75.1 | 0.658 / 0.659 | pass |
+| tt | tt, 1.2 V, 27 C, nominal passives | 12.074 | 22.515 | 63.73 | 24.87 | 1.021 / 1.020 | 60.9 | 69.5 | 61.8 / 60.6 | 0.612 / 0.613 | pass |
+| ss_hot | ss, 1.2 V, 125 C, res high, cap high | 12.071 | 22.486 | 51.47 | 19.95 | 1.143 / 1.143 | 64.6 | 69.9 | 67.4 / 66.4 | 0.599 / 0.600 | pass |
+| ff_cold | ff, 1.2 V, -40 C, res low, cap low | 12.073 | 22.537 | 84.04 | 34.54 | 1.021 / 1.021 | 56.9 | 67.3 | 56.4 / 54.9 | 0.622 / 0.623 | pass |
+| sf_cold | sf, 1.2 V, -40 C, res high, cap high | 12.006 | 22.441 | 37.35 | 14.47 | 0.586 / 0.586 | 73.1 | 77.6 | 62.8 / 61.6 | 0.619 / 0.620 | pass |
+| fs_hot | fs, 1.2 V, 125 C, res low, cap low | 12.103 | 22.482 | 82.20 | 39.27 | 1.958 / 1.960 | 48.2 | 60.6 | 61.2 / 59.8 | 0.577 / 0.579 | pass |
+| tt_1v08 | tt, 1.08 V, 27 C, nominal passives | 12.064 | 22.478 | 57.40 | 21.96 | 0.937 / 0.936 | 62.6 | 71.2 | 61.4 / 60.2 | 0.554 / 0.555 | pass |
+| ss_cold_1v08 | ss, 1.08 V, -40 C, res high, cap high | 12.007 | 22.396 | 30.64 | 12.16 | 0.535 / 0.534 | 73.8 | 79.2 | 62.7 / 61.6 | 0.564 / 0.565 | pass |
+| sf_cold_1v08 | sf, 1.08 V, -40 C, res high, cap high | 11.986 | 22.388 | 29.76 (miss) | 12.06 | 0.518 / 0.518 | 74.7 | 79.6 | 62.2 / 61.0 | 0.562 / 0.562 | miss: bw_g4 |
+| fs_cold_1v08 | fs, 1.08 V, -40 C, res low, cap low | 12.088 | 22.495 | 73.57 | 29.68 | 0.948 / 0.948 | 57.8 | 69.0 | 56.1 / 54.7 | 0.566 / 0.567 | pass |
+| sf_hot_1v08 | sf, 1.08 V, 125 C, res high, cap high | 12.035 | 22.436 | 46.89 | 18.62 | 1.047 / 1.046 | 65.0 | 70.6 | 67.6 / 66.2 | 0.541 / 0.542 | pass |
+| ff_hot_1v08 | ff, 1.08 V, 125 C, res low, cap low | 12.053 | 22.408 | 76.61 | 34.67 | 1.739 / 1.740 | 51.1 | 64.5 | 60.4 / 59.0 | 0.536 / 0.537 | pass |
+| fs_hot_1v08 | fs, 1.08 V, 125 C, res low, cap low | 11.893 | 22.045 | 73.08 | 33.18 | 1.847 / 1.849 | 55.5 | 67.5 | 63.0 / 61.3 | 0.518 / 0.520 | pass |
+| ff_cold_high | ff, 1.2 V, -40 C, res high, cap high | 12.035 | 22.494 | 52.08 | 18.60 | 0.764 / 0.764 | 68.7 | 73.8 | 66.7 / 65.8 | 0.622 / 0.623 | pass |
+| ss_hot_low | ss, 1.2 V, 125 C, res low, cap low | 12.114 | 22.512 | 76.66 | 34.07 | 1.533 / 1.532 | 52.6 | 64.8 | 57.3 / 55.7 | 0.597 / 0.598 | pass |
+| tt_1v32 | tt, 1.32 V, 27 C, nominal passives | 12.076 | 22.533 | 69.43 | 27.68 | 1.107 / 1.106 | 59.4 | 68.0 | 62.1 / 61.0 | 0.670 / 0.671 | pass |
+| ff_cold_1v32 | ff, 1.32 V, -40 C, res low, cap low | 12.074 | 22.552 | 91.64 | 38.96 | 1.122 / 1.122 | 55.0 | 65.4 | 56.6 / 55.2 | 0.680 / 0.681 | pass |
+| fs_hot_1v32 | fs, 1.32 V, 125 C, res low, cap low | 12.127 | 22.547 | 86.89 | 42.34 | 2.064 / 2.067 | 45.9 | 58.4 | 61.2 / 59.9 | 0.636 / 0.638 | pass |
+| sf_cold_1v32 | sf, 1.32 V, -40 C, res high, cap high | 12.018 | 22.475 | 45.62 | 16.96 | 0.656 / 0.656 | 71.7 | 75.8 | 63.5 / 62.4 | 0.676 / 0.677 | pass |
+| ss_hot_1v32 | ss, 1.32 V, 125 C, res high, cap high | 12.076 | 22.509 | 55.90 | 20.84 | 1.219 / 1.219 | 63.3 | 70.1 | 67.8 / 67.0 | 0.658 / 0.659 | pass |
 
 The worst of the five corners in each row is the one with the least margin to the nearer limit.
 A failed bench is the worst of all.
 
 | Row | Limit | Worst corner | Value | Margin |
 |---|---|---|---|---|
-| gain_g4 | 11.54 to 12.54 dB | fs_hot | 12.104 | 0.436 dB |
+| gain_g4 | 11.54 to 12.54 dB | fs_hot | 12.103 | 0.437 dB |
 | gain_g13 | 21.81 to 22.81 dB | ff_cold | 22.537 | 0.273 dB |
-| bw_g4 | at least 30 MHz | sf_cold | 38.80 | 8.80 MHz |
-| bw_g13 | at least 10 MHz | sf_cold | 15.15 | 5.15 MHz |
+| bw_g4 | at least 30 MHz | sf_cold | 37.35 | 7.35 MHz |
+| bw_g13 | at least 10 MHz | sf_cold | 14.47 | 4.47 MHz |
 | idd | at most 2.5 mA | fs_hot | 1.960 (gain 13.04) | 0.540 mA |
-| pm_g4 | at least 45 deg | fs_hot | 49.9 | 4.9 deg |
-| pm_g13 | at least 45 deg | fs_hot | 62.1 | 17.1 deg |
-| pm_cm | at least 45 deg | ff_cold | 62.8 (gain 13.04) | 17.8 deg |
+| pm_g4 | at least 45 deg | fs_hot | 48.2 | 3.2 deg |
+| pm_g13 | at least 45 deg | fs_hot | 60.6 | 15.6 deg |
+| pm_cm | at least 45 deg | ff_cold | 54.9 (gain 13.04) | 9.9 deg |
 | vcm_out_v | VDD/2 within 50 mV (target) | fs_hot | 0.577 (gain 4) | 0.027 V |
 
 `signoff run signoff/line_driver.toml` on the same netlists gives the same worst corners and values for the gain, bw, idd and pm rows on the schematic, to the printed digits.
 
 ## Misses and open points
 
-The design review of this sizing ran mismatch samples and a Tian probe outside the project's benches. Its findings that this sizing does not fix are open, and doc/design_review.rst lists each with its cover.
+The design review of this sizing ran mismatch samples and a Tian probe outside the project's benches, on netlists without `mult` and junction areas. Its findings that this sizing does not fix are open, and doc/design_review.rst lists each with its cover. Where the project has its own figure it is given here, and a figure from the review's runs says so.
 
-- The offset rule of the geometrysizer architecture (section Headroom) fails. The review read a 3-sigma output offset of 144 mV in gain 13.04 at tt (65 mV in gain 4) on the sizing before Rz and Rab changed, about half of it from the steering devices, so the output stage would need about 286 uA a side at sf_cold and has 191 uA. The tool's own rule counts only the pair and reads a spare of 54 uA. HD3 in gain 13.04 on 40 mismatch samples at sf_cold still read -46.0 dBc at worst, 1 dB inside the row.
-- At sf, -40 C, 1.08 V the bandwidth of gain 4 is 30.8 MHz, and on mismatch samples of the earlier sizing (34 MHz nominal) 7 of 40 fell under 30 MHz. The yield row is judged at tt only, but the range requirement is not met there under mismatch.
-- The output common mode has a sigma of 26 to 32 mV over mismatch samples, so 4 to 7 of 40 lie more than 50 mV from VDD/2.
-- gain_g13 has a sigma of 0.10 dB from the small Rin units, and its upper limit gives the yield row's least normalised margin, 2.9 at tt.
-- At fs, 125 C, 1.08 V gain 13.04 reads 22.05 dB nominal, 0.24 dB above its limit, and one of 40 mismatch samples of the earlier sizing fell under it. Several first-stage devices there have less than 45 mV of saturation margin.
+- The offset rule of the geometrysizer architecture (section Headroom) fails. `geometrysizer evaluate design/sizes.json` (seeds 1001 to 1040, tt, 1.08 V) reads a 3-sigma output offset of 90.8 mV in gain 13.04 and 34.0 mV in gain 4, so the output stage needs 240.8 uA a side at sf_cold and has 192.3 uA. The tool's own rule in the table above counts only the pair and reads a spare of 54 uA. The project has no HD3 bench yet. In the review's runs, on the netlists before `mult` and junction areas, HD3 in gain 13.04 on 40 mismatch samples at sf_cold read -46.0 dBc at worst, and the same seeds on later netlists, still without `mult`, read -44.6 dBc on one sample, past the -45 dBc row.
+- At sf, -40 C, 1.08 V the bandwidth of gain 4 is 29.76 MHz without mismatch (crossing study above), under the 30 MHz row. The junction areas took it from 30.82 MHz, because the same GBW now meets more capacitance at the folding nodes and the outputs. In the review's runs on netlists without junction areas, 16 of 40 mismatch samples lay under 30 MHz there. The yield row is judged at tt only, but the range requirement is not met at this setting.
+- The output common mode strays under mismatch. On signoff's 40 samples of the yield bench (seeds 1 to 40, tt, 1.08 V, `signoff sim ... yield`) it lies 11 and 13 mV above VDD/2 on average with a sigma of 23 and 22 mV in the two gains, and 4 and 3 samples lie more than 50 mV from VDD/2.
+- gain_g13 has a sigma of 0.073 dB on the tool's seeds (1001 to 1040) and 0.103 dB on signoff's seeds (1 to 40) from the small Rin units. Its upper limit gives the yield row's least normalised margin, 4.64 and 3.30 (Yield estimate).
+- At fs, 125 C, 1.08 V gain 13.04 reads 22.045 dB nominal, 0.24 dB above its limit. In the review's runs one of 40 mismatch samples of an earlier sizing fell under it. Several first-stage devices there have less than 45 mV of saturation margin.
 - The open-loop gain is estimated at 60.4 dB at tt from the table conductances and is not measured directly.
 - The supply current is 1.96 mA at fs_hot, under the 2.0 mA target, and 2.07 mA at fs, 125 C, 1.32 V, which no target names.
+- The tail arrangement rests on a 40-sample figure that lies 1.4 points past its 10 percent bound, so another set of seeds may choose the split tail.

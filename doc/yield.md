@@ -33,8 +33,8 @@ Both runs used the committed netlists of the first sizing, as the schematic, at 
 
 | Run | Seeds | Passed | 95 % interval |
 |---|---|---|---|
-| `geometrysizer evaluate design/sizes.json --jobs 6`, finished 2026-12-22 02:21 UTC | 1001 to 1040 | 40 of 40 | 0.912 to 1.000 |
-| `signoff run signoff/line_driver.toml -v`, item yield/schematic, finished 2026-12-22 02:32 UTC | 1 to 40 | 40 of 40 (mean 1) | 0.912 to 1.000 |
+| `geometrysizer evaluate design/sizes.json --jobs 3 --runs build/runs/evaluate` (`make evaluate JOBS=3`), finished 2026-12-22 03:16 UTC | 1001 to 1040 | 40 of 40 | 0.912 to 1.000 |
+| `signoff run signoff/line_driver.toml -v -j 4`, item yield/schematic, finished 2026-12-22 03:20 UTC | 1 to 40 | 40 of 40 (mean 1) | 0.912 to 1.000 |
 
 The two counts are the same, so the difference lies inside the binomial interval and there is no miss. At the specification's limits every sample passes on both sides, so the agreement shows only that neither side counts a failure the other does not see. The agreement at tightened limits, where the yield lies between 30 and 80 percent, needs 300 samples a side and is not part of this page.
 
@@ -42,26 +42,28 @@ The tool's figures on its own seeds:
 
 | Figure | Limit | Mean | Sigma | Least | Greatest | Normalised margin |
 |---|---|---|---|---|---|---|
-| gain_g4_db | 11.54 to 12.54 dB | 12.049 | 0.072 | 11.926 | 12.253 | 6.82 |
-| gain_g13_db | 21.81 to 22.81 dB | 22.469 | 0.074 | 22.322 | 22.681 | 4.61 |
-| bw_g4_mhz | at least 30 MHz | 68.43 | 4.27 | 56.94 | 77.30 | 9.01 |
-| bw_g13_mhz | at least 10 MHz | 22.95 | 1.57 | 18.54 | 26.07 | 8.25 |
-| pm_g4_deg | at least 45 deg | 65.30 | 0.82 | 63.60 | 67.44 | 24.65 |
-| pm_g13_deg | at least 45 deg | 72.96 | 0.87 | 71.56 | 75.58 | 32.16 |
-| pm_cm_g4_deg | at least 45 deg | 69.89 | 2.50 | 64.97 | 74.24 | 9.96 |
-| pm_cm_g13_deg | at least 45 deg | 68.32 | 2.49 | 63.48 | 72.96 | 9.38 |
+| gain_g4_db | 11.54 to 12.54 dB | 12.048 | 0.072 | 11.926 | 12.253 | 6.82 |
+| gain_g13_db | 21.81 to 22.81 dB | 22.470 | 0.073 | 22.320 | 22.681 | 4.64 |
+| bw_g4_mhz | at least 30 MHz | 57.38 | 3.04 | 50.83 | 62.83 | 9.02 |
+| bw_g13_mhz | at least 10 MHz | 21.88 | 1.34 | 18.86 | 24.15 | 8.90 |
+| pm_g4_deg | at least 45 deg | 62.55 | 0.77 | 61.26 | 64.27 | 22.82 |
+| pm_g13_deg | at least 45 deg | 71.33 | 0.81 | 69.97 | 73.26 | 32.59 |
+| pm_cm_g4_deg | at least 45 deg | 61.71 | 2.67 | 55.56 | 66.64 | 6.25 |
+| pm_cm_g13_deg | at least 45 deg | 60.52 | 2.69 | 54.56 | 65.71 | 5.78 |
 
-The objective is 4.61, at the upper limit of gain_g13, and the estimated yield from it is 0.999998. The constraints read as follows:
+The objective is 4.64, at the upper limit of gain_g13, and the estimated yield from it is 0.999998. The constraints read as follows:
 
 | Constraint | Figure | Needed | Margin |
 |---|---|---|---|
-| offset rule | 192.3 uA (gain 13.04, outn) | 272.6 uA for a 122.6 mV offset bound | -80.3 uA, a miss |
-| pm_cm at every corner | 62.84 deg (ff_cold, gain 13.04) | 45 deg | 17.84 deg, 7.18 sigma |
+| offset rule | 192.3 uA (gain 13.04, outn) | 240.8 uA for a 90.8 mV offset bound | -48.4 uA, a miss |
+| pm_cm at every corner | 54.95 deg (ff_cold, gain 13.04) | 45 deg | 9.95 deg, 3.70 sigma |
 
-The offset rule fails, as the first sizing's own table and the crossing study expected. It is the constraint the search must move, and it stays in the pending list. With `mult` written beside `m` the offset falls (the geometrysizer architecture, section Headroom), so this figure is read again after that repair.
+The offset rule fails, as the first sizing's own table and the crossing study expected. It is the constraint the search must move, and it stays in the pending list. The offset bound in gain 4 is 34.0 mV.
+
+The netlists of these runs write `mult` beside `m` and the kit symbols' junction areas on every kit transistor, and have the wider tail select devices (First sizing, section Operating point). On the netlists before that repair, the same run read an offset bound of 122.6 mV in gain 13.04 and a rule miss of 80.3 uA, because each group with `m` over 1 varied as one finger. The junction capacitance moved the dynamic figures: the mean of bw_g4_mhz fell from 68.4 to 57.4 MHz, pm_g4_deg from 65.3 to 62.6 deg and pm_cm_g13_deg from 68.3 to 60.5 deg, while the objective stayed at the upper limit of gain_g13 (4.61 before, 4.64 after).
 
 ## Same seeds
 
-`geometrysizer evaluate design/sizes.json --jobs 2 --first-seed 1 --runs build/runs/evaluate_seed1` ran the tool on signoff's seeds, and `signoff sim signoff/line_driver.toml yield --schematic --corner tt --samples 40 --at vdd=1.08` ran the yield bench once per sample as the row does, both on 2026-12-22. Every one of the 19 printed figures of every one of the 40 samples is the same in both runs, in every printed digit. The loop with `setseed` and `reset` therefore draws the same mismatch as a process of its own with a seed option, and the tool's header is the one signoff composes for the row.
+`geometrysizer evaluate design/sizes.json --jobs 3 --first-seed 1 --runs build/runs/evaluate_seed1` ran the tool on signoff's seeds, and `signoff sim signoff/line_driver.toml yield --schematic --corner tt --samples 40 --at vdd=1.08` ran the yield bench once per sample as the row does, both on 2026-12-22 on the netlists with `mult` and junction areas. Each of the 11 figures that `evaluation.json` holds for a sample (the eight figures, both offsets and rows_pass) is the same in both runs for every one of the 40 samples, in every printed digit. The loop with `setseed` and `reset` therefore draws the same mismatch as a process of its own with a seed option, and the tool's header is the one signoff composes for the row.
 
-On these seeds the objective is 3.31, again at the upper limit of gain_g13, where the sigma of gain_g13_db reads 0.104 dB against 0.074 dB on the tool's seeds. The ratio of the two variances is 1.96, just past the 1.89 that bounds 95 percent of such ratios between two sets of 40 normal samples, so the objective of one design can move by about a third between seed sets. The search compares designs on common seeds, where this scatter is shared, but a margin read on one set of 40 seeds is not a yield to quote without the 300-sample run.
+On these seeds the objective is 3.30, again at the upper limit of gain_g13, where the sigma of gain_g13_db reads 0.103 dB against 0.073 dB on the tool's seeds. The ratio of the two variances is 1.99, past the 1.89 that bounds 95 percent of such ratios between two sets of 40 normal samples, so the objective of one design can move by about a third between seed sets. The search compares designs on common seeds, where this scatter is shared, but a margin read on one set of 40 seeds is not a yield to quote without the 300-sample run.
