@@ -311,10 +311,10 @@ the work that builds it.
      - moderate
      - The budget counts six entries and the layout check's planted cases in
        14 minutes, under 50 minutes in all.
-     - A fresh clone's ``.ci/run`` at commit 04c6050, under ``taskset -c
+     - A fresh clone's ``.ci/run`` at commit 346c58c, under ``taskset -c
        0,1`` on the schematic netlists with the yield row's 40 samples,
-       took 417 s in all, 162 s of it in the spec check and 40 s in the
-       seven fault entries. Open: the timed run of the first extracted
+       took 306 s in all, 85 s of it in the spec check and 38 s in the
+       eight fault entries. Open: the timed run of the first extracted
        block.
    * - 19
      - pm_g4 fails at the fast hot corners

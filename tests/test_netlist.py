@@ -279,18 +279,18 @@ def test_cm_feed_junctions_by_hand(cells, sizes_first_cut):
     """cm_feed of the first cut (40 um, m = 2), worked by hand from the kit symbols' formulas with nf = 1."""
     size = sizes_first_cut["amp"]["devices"]["cm_feed"]
     assert size == {"w_um": 40.0, "l_um": 2.0, "m": 2}
-    (fold,) = [i for i in instances(cells["amp_core"]) if i.name == "cm_feed"]
+    (feed,) = [i for i in instances(cells["amp_core"]) if i.name == "cm_feed"]
     w = size["w_um"]
-    assert value(fold, "w") == pytest.approx(w, rel=1e-6)
+    assert value(feed, "w") == pytest.approx(w, rel=1e-6)
     # ad = int((1+1)/2) * W/1 * 0.29, as = int((1+2)/2) * W/1 * 0.29
-    assert value(fold, "ad") == pytest.approx(w * 0.29, rel=1e-5)
-    assert value(fold, "as") == pytest.approx(w * 0.29, rel=1e-5)
+    assert value(feed, "ad") == pytest.approx(w * 0.29, rel=1e-5)
+    assert value(feed, "as") == pytest.approx(w * 0.29, rel=1e-5)
     # pd = 2 * int((1+1)/2) * (W/1 + 0.29), ps = 2 * int((1+2)/2) * (W/1 + 0.29)
-    assert value(fold, "pd") == pytest.approx(2 * w + 0.58, rel=1e-5)
-    assert value(fold, "ps") == pytest.approx(2 * w + 0.58, rel=1e-5)
+    assert value(feed, "pd") == pytest.approx(2 * w + 0.58, rel=1e-5)
+    assert value(feed, "ps") == pytest.approx(2 * w + 0.58, rel=1e-5)
     # 40 um: 11.6 um^2 and 80.58 um a side
-    assert (fold.parameters["ad"], fold.parameters["pd"]) == ("11.6", "80.58")
-    assert fold.parameters["mult"] == fold.parameters["m"] == "2"
+    assert (feed.parameters["ad"], feed.parameters["pd"]) == ("11.6", "80.58")
+    assert feed.parameters["mult"] == feed.parameters["m"] == "2"
 
 
 def test_junctions_of_a_10um_device():

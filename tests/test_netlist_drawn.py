@@ -1,5 +1,3 @@
-"""The writers of the drawn cells, input_pairs and feedback_array, and the split of a wide native device."""
-
 import re
 from collections import defaultdict
 from pathlib import Path
