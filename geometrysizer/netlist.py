@@ -47,6 +47,9 @@ def kit_transistor(name, drain, gate, source, body, model, width_um, length_um, 
     """One kit transistor instance with its junctions, and with mult equal to m where m is over 1."""
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise ValueError(f"x{name}: m = {count!r} is not a whole number of at least 1")
+    for key, value in (("w", width_um), ("l", length_um)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ValueError(f"x{name}: {key} = {value!r} um is not a positive number")
     areas = " ".join(f"{key}={number(value)}" for key, value in junctions(width_um).items())
     multiplier = f" mult={count} m={count}" if count > 1 else ""
     return f"x{name} {drain} {gate} {source} {body} {model} w={number(width_um)} l={number(length_um)} {areas}{multiplier}"

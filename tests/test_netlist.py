@@ -310,6 +310,12 @@ def test_bad_multiplier_refused(count):
         netlist.kit_transistor("m1", "d", "g", "s", "b", topology.NFET, 2.0, 1.0, count)
 
 
+@pytest.mark.parametrize("width, length", [(0.0, 1.0), (-2.0, 1.0), (2.0, 0.0), (float("nan"), 1.0), ("2", 1.0), (None, 1.0)])
+def test_bad_size_refused(width, length):
+    with pytest.raises(ValueError, match="not a positive number"):
+        netlist.kit_transistor("m1", "d", "g", "s", "b", topology.NFET, width, length)
+
+
 def test_committed_amp_core_carries_mult():
     """The committed netlist, the one the benches read, has mult beside every m."""
     text = (Path(__file__).resolve().parent.parent / "cells" / "amp_core.spice").read_text()
