@@ -60,7 +60,7 @@ same name.
      - hd3_g4.hd3_dbc, hd3_g13.hd3_dbc, each with vout_vpp
      - five corners
    * - supply
-     - supply.idd_ma
+     - supply.idd_ma, supply.vcm_error_mv
      - five corners
    * - startup
      - startup.settle_us
@@ -288,12 +288,22 @@ Supply
 
 An operating point with no signal in gain 4 and then in gain 13.04. idd_ma is
 the current drawn from the vdd source, in mA, printed once per gain by
-``supply_post.py``. The deck prints the output common mode beside it as
-vcm_out_v.
+``supply_post.py``. The deck prints the output common mode as vcm_out_v, and
+the post script prints its distance from VDD/2 as vcm_error_mv, once per gain.
 
-A gain that is not at the working point of the closed-loop bench prints no
-idd_ma, and the post script exits non-zero. A dead block draws little
-current, so its figure would otherwise pass the idd row as a small number.
+vcm_error_mv is judged by the row vcm_out of ``signoff/line_driver.toml``, at
+most 50 mV at every corner in both gains. That row is the design's own target
+on the output common mode (geometrysizer architecture, section Targets), not a
+row of the specification. The output common mode sets the swing left at
+1.08 V and the input common mode of whatever the driver feeds, and the
+working-point rule alone would let it drift by 100 mV. The fault entry
+vref_low (the lower resistor of the VDD/2 divider at 0.8 of its length) must
+fail it.
+
+A gain that is not at the working point of the closed-loop bench prints
+neither idd_ma nor vcm_error_mv, and the post script exits non-zero. A dead
+block draws little current, so its figure would otherwise pass the idd row as
+a small number.
 
 Start-up
 --------

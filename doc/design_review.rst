@@ -541,6 +541,52 @@ the work that builds it.
      - open: the refinement's test on a toy objective with a rounded step.
 
 
+Planted faults that no row caught
+---------------------------------
+
+Five faults that the project did not list were planted in copies of the
+netlists of commit 02987cc and judged with ``signoff sim ... --schematic`` on
+the closed, supply and loop benches at the five corners, outside the project.
+Three were caught: the gain-4 feedback switches at a tenth of their width,
+the gain-4 pair's drains swapped between sides, and Cc at a quarter of its
+area on one side. Row P1 holds the two that nothing caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 8 26 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - P1
+     - Two planted faults pass every row: the VDD/2 reference off and a
+       one-sided class-AB bias
+     - With ref_bottom at 0.8 of its length the output common mode sat
+       67 mV low at tt and 90 mV low at fs_hot (0.510 V), inside the
+       100 mV working-point window of the bench posts, and no row judged
+       it. With rab_p alone at a tenth of its length only bw_g13 at
+       sf_cold moved (12.4 against 14.5 MHz), because Rab sets the corner
+       of the class-AB gate, which only distortion shows.
+     - moderate
+     - The supply bench prints vcm_error_mv, the output common mode's
+       distance from VDD/2 in each gain, and the project's own row vcm_out
+       holds it to 50 mV at every corner (the design target of the
+       geometrysizer architecture, section Targets). Both faults are
+       ``[[fault]]`` entries that patch the sizes file, so the netlist and
+       any drawn layout follow. The design was not changed.
+     - Fault entry ``vref_low``: caught by vcm_out on the schematic,
+       67.9 and 66.5 mV at tt and 89.8 mV at fs_hot, 6 of 10 values past
+       50 mV, against a worst of 22.79 mV at fs_hot without the fault
+       (``signoff run --only spec,faults`` in main after commit 02987cc).
+       Fault entry ``rab_one_side`` names hd3_g13. Open: it can catch
+       nothing until the HD3 benches exist, so it stands in the pending
+       list as ``line_driver:faults:rab_one_side``. ``tests/test_benches.py
+       -k common_mode_error`` checks the printed figure by hand in both
+       signs and at 1.08 V.
+
 Finding 4
 ---------
 

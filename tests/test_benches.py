@@ -234,6 +234,28 @@ def test_supply_working_point_window(tmp_path, sign, past):
         assert "not at its working point" in messages
 
 
+# the output common-mode error is a magnitude, so a level 30 mV under VDD/2 in one gain and
+# 45 mV over it in the other reads 30 and 45 mV, each against its own gain's supply
+@pytest.mark.parametrize("low, high", [(0.57, 0.645), (0.645, 0.57)], ids=["low_first", "high_first"])
+def test_supply_common_mode_error(tmp_path, low, high):
+    code, figures, messages = run_post(SUPPLY_POST, supply_data(tmp_path, vcm=(low, high)))
+    assert code == 0, messages
+    assert figures["vcm_error_mv"] == pytest.approx([abs(low - 0.6) * 1000, abs(high - 0.6) * 1000], abs=1e-3)
+
+
+def test_supply_common_mode_error_follows_supply(tmp_path):
+    # at 1.08 V the outputs should rest at 0.54 V, so 0.6 V is 60 mV off
+    code, figures, messages = run_post(SUPPLY_POST, supply_data(tmp_path, vcm=(0.6, 0.54), supply=1.08))
+    assert code == 0, messages
+    assert figures["vcm_error_mv"] == pytest.approx([60.0, 0.0], abs=1e-3)
+
+
+def test_supply_refused_gain_gives_no_common_mode_error(tmp_path):
+    code, figures, _ = run_post(SUPPLY_POST, supply_data(tmp_path, (1.1e-3, 1.1e-3), vcm=(0.6, 0.75)))
+    assert code != 0
+    assert figures["vcm_error_mv"] == pytest.approx([0.0], abs=1e-3)
+
+
 @pytest.mark.parametrize("script", [CLOSED_POST, SUPPLY_POST])
 @pytest.mark.parametrize("inside", [True, False], ids=["inside_at_1v1", "past_at_1v1"])
 def test_window_follows_supply(tmp_path, script, inside):
