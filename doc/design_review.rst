@@ -580,7 +580,7 @@ area on one side. Row P1 holds the two that nothing caught.
      - Fault entry ``vref_low``: caught by vcm_out on the schematic,
        67.9 and 66.5 mV at tt and 89.8 mV at fs_hot, 6 of 10 values past
        50 mV, against a worst of 22.79 mV at fs_hot without the fault
-       (``signoff run --only spec,faults`` in main after commit 02987cc).
+       (``signoff run --only spec,faults`` at commit 75881f8).
        Fault entry ``rab_one_side`` names hd3_g13. Open: it can catch
        nothing until the HD3 benches exist, so it stands in the pending
        list as ``line_driver:faults:rab_one_side``. ``tests/test_benches.py
