@@ -9,6 +9,7 @@ The phase margin at a unity crossing is 180 deg plus the phase of T there, the p
 from the first point of the sweep, so a loop that is unstable at that crossing reads negative.
 Where the loop gain crosses unity more than once the least margin is given, with the number of
 crossings beside it. A loop gain that never crosses unity within the sweep gives no margin.
+Each loop's |T| is also printed at 5 MHz and at 100 MHz.
 """
 
 import math
@@ -21,6 +22,8 @@ LOOPS = {"dm": "differential loop", "cm": "common-mode loop"}
 # The phase of a negative-feedback loop gain is near 0 deg at the first point of the sweep. At the
 # 19 settings of the crossing study it lies within 4 deg of 0 at 1 kHz in both loops.
 START_PHASE_DEG = 90.0
+# the loop gain is also printed at the HD3 fundamental and at the top of the band
+LEVEL_FREQUENCIES_HZ = {"5mhz": 5e6, "100mhz": 100e6}
 
 
 def read_complex(path, names):
@@ -129,6 +132,19 @@ def margins(frequencies, gains):
     }
 
 
+def loop_level_db(frequencies, gains, frequency):
+    """|T| in dB at a frequency, linear in log frequency between the points of the sweep."""
+    for index in range(len(frequencies) - 1):
+        low, high = frequencies[index], frequencies[index + 1]
+        if low <= frequency <= high:
+            if gains[index] == 0 or gains[index + 1] == 0:
+                raise DataError(f"the loop gain is zero next to {frequency:g} Hz")
+            first, second = (20 * math.log10(abs(gain)) for gain in gains[index:index + 2])
+            share = math.log10(frequency / low) / math.log10(high / low)
+            return first + share * (second - first)
+    raise DataError(f"the sweep does not include {frequency:g} Hz")
+
+
 def read_loop(folder, gain, loop):
     voltage_path = folder / f"loop_{gain}_{loop}_v.txt"
     current_path = folder / f"loop_{gain}_{loop}_i.txt"
@@ -145,6 +161,12 @@ def figure_names(gain, loop):
     if loop == "dm":
         return f"pm_{gain}_deg", f"fc_{gain}_mhz", f"gain_margin_{gain}_db", f"crossings_{gain}"
     return "pm_cm_deg", f"fc_cm_{gain}_mhz", f"gain_margin_cm_{gain}_db", f"crossings_cm_{gain}"
+
+
+def level_names(gain, loop):
+    """{name: frequency} of a loop's levels, as loop_gain_5mhz_g4_db or loop_gain_5mhz_cm_g4_db."""
+    middle = "" if loop == "dm" else "cm_"
+    return {f"loop_gain_{label}_{middle}{gain}_db": frequency for label, frequency in LEVEL_FREQUENCIES_HZ.items()}
 
 
 def main():
@@ -180,12 +202,15 @@ def main():
             pm_name, fc_name, margin_name, count_name = figure_names(gain, loop)
             try:
                 found = margins(*loops[loop])
+                levels = {name: loop_level_db(*loops[loop], frequency) for name, frequency in level_names(gain, loop).items()}
             except DataError as error:
                 refusals.append(f"{label}, {loop_label}: {error}")
                 continue
             print(f"{pm_name} = {found['pm_deg']:.4f}")
             print(f"{fc_name} = {found['fc_hz'] / 1e6:.6f}")
             print(f"{count_name} = {found['crossings']}")
+            for name, level in levels.items():
+                print(f"{name} = {level:.4f}")
             if found["crossings"] > 1:
                 notes.append(
                     f"{label}, {loop_label}: the loop gain crosses unity {found['crossings']} times; "

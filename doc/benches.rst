@@ -213,6 +213,9 @@ the core output, so :math:`1 - i_{core}` flows into the network and load.
      - the unity crossing at which the margin is read
    * - gain_margin_g4_db and the like
      - the least of -20 log10 \|T\| where the phase passes -180 deg
+   * - loop_gain_5mhz_g4_db, loop_gain_100mhz_cm_g13_db and the like
+     - 20 log10 \|T\| at 5 MHz and at 100 MHz, interpolated linearly in
+       dB against log frequency
    * - crossings_g4 and the like
      - the number of unity crossings in the sweep
    * - joined_gain_g4_db, joined_bw_g4_mhz and the like
@@ -241,7 +244,8 @@ The probe and its post script are checked as follows:
      - Test
    * - Both loops of a two-pole macromodel with ideal elements against the
        margins worked by hand (59.93 deg differential, 53.24 deg common
-       mode), within 1 deg, and the crossovers within 1 percent
+       mode), within 1 deg, the crossovers within 1 percent and \|T\| at
+       5 and 100 MHz within 0.2 dB
      - ``tests/test_loop.py -k macromodel``
    * - The joined cells against the whole line_driver at tt, on gain within
        0.1 dB and bandwidth within 5 percent, in both gains

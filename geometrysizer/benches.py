@@ -26,6 +26,12 @@ FIGURES = {
         "fc_g13_mhz": 1,
         "fc_cm_g4_mhz": 1,
         "fc_cm_g13_mhz": 1,
+        **{
+            f"loop_gain_{frequency}_{loop}{gain}_db": 1
+            for frequency in ("5mhz", "100mhz")
+            for loop in ("", "cm_")
+            for gain in ("g4", "g13")
+        },
         "joined_gain_g4_db": 1,
         "joined_gain_g13_db": 1,
         "joined_bw_g4_mhz": 1,

@@ -39,8 +39,8 @@ def parallel(*resistances):
     return 1 / sum(1 / resistance for resistance in resistances)
 
 
-def macromodel_loops():
-    """(crossover, phase margin) of the differential and common-mode loops of the macromodel deck."""
+def macromodel_two_pole_loops():
+    """{"": differential, "cm_": common mode}, each as (DC loop gain, (first pole, second pole)) of the macromodel deck."""
     # the values of tests/cases/loop_macromodel.spice
     gm1, r1, c1 = 1e-3, 100e3, 15.9e-12
     gm2 = 80e-3
@@ -54,13 +54,19 @@ def macromodel_loops():
     beta = rin / (rin + rf)
     r_dm = parallel(ro, rload / 2, rsense, rin + rf)
     output_pole_dm = 1 / (2 * math.pi * r_dm * (co + cload))
-    differential = two_pole_margin(2 * gm1 * r1 * gm2 * r_dm * beta, 1 / (2 * math.pi * r1 * c1), output_pole_dm)
+    differential = (2 * gm1 * r1 * gm2 * r_dm * beta, (1 / (2 * math.pi * r1 * c1), output_pole_dm))
 
     # common-mode half circuit: no current flows in the load or the sense resistors
     r_cm = parallel(ro, rin + rf)
     output_pole_cm = 1 / (2 * math.pi * r_cm * (co + cload))
-    common = two_pole_margin(gmc * ry * gm3 * r_cm, 1 / (2 * math.pi * ry * cy), output_pole_cm)
-    return differential, common
+    common = (gmc * ry * gm3 * r_cm, (1 / (2 * math.pi * ry * cy), output_pole_cm))
+    return {"": differential, "cm_": common}
+
+
+def macromodel_loops():
+    """(crossover, phase margin) of the differential and common-mode loops of the macromodel deck."""
+    loops = macromodel_two_pole_loops()
+    return two_pole_margin(loops[""][0], *loops[""][1]), two_pole_margin(loops["cm_"][0], *loops["cm_"][1])
 
 
 def test_two_pole_formula_against_numbers():
@@ -190,3 +196,14 @@ def test_probe_margin_against_peaking_with_quarter_miller(quarter_miller_tt, gai
     assert measured_peak > least_peak_db
     assert implied == pytest.approx(margin, abs=2.0)
     assert measured_peak == pytest.approx(predicted_peak, abs=0.3)
+
+
+@pytest.mark.ngspice
+def test_probe_levels_on_macromodel_against_hand_values(tt, tmp_path):
+    figures = benches.run("loop", tt, tmp_path, cells=[MACROMODEL])
+    for name, (dc_gain, poles) in macromodel_two_pole_loops().items():
+        for frequency, label in ((5e6, "5mhz"), (100e6, "100mhz")):
+            level = 20 * math.log10(dc_gain) - sum(10 * math.log10(1 + (frequency / pole) ** 2) for pole in poles)
+            for gain in ("g4", "g13"):
+                figure = f"loop_gain_{label}_{name}{gain}_db"
+                assert figures[figure][0] == pytest.approx(level, abs=0.2), figure

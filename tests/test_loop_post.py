@@ -637,3 +637,55 @@ def test_joined_response_without_fall(tmp_path):
     assert "gain 13.04: joined cells: no bandwidth" in messages
     assert "joined_bw_g13_mhz" not in figures
     assert figures["joined_gain_g13_db"] and figures["pm_g13_deg"] and len(figures["pm_cm_deg"]) == 2
+
+
+# loop gain at 5 MHz and 100 MHz
+
+LEVEL_NAMES = {
+    ("g4", "dm"): ("loop_gain_5mhz_g4_db", "loop_gain_100mhz_g4_db"),
+    ("g13", "dm"): ("loop_gain_5mhz_g13_db", "loop_gain_100mhz_g13_db"),
+    ("g4", "cm"): ("loop_gain_5mhz_cm_g4_db", "loop_gain_100mhz_cm_g4_db"),
+    ("g13", "cm"): ("loop_gain_5mhz_cm_g13_db", "loop_gain_100mhz_cm_g13_db"),
+}
+
+
+def test_loop_gain_levels(tmp_path):
+    # the gain-13.04 common-mode loop gets a second pole of its own, so that no two loops meet at 100 MHz
+    loops = {**LOOPS, ("g13", "cm"): LoopGain(400, (15e3, 30e6))}
+    code, figures, messages = run_post(loop_data(tmp_path, loops))
+    assert code == 0, messages
+    for key, names in LEVEL_NAMES.items():
+        for name, frequency in zip(names, (5e6, 100e6)):
+            assert figures[name] == pytest.approx([loops[key].level_db(frequency)], abs=0.01), name
+    # the four loops differ by more than 1 dB at each frequency, so a swap shows
+    for frequency in (5e6, 100e6):
+        levels = sorted(loops[key].level_db(frequency) for key in LEVEL_NAMES)
+        assert min(b - a for a, b in zip(levels, levels[1:])) > 1
+
+
+def test_loop_gain_level_between_points(tmp_path):
+    # 5 MHz lies between two points of the sweep, where the level is read linear in log frequency
+    assert 5e6 not in FREQUENCIES
+    shape = LoopGain(1000, (10e3, 60e6))
+    code, figures, messages = run_post(loop_data(tmp_path, {("g4", "dm"): shape}))
+    assert code == 0, messages
+    assert figures["loop_gain_5mhz_g4_db"][0] == pytest.approx(shape.level_db(5e6), abs=0.005)
+
+
+@pytest.mark.parametrize("past", [False, True], ids=["ends_at_100mhz", "ends_below_100mhz"])
+def test_loop_gain_level_at_sweep_end(tmp_path, past):
+    sweep = FREQUENCIES[:201]
+    assert sweep[-1] == 100e6
+    if past:
+        sweep = sweep[:-1] + [100e6 * (1 - MARGIN / 100)]
+    loop_data(tmp_path)
+    write_loop(tmp_path, "g13", "dm", LOOPS["g13", "dm"], frequencies=sweep)
+    code, figures, messages = run_post(tmp_path)
+    if past:
+        assert code != 0
+        assert "gain 13.04, differential loop: the sweep does not include 1e+08 Hz" in messages
+        assert "loop_gain_100mhz_g13_db" not in figures and "pm_g13_deg" not in figures
+        assert figures["loop_gain_100mhz_g4_db"]
+    else:
+        assert code == 0, messages
+        assert figures["loop_gain_100mhz_g13_db"][0] == pytest.approx(LOOPS["g13", "dm"].level_db(100e6), abs=0.01)
