@@ -13,7 +13,7 @@ LAYOUT_REPORT ?= doc/layout_check.md
 PYTHON_EXE ?= python3
 TOOL := $(wildcard geometrysizer/*.py)
 
-.PHONY: signoff test venv netlists cells layout check-layout lock clean tables check-tables fixture performance design design-check crossings evaluate
+.PHONY: signoff test venv netlists cells layout check-layout lock clean tables check-tables fixture performance design design-check crossings evaluate degeneration
 
 signoff: netlists layout design-check
 	signoff run signoff/line_driver.toml
@@ -50,6 +50,13 @@ crossings: venv
 # the yield estimate at 1.08 V on the tool's own seeds, the corner figures and the constraints
 evaluate: venv
 	$(PY) -m geometrysizer evaluate $(SIZES) --jobs $(JOBS) --runs build/runs/evaluate
+
+# the input stage with and without its degeneration capacitor, with the page doc/degeneration.md and its plots
+degeneration: venv
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test,plot]'
+	$(PY) -m geometrysizer degeneration $(SIZES) --jobs $(JOBS) --runs build/runs/degeneration \
+	  --report doc/degeneration.md --plot-data doc/degeneration/bode_tt.csv
+	$(PY) doc/degeneration/plot_bode.py doc/degeneration/bode_tt.csv doc/degeneration
 
 layout: venv
 	$(PY) -m geometrysizer check-sizes --sizes $(SIZES)

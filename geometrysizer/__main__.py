@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import crossings, design, evaluate, gmid, kit, netlist, performance, sizes, spice
+from .studies import degeneration
 
 LIMITS = "signoff/line_driver.limits.toml"
 
@@ -143,6 +144,14 @@ def main(argv=None):
     estimate.add_argument("--first-seed", type=int, default=evaluate.FIRST_SEED, help="seed of the first sample")
     estimate.add_argument("--block", type=int, default=evaluate.BLOCK, help="samples to one ngspice process")
 
+    compare = commands.add_parser("degeneration", help="the input stage with and without its degeneration capacitor")
+    compare.add_argument("sizes", help="sizes file of the form with the capacitor")
+    compare.add_argument("--limits", default=LIMITS, help="limits file whose corners and rows are used")
+    compare.add_argument("--runs", default=str(degeneration.RUNS), help="folder of the ngspice run folders")
+    compare.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
+    compare.add_argument("--report", default=str(degeneration.REPORT), help="write the page here")
+    compare.add_argument("--plot-data", default=str(degeneration.PLOT_DATA), help="write the Bode data of the plots here")
+
     arguments = parser.parse_args(argv)
     arguments.command_line = argv[1:]
     try:
@@ -162,6 +171,8 @@ def main(argv=None):
             return crossings.main(arguments)
         elif arguments.command == "evaluate":
             return evaluate.main(arguments)
+        elif arguments.command == "degeneration":
+            return degeneration.main(arguments)
         elif arguments.command == "fixture":
             return fixture(arguments)
         elif arguments.command == "performance":

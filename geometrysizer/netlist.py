@@ -119,8 +119,13 @@ def group(lines, label, entries, writer, table):
         lines.extend(writer(name, terminals, table[name]))
 
 
-def amp_core(sizes, source=SOURCE, generator=GENERATOR):
+def amp_core(sizes, source=SOURCE, generator=GENERATOR, leave_out=()):
+    """The core's netlist; the capacitors named in leave_out are not written."""
     amp = sizes["amp"]
+    unknown = sorted(set(leave_out) - set(AMP_CAPACITORS))
+    if unknown:
+        raise ValueError(f"amp_core has no capacitor {', '.join(unknown)}")
+    capacitors = {name: plates for name, plates in AMP_CAPACITORS.items() if name not in leave_out}
     lines = header("amp_core", source, generator)
     lines.append(".subckt amp_core ap an outp outn cms gain_hi vdd vss")
     lines.append("* input pairs")
@@ -129,7 +134,7 @@ def amp_core(sizes, source=SOURCE, generator=GENERATOR):
     group(lines, "degeneration resistors", degeneration(sizes), resistor_lines, amp["resistors"])
     group(lines, "transistors", AMP_DEVICES, transistor_lines, amp["devices"])
     group(lines, "resistors", AMP_RESISTORS, resistor_lines, amp["resistors"])
-    group(lines, "capacitors", AMP_CAPACITORS, lambda n, t, s: [capacitor_line(n, t, s)], amp["capacitors"])
+    group(lines, "capacitors", capacitors, lambda n, t, s: [capacitor_line(n, t, s)], amp["capacitors"])
     lines.append(".ends amp_core")
     return "\n".join(lines) + "\n"
 
