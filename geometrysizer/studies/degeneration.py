@@ -89,8 +89,12 @@ def write_cells(sizes_path, folder, leave_out=()):
     paths = []
     for cell, writer in netlist.WRITERS.items():
         options = {"leave_out": leave_out} if cell == "amp_core" else {}
+        try:
+            text = writer(data, source=str(sizes_path), generator=generator, **options)
+        except ValueError as error:
+            raise StudyError(f"{sizes_path}: {error}") from None
         path = folder / f"{cell}.spice"
-        path.write_text(writer(data, source=str(sizes_path), generator=generator, **options))
+        path.write_text(text)
         paths.append(path)
     return paths
 
@@ -141,7 +145,7 @@ def resize(margin_of, target, start, low, high, tolerance=TOLERANCE_DEG, runs=RE
     The margin must rise with the length, as it does when more degeneration lowers the crossover.
     From the start the length grows or shrinks by growth until the target is bracketed, and then
     the Illinois form of false position closes on it, every length on the grid of step. A target
-    past a bound gives the bound, marked bounded; a bracket narrower than the grid gives the
+    past a bound gives the bound, marked bounded; a bracket one step of the grid wide gives the
     nearest trial.
     """
     if not low <= start <= high:
@@ -189,6 +193,8 @@ def resize(margin_of, target, start, low, high, tolerance=TOLERANCE_DEG, runs=RE
     kept = None
     while True:
         length = snap(low_length - low_value * (high_length - low_length) / (high_value - low_value), step)
+        # an estimate that snaps onto a side moves one step inside, so the bracket always narrows
+        length = min(max(length, snap(low_length + step, step)), snap(high_length - step, step))
         if not low_length < length < high_length:
             return result()
         value = residual(length)
@@ -236,6 +242,25 @@ def bode_rows(frequencies, gains, stride=PLOT_STRIDE):
     return [(frequencies[index], 20 * math.log10(abs(gains[index])), phases[index]) for index in keep]
 
 
+def read_peaking(folder, gain, where):
+    """The peaking of one gain from the file that the closed bench wrote in its run folder."""
+    closed_post = post_module("closed_post")
+    try:
+        response = closed_post.read_response(Path(folder) / f"closed_{gain}_ac.txt")
+        return peaking_db(response, closed_post.REFERENCE_HZ)
+    except (closed_post.DataError, StudyError) as error:
+        raise StudyError(f"{where}: peaking: {error}") from None
+
+
+def read_bode(folder, gain, where):
+    """Bode rows of the differential loop gain of one gain from the files that the loop bench wrote."""
+    loop_post = post_module("loop_post")
+    try:
+        return bode_rows(*loop_post.read_loop(Path(folder), gain, "dm"))
+    except (loop_post.DataError, StudyError) as error:
+        raise StudyError(f"{where}: Bode data: {error}") from None
+
+
 PLOT_COLUMNS = ["gain", "form", "frequency_hz", "level_db", "phase_deg"]
 
 
@@ -277,8 +302,8 @@ def lift_db(gm, gmb, resistance, capacitance, frequency):
     return 20 * math.log10(abs(with_capacitor / transconductance(gm, gmb, resistance, 0.0, frequency)))
 
 
-def operating_point_body(cells, data):
-    """Deck lines that print each pair's gm, gmb and current, the resistor from its drop, and one capacitor half."""
+def operating_point_body(cells, data, capacitors=True):
+    """Deck lines that print each pair's gm, gmb and current, the resistor from its drop, and the capacitor."""
     pairs = data["input_pairs"]
     lines = [*(f".include {Path(cell).resolve()}" for cell in cells), *OPERATING_POINT, ".control", "let supply = @vvdd[dc]"]
     for gain, (device, width_key, source, tail, capacitor) in PAIRS.items():
@@ -292,25 +317,30 @@ def operating_point_body(cells, data):
             f"let id_{gain}_a = " + " + ".join(f"{path}[id]" for path in paths),
             # each half carries its side's current from the source node to the common tail
             f"let r_{gain}_ohm = 2 * (v(xdut.xcore.{source}) - v(xdut.xcore.{tail})) / id_{gain}_a",
-            # the two halves of the split capacitor lie in parallel between the sources
-            f"let c_{gain}_f = 2 * @c.xdut.xcore.x{capacitor}.c1[capacitance]",
-            f"print gm_{gain}_s gmb_{gain}_s id_{gain}_a r_{gain}_ohm c_{gain}_f",
         ]
+        if capacitors:
+            # the two halves of the split capacitor lie in parallel between the sources
+            lines.append(f"let c_{gain}_f = 2 * @c.xdut.xcore.x{capacitor}.c1[capacitance]")
+        lines.append(f"print gm_{gain}_s gmb_{gain}_s id_{gain}_a r_{gain}_ohm" + (f" c_{gain}_f" if capacitors else ""))
     return lines + [".endc"]
 
 
-def run_operating_point(setting, folder, cells, sizes_path):
-    data = sizes.load(sizes_path)
+def run_operating_point(setting, folder, cells, sizes_path, capacitors=True):
+    try:
+        data = sizes.load(sizes_path)
+    except sizes.SizesError as error:
+        raise StudyError(str(error)) from None
     if data["amp"]["tail"] != "common":
         raise StudyError("the resistor is read from its drop, which only a common tail gives")
-    text = spice.deck("input pairs at the operating point", kit.Kit().header(setting), operating_point_body(cells, data), temp=setting.temp, vdd=setting.vdd)
+    body = operating_point_body(cells, data, capacitors)
+    text = spice.deck("input pairs at the operating point", kit.Kit().header(setting), body, temp=setting.temp, vdd=setting.vdd)
     try:
         result = spice.run(text, folder, name="pairs")
     except spice.SpiceError as error:
         raise StudyError(f"operating point at {setting.name}: {error}") from None
     values = {}
     for gain in GAINS:
-        for name in ("gm", "gmb", "id", "r", "c"):
+        for name in ("gm", "gmb", "id", "r", "c") if capacitors else ("gm", "gmb", "id", "r"):
             unit = {"gm": "s", "gmb": "s", "id": "a", "r": "ohm", "c": "f"}[name]
             found = result.values(f"{name}_{gain}_{unit}")
             if len(found) != 1 or not found[0] > 0:
@@ -393,6 +423,7 @@ class Study:
     peaking: dict
     bode: dict
     lengths: dict
+    resistances: dict = field(default_factory=dict)
 
 
 def run(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, progress=None):
@@ -417,9 +448,9 @@ def run(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, progress=None):
         raise StudyError(f"the form with the capacitor gives no {MATCH_FIGURE} at {MATCH_SETTING}, so there is no target")
     forms["r_matched"], found = matched_form(sizes_path, runs, target, by_name[MATCH_SETTING], sky130)
     run_forms([forms["r_matched"]], settings, runs, sky130, jobs, progress)
+    matched = forms["r_matched"]
+    matched_point = run_operating_point(by_name[HAND_SETTING], runs / "pairs_matched", matched.cells, matched.sizes_path, False)
 
-    closed_post = post_module("closed_post")
-    loop_post = post_module("loop_post")
     peaking = {}
     bode = {}
     for form in forms.values():
@@ -427,21 +458,15 @@ def run(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, progress=None):
             if form.outcomes[setting.name, "closed"].error is not None:
                 continue
             for gain in GAINS:
-                folder = runs / form.name / setting.name / "closed"
-                try:
-                    response = closed_post.read_response(folder / f"closed_{gain}_ac.txt")
-                    peaking[form.name, setting.name, gain] = peaking_db(response, closed_post.REFERENCE_HZ)
-                except (closed_post.DataError, StudyError) as error:
-                    raise StudyError(f"{form.name}, {setting.name}, gain {GAINS[gain]}: peaking: {error}") from None
+                where = f"{form.name}, {setting.name}, gain {GAINS[gain]}"
+                peaking[form.name, setting.name, gain] = read_peaking(runs / form.name / setting.name / "closed", gain, where)
         for gain in GAINS:
-            folder = runs / form.name / PLOT_SETTING / "loop"
-            try:
-                bode[gain, form.name] = bode_rows(*loop_post.read_loop(folder, gain, "dm"))
-            except loop_post.DataError as error:
-                raise StudyError(f"{form.name}, {PLOT_SETTING}, gain {GAINS[gain]}: Bode data: {error}") from None
+            where = f"{form.name}, {PLOT_SETTING}, gain {GAINS[gain]}"
+            bode[gain, form.name] = read_bode(runs / form.name / PLOT_SETTING / "loop", gain, where)
 
     lengths = {name: sizes.load(form.sizes_path)["amp"]["resistors"][MATCHED_RESISTORS[0]]["l_um"] for name, form in forms.items()}
-    return Study(settings, forms, found, point, peaking, bode, lengths)
+    resistances = {"rc": point["g4", "r"], "r": point["g4", "r"], "r_matched": matched_point["g4", "r"]}
+    return Study(settings, forms, found, point, peaking, bode, lengths, resistances)
 
 
 # tables
@@ -657,13 +682,15 @@ def page(study, rows, command, date, revision):
         "",
         "The study compares three forms of the input stage at the same currents:",
         "",
-        "| Form | Degeneration | Gain-4 resistor, each half | Gain-13.04 resistor, each half | Capacitors |",
-        "|---|---|---|---|---|",
+        "| Form | Degeneration | Gain-4 resistor, each half | Gain-4 resistor between the sources at tt, Ohm | Gain-13.04 resistor, each half | Capacitors |",
+        "|---|---|---|---|---|---|",
     ]
     deg13 = sizes.load(study.forms["rc"].sizes_path)["amp"]["resistors"]["deg13_p"]["l_um"]
     for form, description in FORMS.items():
         capacitors = "cdeg4 and cdeg13, as sized" if form == "rc" else "none"
-        lines.append(f"| {form} | {description} | l {study.lengths[form]:g} um | l {deg13:g} um | {capacitors} |")
+        lines.append(
+            f"| {form} | {description} | l {study.lengths[form]:g} um | {resistance_text(study, form)} | l {deg13:g} um | {capacitors} |"
+        )
     trials = ", ".join(f"{trial.length_um:g} um ({trial.margin_deg:.2f} deg)" for trial in found.trials)
     outcome = (
         f"ended at {best.length_um:g} um, {best.margin_deg:.2f} deg"
@@ -679,8 +706,9 @@ def page(study, rows, command, date, revision):
         f"{trials}, and the resize {outcome}. The gain-13.04 resistor is the shortest body of the model in every form, "
         "so it cannot be shortened to trade margin for loop gain.",
         "",
-        f"At {HAND_SETTING} the operating point of the input pairs is the same in the three forms. The resistor is read "
-        "from its drop and the capacitor from the kit's MIM model:",
+        f"The operating point of the input pairs at {HAND_SETTING} is read on the form with the capacitor, which carries no "
+        "DC, so the form without it has the same one. The resistor between the sources is read from the drop of its two "
+        "halves and the capacitor from the kit's MIM model:",
         "",
         "| Gain | gm, mS | gmb, mS | R, Ohm | C, pF | Zero, MHz | Pole, MHz |",
         "|---|---|---|---|---|---|---|",
@@ -776,7 +804,7 @@ def page(study, rows, command, date, revision):
         "",
         f"This page is written by `{COMMAND}` and was made by `{command}` on {date} at commit {revision}. Every "
         "figure comes from the loop and closed benches, run by the tool's runner on the cells that the study writes for "
-        "each form, without mismatch and with the runner's fixed seed. The settings are "
+        f"each form, without mismatch and with the runner's seed ({spice.SEED}). The settings are "
         + ", ".join(setting_text(setting) for setting in study.settings)
         + f". The operating point of the pairs is a deck of the study's own at {HAND_SETTING}. The plots are drawn by "
         "`doc/degeneration/plot_bode.py` from `doc/degeneration/bode_tt.csv`, which the study writes.",
@@ -827,14 +855,20 @@ def reason(study, hand, g4, g13):
     return lines
 
 
+def resistance_text(study, form):
+    value = study.resistances.get(form)
+    return f"{value:.0f}" if value is not None else "not read"
+
+
 def matched_comparison(study, rows):
     best = study.resize.best
     tt = {form: {gain: values_of(study, form, PLOT_SETTING, gain) for gain in GAINS} for form in ("rc", "r_matched")}
     matched = {form: values_of(study, form, MATCH_SETTING, "g4") for form in ("rc", "r_matched")}
     return [
         f"At equal pm_g4 at {MATCH_SETTING} ({text(matched['rc']['pm'], 1)} deg with the capacitor, "
-        f"{text(matched['r_matched']['pm'], 1)} deg with the resistor of {best.length_um:g} um alone), the form without "
-        "the capacitor gives up, in gain 4 at tt:",
+        f"{text(matched['r_matched']['pm'], 1)} deg with the resistor alone), the resistor without the capacitor must "
+        f"grow from {resistance_text(study, 'rc')} to {resistance_text(study, 'r_matched')} Ohm (halves of "
+        f"{best.length_um:g} um), and in gain 4 at tt it gives up:",
         "",
         "| Quantity | rc | r_matched |",
         "|---|---|---|",
