@@ -144,10 +144,12 @@ def test_snap_to_grid():
     assert study.snap(0.51) == 0.51
 
 
-def test_resized_sizes_change_only_the_gain_4_resistor():
+@pytest.mark.parametrize("gain", ["g4", "g13"])
+def test_resized_sizes_change_only_that_resistor(gain):
     data = sizes.load(SIZES)
-    copy = study.resized(data, 12.34)
-    for name in study.MATCHED_RESISTORS:
+    names = study.MATCHES[gain][1]
+    copy = study.resized(data, 12.34, names)
+    for name in names:
         assert copy["amp"]["resistors"][name]["l_um"] == 12.34
         copy["amp"]["resistors"][name]["l_um"] = data["amp"]["resistors"][name]["l_um"]
     assert copy == data
@@ -489,3 +491,28 @@ def test_capacitor_lift_against_loop_bench(tmp_path):
     assert 1.5 < lift < 4.5
     assert levels["r"] + lift == pytest.approx(levels["rc"], abs=study.HAND_BOUND_DB)
     assert bench_lift == pytest.approx(lift, abs=0.5)
+
+
+def outcome_study(values):
+    """A study of one setting whose loop and closed benches gave these figures for every form."""
+    loop = crossings.Outcome(
+        figures={
+            "pm_g4_deg": [values["pm_g4"]],
+            "pm_g13_deg": [values["pm_g13"]],
+            "pm_cm_deg": [values["pm_cm_g4"], values["pm_cm_g13"]],
+        }
+    )
+    closed = crossings.Outcome(figures={"bw_g4_mhz": [values["bw_g4"]], "bw_g13_mhz": [values["bw_g13"]]})
+    setting = kit.find_corner(kit.corners_from_limits(LIMITS), "fs_hot")
+    forms = {form: study.Form(form, [], SIZES, {("fs_hot", "loop"): loop, ("fs_hot", "closed"): closed}) for form in study.FORMS}
+    return study.Study([setting], forms, None, {}, {}, {}, {})
+
+
+@pytest.mark.parametrize("past", [False, True], ids=["at_limits", "past_limits"])
+def test_misses_at_the_rows(past):
+    step = -0.01 if past else 0.0
+    values = {"pm_g4": 45 + step, "pm_g13": 60.0, "pm_cm_g4": 61.0, "pm_cm_g13": 45 + step, "bw_g4": 30 + step, "bw_g13": 20.0}
+    found = study.misses(outcome_study(values), study.limit_rows(LIMITS))
+    expected = ["pm_g4 at fs_hot (44.99 deg)", "bw_g4 at fs_hot (29.99 MHz)", "pm_cm in gain 13.04 at fs_hot (44.99 deg)"]
+    expected = expected if past else []
+    assert found == {form: expected for form in study.FORMS}

@@ -27,18 +27,17 @@ LOOPS = {"dm": "differential", "cm": "common mode"}
 FORMS = {
     "rc": "resistor with the capacitor, as sized",
     "r": "resistor alone, the same sizes",
-    "r_matched": "resistor alone, resized to the same pm_g4 at fs_hot",
+    "r_matched": "resistor alone, resized to the same margins at fs_hot",
 }
 CAPACITORS = ("cdeg4_p", "cdeg4_n", "cdeg13_p", "cdeg13_n")
 PLOT_SETTING = "tt"
 # every other point of the loop bench's 40 points a decade
 PLOT_STRIDE = 2
 
-# the resize: the gain-4 resistor alone is lengthened or shortened until its loop has the
+# the resize: each gain's resistor alone is lengthened or shortened until its loop has the
 # margin of the form with the capacitor at this setting
 MATCH_SETTING = "fs_hot"
-MATCH_FIGURE = "pm_g4_deg"
-MATCHED_RESISTORS = ("deg4_p", "deg4_n")
+MATCHES = {"g4": ("pm_g4_deg", ("deg4_p", "deg4_n")), "g13": ("pm_g13_deg", ("deg13_p", "deg13_n"))}
 TOLERANCE_DEG = 0.1
 STEP_UM = 0.01
 RESIZE_RUNS = 10
@@ -99,7 +98,7 @@ def write_cells(sizes_path, folder, leave_out=()):
     return paths
 
 
-def resized(data, length_um, names=MATCHED_RESISTORS):
+def resized(data, length_um, names):
     """A copy of the sizes with the named degeneration resistors at another length."""
     copy = json.loads(json.dumps(data))
     for name in names:
@@ -386,31 +385,35 @@ def run_forms(forms, settings, runs, sky130, jobs, progress):
                 form.outcomes[setting.name, bench] = next(outcomes)
 
 
-def matched_form(base_path, runs, target, setting, sky130):
-    """The resistor-only form resized to the target margin, with its trials."""
+def matched_form(base_path, runs, targets, setting, sky130):
+    """The resistor-only form with each gain's resistor resized to its target margin, and the resizes."""
     try:
-        base = sizes.load(base_path)
+        current = sizes.load(base_path)
     except sizes.SizesError as error:
         raise StudyError(str(error)) from None
     folder = runs / "r_matched"
+    found = {}
+    for gain, (name, resistors) in MATCHES.items():
 
-    def margin_of(length):
-        trial = folder / f"trial_{length:g}um"
-        path = trial / "sizes.json"
-        trial.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(resized(base, length), indent=1) + "\n")
-        cells = write_cells(path, trial / "cells", CAPACITORS)
-        outcome = crossings.run_bench("loop", setting, trial / "loop", cells, sky130)
-        value = figure(outcome, MATCH_FIGURE)
-        if value is None:
-            raise StudyError(f"resize at {length:g} um: {outcome.error or f'no {MATCH_FIGURE}'}")
-        print(f"degeneration: {', '.join(MATCHED_RESISTORS)} at {length:g} um: {MATCH_FIGURE} {value:.2f} deg", file=sys.stderr)
-        return value
+        def margin_of(length):
+            trial = folder / f"trial_{gain}_{length:g}um"
+            path = trial / "sizes.json"
+            trial.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(resized(current, length, resistors), indent=1) + "\n")
+            cells = write_cells(path, trial / "cells", CAPACITORS)
+            outcome = crossings.run_bench("loop", setting, trial / "loop", cells, sky130)
+            value = figure(outcome, name)
+            if value is None:
+                raise StudyError(f"resize of {', '.join(resistors)} at {length:g} um: {outcome.error or f'no {name}'}")
+            print(f"degeneration: {', '.join(resistors)} at {length:g} um: {name} {value:.2f} deg", file=sys.stderr)
+            return value
 
-    start = base["amp"]["resistors"][MATCHED_RESISTORS[0]]["l_um"]
-    found = resize(margin_of, target, start, *sizes.DRIVER_RESISTOR_L_UM)
+        start = current["amp"]["resistors"][resistors[0]]["l_um"]
+        found[gain] = resize(margin_of, targets[gain], start, *sizes.DRIVER_RESISTOR_L_UM)
+        current = resized(current, found[gain].best.length_um, resistors)
+
     path = folder / "sizes.json"
-    path.write_text(json.dumps(resized(base, found.best.length_um), indent=1) + "\n")
+    path.write_text(json.dumps(current, indent=1) + "\n")
     return Form("r_matched", write_cells(path, folder / "cells", CAPACITORS), path), found
 
 
@@ -443,10 +446,12 @@ def run(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, progress=None):
     run_forms(list(forms.values()), settings, runs, sky130, jobs, progress)
     point = run_operating_point(by_name[HAND_SETTING], runs / "pairs", forms["rc"].cells, sizes_path)
 
-    target = figure(forms["rc"].outcomes[MATCH_SETTING, "loop"], MATCH_FIGURE)
-    if target is None:
-        raise StudyError(f"the form with the capacitor gives no {MATCH_FIGURE} at {MATCH_SETTING}, so there is no target")
-    forms["r_matched"], found = matched_form(sizes_path, runs, target, by_name[MATCH_SETTING], sky130)
+    targets = {}
+    for gain, (name, _) in MATCHES.items():
+        targets[gain] = figure(forms["rc"].outcomes[MATCH_SETTING, "loop"], name)
+        if targets[gain] is None:
+            raise StudyError(f"the form with the capacitor gives no {name} at {MATCH_SETTING}, so there is no target")
+    forms["r_matched"], found = matched_form(sizes_path, runs, targets, by_name[MATCH_SETTING], sky130)
     run_forms([forms["r_matched"]], settings, runs, sky130, jobs, progress)
     matched = forms["r_matched"]
     matched_point = run_operating_point(by_name[HAND_SETTING], runs / "pairs_matched", matched.cells, matched.sizes_path, False)
@@ -464,8 +469,13 @@ def run(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, progress=None):
             where = f"{form.name}, {PLOT_SETTING}, gain {GAINS[gain]}"
             bode[gain, form.name] = read_bode(runs / form.name / PLOT_SETTING / "loop", gain, where)
 
-    lengths = {name: sizes.load(form.sizes_path)["amp"]["resistors"][MATCHED_RESISTORS[0]]["l_um"] for name, form in forms.items()}
-    resistances = {"rc": point["g4", "r"], "r": point["g4", "r"], "r_matched": matched_point["g4", "r"]}
+    lengths = {}
+    resistances = {}
+    for name, form in forms.items():
+        data = sizes.load(form.sizes_path)["amp"]["resistors"]
+        for gain, (_, resistors) in MATCHES.items():
+            lengths[name, gain] = data[resistors[0]]["l_um"]
+            resistances[name, gain] = (matched_point if name == "r_matched" else point)[gain, "r"]
     return Study(settings, forms, found, point, peaking, bode, lengths, resistances)
 
 
@@ -567,6 +577,23 @@ def common_mode_table(study, rows):
     return lines
 
 
+def misses(study, rows):
+    """Per form, the rows of the limits file that its figures miss, each with its setting and value."""
+    found = {}
+    for form in FORMS:
+        missed = []
+        for setting in study.settings:
+            for gain, label in GAINS.items():
+                each = values_of(study, form, setting.name, gain)
+                for row, key in ((rows[f"pm_{gain}"], "pm"), (rows["pm_cm"], "cm_pm"), (rows[f"bw_{gain}"], "bw")):
+                    value = each[key]
+                    if value is not None and row.margin(value) < 0:
+                        where = f" in gain {label}" if row.name == "pm_cm" else ""
+                        missed.append(f"{row.name}{where} at {setting.name} ({value:.2f} {row.unit})")
+        found[form] = missed
+    return found
+
+
 def summary_table(study, rows):
     lines = [
         "| Form | Least pm_g4, deg | Least pm_g13, deg | Least pm_cm, deg | Least bw_g4, MHz | Least bw_g13, MHz | Greatest peaking, dB |",
@@ -666,8 +693,6 @@ def setting_text(setting):
 def page(study, rows, command, date, revision):
     tt = {form: {gain: values_of(study, form, PLOT_SETTING, gain) for gain in GAINS} for form in FORMS}
     hand = hand_rows(study)
-    found = study.resize
-    best = found.best
     lines = [
         "# Degeneration study",
         "",
@@ -680,31 +705,41 @@ def page(study, rows, command, date, revision):
         "stage and frequency compensation) compensates its BiCMOS preamplifier the same way, and its figure of the "
         "loop gain compares the compensations.",
         "",
-        "The study compares three forms of the input stage at the same currents:",
+        "The study compares three forms of the input stage at the same currents. R is the resistor between the "
+        f"sources, read at {HAND_SETTING} from the drop of its two halves:",
         "",
-        "| Form | Degeneration | Gain-4 resistor, each half | Gain-4 resistor between the sources at tt, Ohm | Gain-13.04 resistor, each half | Capacitors |",
-        "|---|---|---|---|---|---|",
+        "| Form | Degeneration | Gain-4 halves | Gain-4 R, Ohm | Gain-13.04 halves | Gain-13.04 R, Ohm | Capacitors |",
+        "|---|---|---|---|---|---|---|",
     ]
-    deg13 = sizes.load(study.forms["rc"].sizes_path)["amp"]["resistors"]["deg13_p"]["l_um"]
     for form, description in FORMS.items():
         capacitors = "cdeg4 and cdeg13, as sized" if form == "rc" else "none"
         lines.append(
-            f"| {form} | {description} | l {study.lengths[form]:g} um | {resistance_text(study, form)} | l {deg13:g} um | {capacitors} |"
+            f"| {form} | {description} | l {study.lengths[form, 'g4']:g} um | {resistance_text(study, form, 'g4')} "
+            f"| l {study.lengths[form, 'g13']:g} um | {resistance_text(study, form, 'g13')} | {capacitors} |"
         )
-    trials = ", ".join(f"{trial.length_um:g} um ({trial.margin_deg:.2f} deg)" for trial in found.trials)
-    outcome = (
-        f"ended at {best.length_um:g} um, {best.margin_deg:.2f} deg"
-        if not found.bounded
-        else f"reached the bound of the length at {best.length_um:g} um with {best.margin_deg:.2f} deg, so the target is not met"
-    )
     lines += [
         "",
-        f"The tool resizes the gain-4 resistor of the form without the capacitor (both halves, res_high_po_5p73) until "
-        f"the loop bench at {MATCH_SETTING} reads the pm_g4 of the form with the capacitor, {found.target_deg:.2f} deg, "
-        f"within {found.tolerance_deg:g} deg. The length grows or shrinks by a factor of {GROWTH:g} until the target "
-        f"is bracketed, and false position (Illinois) closes on it on a grid of {STEP_UM:g} um. The runs were "
-        f"{trials}, and the resize {outcome}. The gain-13.04 resistor is the shortest body of the model in every form, "
-        "so it cannot be shortened to trade margin for loop gain.",
+        "The tool resizes each gain's resistor of the form without the capacitor (both halves, res_high_po_5p73) until "
+        f"the loop bench at {MATCH_SETTING} reads the phase margin of the form with the capacitor in that gain, within "
+        f"{TOLERANCE_DEG:g} deg. The length grows or shrinks by a factor of {GROWTH:g} until the target is bracketed, "
+        f"and false position (Illinois) closes on it on a grid of {STEP_UM:g} um. Gain 4 is resized first, and gain "
+        "13.04 on its result:",
+        "",
+        "| Gain | Target, deg | Runs, length and margin | Result |",
+        "|---|---|---|---|",
+    ]
+    for gain, label in GAINS.items():
+        found = study.resize[gain]
+        best = found.best
+        trials = ", ".join(f"{trial.length_um:g} um {trial.margin_deg:.2f} deg" for trial in found.trials)
+        if found.bounded:
+            outcome = f"{best.length_um:g} um, {best.margin_deg:.2f} deg, at the bound of the length, so the target is not met"
+        elif not found.reached:
+            outcome = f"{best.length_um:g} um, {best.margin_deg:.2f} deg, the nearest on the grid"
+        else:
+            outcome = f"{best.length_um:g} um, {best.margin_deg:.2f} deg"
+        lines.append(f"| {label} | {found.target_deg:.2f} | {trials} | {outcome} |")
+    lines += [
         "",
         f"The operating point of the input pairs at {HAND_SETTING} is read on the form with the capacitor, which carries no "
         "DC, so the form without it has the same one. The resistor between the sources is read from the drop of its two "
@@ -746,6 +781,12 @@ def page(study, rows, command, date, revision):
         "The least margins and bandwidths and the greatest peaking of each form over the four settings:",
         "",
         *summary_table(study, rows),
+        "",
+        "The rows of the limits file that each form misses at these settings:",
+        "",
+        "| Form | Missed rows |",
+        "|---|---|",
+        *(f"| {form} | {', '.join(missed) or 'none'} |" for form, missed in misses(study, rows).items()),
     ]
     failed = failures(study)
     if failed:
@@ -837,10 +878,9 @@ def reason(study, hand, g4, g13):
         f"calculation gives {entry['lift_100']:.2f} dB of it.",
         "",
         "The reference puts its zero at 111 MHz in its low gain and 211 MHz in its high gain (its table of the RC corner "
-        "frequencies), for loop crossovers near 168 and 218 MHz (sections 5.3.1 and 5.3.2), so its zero lies below the "
-        "crossover, and the "
-        "capacitor moves the crossover and the bandwidth up by far more than here, to where the phase of the rest of "
-        "the loop falls fast. A bipolar pair also has gm = IC / UT, far above a MOS pair's at the same current, so the "
+        "frequencies), for preamplifier crossovers aimed at 168 and 218 MHz, where its driver stage has turned 30 deg "
+        "(sections 5.3.1 and 5.3.2). Its zero therefore lies below the crossover, so the capacitor raises the gain at "
+        "and above the crossover, the bandwidth grows by about 150 MHz and less phase is left there. A bipolar pair also has gm = IC / UT, far above a MOS pair's at the same current, so the "
         "ratio 1 + gm R_E between its pole and zero is larger than the native pair's and its capacitor returns more of "
         "the gain that the resistor took.",
     ]
@@ -855,29 +895,39 @@ def reason(study, hand, g4, g13):
     return lines
 
 
-def resistance_text(study, form):
-    value = study.resistances.get(form)
+def resistance_text(study, form, gain):
+    value = study.resistances.get((form, gain))
     return f"{value:.0f}" if value is not None else "not read"
 
 
 def matched_comparison(study, rows):
-    best = study.resize.best
     tt = {form: {gain: values_of(study, form, PLOT_SETTING, gain) for gain in GAINS} for form in ("rc", "r_matched")}
-    matched = {form: values_of(study, form, MATCH_SETTING, "g4") for form in ("rc", "r_matched")}
-    return [
-        f"At equal pm_g4 at {MATCH_SETTING} ({text(matched['rc']['pm'], 1)} deg with the capacitor, "
-        f"{text(matched['r_matched']['pm'], 1)} deg with the resistor alone), the resistor without the capacitor must "
-        f"grow from {resistance_text(study, 'rc')} to {resistance_text(study, 'r_matched')} Ohm (halves of "
-        f"{best.length_um:g} um), and in gain 4 at tt it gives up:",
+    matched = {form: {gain: values_of(study, form, MATCH_SETTING, gain) for gain in GAINS} for form in ("rc", "r_matched")}
+    lines = [
+        f"At equal margins at {MATCH_SETTING} (pm_g4 {text(matched['rc']['g4']['pm'], 1)} and "
+        f"{text(matched['r_matched']['g4']['pm'], 1)} deg, pm_g13 {text(matched['rc']['g13']['pm'], 1)} and "
+        f"{text(matched['r_matched']['g13']['pm'], 1)} deg with and without the capacitor), the resistor alone grows "
+        f"from {resistance_text(study, 'rc', 'g4')} to {resistance_text(study, 'r_matched', 'g4')} Ohm in gain 4 and "
+        f"from {resistance_text(study, 'rc', 'g13')} to {resistance_text(study, 'r_matched', 'g13')} Ohm in gain 13.04. "
+        "At tt this costs:",
         "",
-        "| Quantity | rc | r_matched |",
-        "|---|---|---|",
-        f"| loop gain at 5 MHz, dB | {text(tt['rc']['g4']['t5'])} | {text(tt['r_matched']['g4']['t5'])} |",
-        f"| loop gain at 100 MHz, dB | {text(tt['rc']['g4']['t100'])} | {text(tt['r_matched']['g4']['t100'])} |",
-        f"| crossover, MHz | {text(tt['rc']['g4']['fc'])} | {text(tt['r_matched']['g4']['fc'])} |",
-        f"| phase margin, deg | {text(tt['rc']['g4']['pm'], 1, rows['pm_g4'])} | {text(tt['r_matched']['g4']['pm'], 1, rows['pm_g4'])} |",
-        f"| bandwidth, MHz | {text(tt['rc']['g4']['bw'], 2, rows['bw_g4'])} | {text(tt['r_matched']['g4']['bw'], 2, rows['bw_g4'])} |",
+        "| Quantity | rc, gain 4 | r_matched, gain 4 | rc, gain 13.04 | r_matched, gain 13.04 |",
+        "|---|---|---|---|---|",
     ]
+    quantities = (
+        ("loop gain at 5 MHz, dB", "t5", 2, None),
+        ("loop gain at 100 MHz, dB", "t100", 2, None),
+        ("crossover, MHz", "fc", 2, None),
+        ("phase margin, deg", "pm", 1, "pm"),
+        ("bandwidth, MHz", "bw", 2, "bw"),
+    )
+    for label, key, digits, row in quantities:
+        cells = []
+        for gain in GAINS:
+            limit = rows[f"{row}_{gain}"] if row else None
+            cells += [text(tt[form][gain][key], digits, limit) for form in ("rc", "r_matched")]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return lines
 
 
 # command
