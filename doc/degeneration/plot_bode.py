@@ -14,7 +14,7 @@ GAINS = {"g4": "gain 4", "g13": "gain 13.04"}
 FORMS = {
     "rc": "R with C",
     "r": "R alone, same sizes",
-    "r_matched": "R alone, equal pm_g4 at fs_hot",
+    "r_matched": "R alone, equal margin at fs_hot",
 }
 STYLES = {"rc": "-", "r": "--", "r_matched": ":"}
 # the forms differ only about the crossover, so the plots show this span of the sweep
