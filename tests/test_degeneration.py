@@ -1,6 +1,4 @@
-import cmath
 import importlib.util
-import json
 import math
 from pathlib import Path
 

@@ -1,6 +1,5 @@
 """The degeneration study: the input stage with its capacitor, without it, and resized without it to the same margin."""
 
-import cmath
 import csv
 import datetime
 import importlib
@@ -23,7 +22,6 @@ COMMAND = "geometrysizer degeneration"
 SETTINGS = ("tt", "fs_hot", "sf_cold", "sf_cold_1v08")
 BENCHES = ("loop", "closed")
 GAINS = {"g4": "4", "g13": "13.04"}
-LOOPS = {"dm": "differential", "cm": "common mode"}
 FORMS = {
     "rc": "resistor with the capacitor, as sized",
     "r": "resistor alone, the same sizes",
