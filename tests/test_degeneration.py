@@ -514,3 +514,17 @@ def test_misses_at_the_rows(past):
     expected = ["pm_g4 at fs_hot (44.99 deg)", "bw_g4 at fs_hot (29.99 MHz)", "pm_cm in gain 13.04 at fs_hot (44.99 deg)"]
     expected = expected if past else []
     assert found == {form: expected for form in study.FORMS}
+
+
+@pytest.mark.parametrize("order", ["wide_in_gain_4", "wide_in_gain_13"])
+def test_common_mode_spread_is_the_largest(order):
+    spreads = {"g4": (61.0, 61.3, 60.9), "g13": (59.8, 59.85, 59.9)}
+    if order == "wide_in_gain_13":
+        spreads = {"g4": spreads["g13"], "g13": spreads["g4"]}
+    setting = kit.find_corner(kit.corners_from_limits(LIMITS), "tt")
+    forms = {}
+    for index, form in enumerate(study.FORMS):
+        loop = crossings.Outcome(figures={"pm_cm_deg": [spreads["g4"][index], spreads["g13"][index]]})
+        forms[form] = study.Form(form, [], SIZES, {("tt", "loop"): loop, ("tt", "closed"): crossings.Outcome(figures={})})
+    text = study.common_mode_text(study.Study([setting], forms, None, {}, {}, {}, {}))
+    assert "by 0.40 deg at most" in text[0]

@@ -592,6 +592,22 @@ def misses(study, rows):
     return found
 
 
+def common_mode_text(study):
+    """The sentence before the common-mode table, with the largest change of its margin between the forms."""
+    spread = []
+    for setting in study.settings:
+        for gain in GAINS:
+            margins = [values_of(study, form, setting.name, gain)["cm_pm"] for form in FORMS]
+            if None not in margins:
+                spread.append(max(margins) - min(margins))
+    if not spread:
+        return ["The common-mode loop:"]
+    return [
+        "The common-mode loop senses the outputs through its own pair, not through the input pairs, so the forms "
+        f"change its phase margin by {max(spread):.2f} deg at most:"
+    ]
+
+
 def summary_table(study, rows):
     lines = [
         "| Form | Least pm_g4, deg | Least pm_g13, deg | Least pm_cm, deg | Least bw_g4, MHz | Least bw_g13, MHz | Greatest peaking, dB |",
@@ -772,7 +788,7 @@ def page(study, rows, command, date, revision):
         "",
         *differential_table(study, rows),
         "",
-        "The common-mode loop:",
+        *common_mode_text(study),
         "",
         *common_mode_table(study, rows),
         "",
