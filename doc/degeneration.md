@@ -63,7 +63,7 @@ The loop bench (Tian probe) gives the loop gain T, its crossover and its phase a
 | r_matched | sf_cold_1v08 | 4 | 9.52 | -20.65 | 14.79 | 71.4 | 16.69 | 24.26 (miss) | 0.00 |
 | r_matched | sf_cold_1v08 | 13.04 | 4.98 | -26.09 | 8.85 | 79.5 | 20.80 | 11.96 | 0.00 |
 
-The common-mode loop:
+The common-mode loop senses the outputs through its own pair, not through the input pairs, so the forms change its phase margin by 0.11 deg at most:
 
 | Form | Setting | Gain | T at 5 MHz, dB | T at 100 MHz, dB | Crossover, MHz | Phase margin, deg | Gain margin, dB |
 |---|---|---|---|---|---|---|---|
@@ -150,4 +150,4 @@ At 100 MHz the hand figure lies 0.28 dB from the bench at most, within the study
 
 ## Run
 
-This page is written by `geometrysizer degeneration` and was made by `geometrysizer degeneration design/sizes.json --jobs 2 --runs build/runs/degeneration --report doc/degeneration.md --plot-data doc/degeneration/bode_tt.csv` on 2026-12-22 at commit 3009d68. Every figure comes from the loop and closed benches, run by the tool's runner on the cells that the study writes for each form, without mismatch and with the runner's seed (1). The settings are tt (tt, 1.2 V, 27 C, nominal passives), fs_hot (fs, 1.2 V, 125 C, res low, cap low), sf_cold (sf, 1.2 V, -40 C, res high, cap high), sf_cold_1v08 (sf, 1.08 V, -40 C, res high, cap high). The operating point of the pairs is a deck of the study's own at tt. The plots are drawn by `doc/degeneration/plot_bode.py` from `doc/degeneration/bode_tt.csv`, which the study writes.
+This page is written by `geometrysizer degeneration` and was made by `geometrysizer degeneration design/sizes.json --jobs 2 --runs build/runs/degeneration --report doc/degeneration.md --plot-data doc/degeneration/bode_tt.csv` on 2026-12-22 at commit bf818fb. Every figure comes from the loop and closed benches, run by the tool's runner on the cells that the study writes for each form, without mismatch and with the runner's seed (1). The settings are tt (tt, 1.2 V, 27 C, nominal passives), fs_hot (fs, 1.2 V, 125 C, res low, cap low), sf_cold (sf, 1.2 V, -40 C, res high, cap high), sf_cold_1v08 (sf, 1.08 V, -40 C, res high, cap high). The operating point of the pairs is a deck of the study's own at tt. The plots are drawn by `doc/degeneration/plot_bode.py` from `doc/degeneration/bode_tt.csv`, which the study writes.
