@@ -335,7 +335,7 @@ the work that builds it.
        tool's runner on 40 mismatch samples at fs_hot (fs_mm models, seeds 1
        to 40): pm_g4 read 48.55 deg at least, with a mean of 50.03 and a
        sigma of 0.94 deg, on 39 samples, while the nominal then read 49.85
-       deg. The degeneration study (``make degeneration`` at commit 3009d68,
+       deg. The degeneration study (``make degeneration`` at commit bf818fb,
        doc/degeneration.md) reads pm_g4 at fs_hot as 48.16 deg with the
        degeneration capacitor and 40.31 deg without it at the same sizes,
        and a resistor alone needs 1922 instead of 1261 Ohm for the same
