@@ -11,25 +11,24 @@ cloadn outn 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-
-* gain 4
-op
-let vcm_out_v = (v(outp) + v(outn)) / 2
-let supply_v = v(vdd)
-let idd_a = -i(vvdd)
-let vos_out_v = v(outp) - v(outn)
-print vcm_out_v
-wrdata offset_g4_op.txt vcm_out_v supply_v idd_a vos_out_v
-
-* gain 13.04
 let supply = @vvdd[dc]
-alter vgain dc = supply
-op
-let vcm_out_v = (v(outp) + v(outn)) / 2
-let supply_v = v(vdd)
-let idd_a = -i(vvdd)
-let vos_out_v = v(outp) - v(outn)
-print vcm_out_v
-wrdata offset_g13_op.txt vcm_out_v supply_v idd_a vos_out_v
+
+foreach gain g4 g13
+  strcmp other $gain g4
+  if $other = 0
+    alter vgain dc = 0
+  else
+    alter vgain dc = supply
+  end
+
+  op
+  let vcm_out_v = (v(outp) + v(outn)) / 2
+  let supply_v = v(vdd)
+  let idd_a = -i(vvdd)
+  let vos_out_v = v(outp) - v(outn)
+  print vcm_out_v
+  set file = offset_{$gain}_op.txt
+  wrdata $file vcm_out_v supply_v idd_a vos_out_v
+end
 .endc
 .end

@@ -1,10 +1,16 @@
-"""Differential output offset of each gain, from the operating points that offset.sp wrote."""
+"""Differential output offset of each gain, from the operating points that offset.sp wrote.
+
+signoff takes its 3-sigma statistic over one value a sample, so vos_mv carries the offset of
+gain 13.04, whose noise gain of 14 against 5 makes its spread the larger. vos_g4_mv and
+vos_g13_mv give both gains.
+"""
 
 import sys
 
 from working_point import GAINS, POINT, DataError, read_point, run_folder, working_point_problem
 
 OFFSET_POINT = POINT + ("vos_out_v",)
+JUDGED = "g13"
 
 
 def main():
@@ -18,16 +24,18 @@ def main():
     # a dead block rests near VDD/2 through its network, so its small offset would read as a good one
     refusals = []
     for gain, label in GAINS.items():
-        point = points[gain]
-        problem = working_point_problem(point)
-        if problem is None:
-            print(f"vos_mv = {1000 * point['vos_out_v']:.6f}")
-            continue
-        refusals.append(f"{label}: {problem}, so the block is not at its working point and no vos_mv is given")
+        problem = working_point_problem(points[gain])
+        if problem:
+            refusals.append(f"{label}: {problem}, so the block is not at its working point and no offset is given")
+    if refusals:
+        for message in refusals:
+            print(f"offset_post: {message}", file=sys.stderr)
+        return 1
 
-    for message in refusals:
-        print(f"offset_post: {message}", file=sys.stderr)
-    return 1 if refusals else 0
+    for gain in GAINS:
+        print(f"vos_{gain}_mv = {1000 * points[gain]['vos_out_v']:.6f}")
+    print(f"vos_mv = {1000 * points[JUDGED]['vos_out_v']:.6f}")
+    return 0
 
 
 if __name__ == "__main__":

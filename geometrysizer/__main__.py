@@ -4,7 +4,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import crossings, design, evaluate, gmid, kit, netlist, performance, sizes, spice
+from . import crossings, design, evaluate, gmid, kit, netlist, offset_split, performance, sizes, spice
 
 LIMITS = "signoff/line_driver.limits.toml"
 
@@ -143,6 +143,15 @@ def main(argv=None):
     estimate.add_argument("--first-seed", type=int, default=evaluate.FIRST_SEED, help="seed of the first sample")
     estimate.add_argument("--block", type=int, default=evaluate.BLOCK, help="samples to one ngspice process")
 
+    parts = commands.add_parser("offset-split", help="the output offset split by device group, over signoff's samples at tt")
+    parts.add_argument("--cells", default=str(offset_split.CELLS), help="folder of the cell netlists")
+    parts.add_argument("--limits", default=LIMITS, help="limits file whose tt corner is used")
+    parts.add_argument("--runs", default=str(offset_split.RUNS), help="folder of the ngspice run folders")
+    parts.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
+    parts.add_argument("--first-seed", type=int, default=offset_split.SEEDS[0], help="seed of the first sample")
+    parts.add_argument("--samples", type=int, default=len(offset_split.SEEDS), help="number of samples")
+    parts.add_argument("--report", help="write the table here")
+
     arguments = parser.parse_args(argv)
     arguments.command_line = argv[1:]
     try:
@@ -162,6 +171,8 @@ def main(argv=None):
             return crossings.main(arguments)
         elif arguments.command == "evaluate":
             return evaluate.main(arguments)
+        elif arguments.command == "offset-split":
+            return offset_split.main(arguments)
         elif arguments.command == "fixture":
             return fixture(arguments)
         elif arguments.command == "performance":
@@ -169,7 +180,7 @@ def main(argv=None):
             performance.report(arguments.out, arguments.folder, command, arguments.cell, arguments.core)
         else:
             return check_tables(arguments)
-    except (design.DesignError, sizes.SizesError, kit.KitError, spice.SpiceError, gmid.GmidError, performance.PerformanceError) as error:
+    except (design.DesignError, offset_split.SplitError, sizes.SizesError, kit.KitError, spice.SpiceError, gmid.GmidError, performance.PerformanceError) as error:
         print(f"geometrysizer: {error}", file=sys.stderr)
         return 2
     return 0

@@ -32,22 +32,28 @@ FIGURES = {
         "joined_bw_g13_mhz": 1,
         "vcm_out_v": 2,
     },
+    "offset": {"vos_g4_mv": 1, "vos_g13_mv": 1, "vos_mv": 1, "vcm_out_v": 2},
+    "psrr": {"psrr_db": 2, "supply_gain_db": 2, "supply_gain_outp_db": 2, "supply_gain_outn_db": 2, "vcm_out_v": 2},
+    "noise": {"vn_out_uvrms": 2, "vn_1mhz_nv": 2, "vcm_out_v": 2},
 }
 
 # signoff spells the nominal passives "typ"
 SIGNOFF_PASSIVES = {"nominal": "typ"}
 
 
-def run(bench, corner, folder, cells=CELLS, sky130=None):
-    """Merged figures of the deck benches/BENCH.sp and its post script at one corner."""
+def run(bench, corner, folder, cells=CELLS, sky130=None, seed=None):
+    """Merged figures of the deck benches/BENCH.sp and its post script at one corner.
+
+    With a seed the run is that mismatch sample of the corner, as signoff draws its samples.
+    """
     folder = Path(folder).resolve()
     try:
-        return run_bench(bench, corner, folder, cells, sky130 or kit.Kit())
+        return run_bench(bench, corner, folder, cells, sky130 or kit.Kit(), seed)
     except spice.SpiceError as error:
         raise spice.SpiceError(f"bench {bench}, corner {corner.name}, folder {folder}: {error}") from None
 
 
-def run_bench(bench, corner, folder, cells, sky130):
+def run_bench(bench, corner, folder, cells, sky130, seed=None):
     deck_path = BENCHES / f"{bench}.sp"
     if not deck_path.is_file():
         raise spice.SpiceError(f"no deck {deck_path}")
@@ -58,13 +64,16 @@ def run_bench(bench, corner, folder, cells, sky130):
     # deck
     title, *body = deck_path.read_text().splitlines()
     includes = [f".include {Path(cell).resolve()}" for cell in cells]
-    text = spice.deck(title.lstrip("*").strip(), sky130.header(corner), includes + body, temp=corner.temp, vdd=corner.vdd)
+    header = sky130.header(corner, mismatch=seed is not None)
+    text = spice.deck(
+        title.lstrip("*").strip(), header, includes + body, temp=corner.temp, vdd=corner.vdd, seed=spice.SEED if seed is None else seed
+    )
     figures = spice.run(text, folder, name=bench).figures
 
     # post script, from the project's root as signoff runs it
     post = BENCHES / f"{bench}_post.py"
     if post.is_file():
-        for name, values in post_figures(post, corner, folder).items():
+        for name, values in post_figures(post, corner, folder, seed).items():
             figures.setdefault(name, []).extend(values)
 
     for name, count in FIGURES.get(bench, {}).items():
@@ -74,7 +83,7 @@ def run_bench(bench, corner, folder, cells, sky130):
     return figures
 
 
-def post_figures(post, corner, folder):
+def post_figures(post, corner, folder, seed=None):
     python = shutil.which("python3")
     if python is None:
         raise spice.SpiceError("python3 is not on PATH, so the post script cannot run")
@@ -87,7 +96,7 @@ def post_figures(post, corner, folder):
         SIGNOFF_TEMP=f"{corner.temp:g}",
         SIGNOFF_RES=SIGNOFF_PASSIVES.get(corner.res, corner.res),
         SIGNOFF_CAP=SIGNOFF_PASSIVES.get(corner.cap, corner.cap),
-        SIGNOFF_SEED="",
+        SIGNOFF_SEED="" if seed is None else str(seed),
     )
     process = subprocess.run(
         [python, str(post.relative_to(ROOT))],
