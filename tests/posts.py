@@ -37,3 +37,14 @@ def run_post(script, folder, cwd=None):
         name, _, value = line.partition(" = ")
         figures.setdefault(name, []).append(float(value))
     return process.returncode, figures, process.stderr
+
+
+def write_point(path, names, values):
+    """An operating point as wrdata writes it, under a scale column."""
+    lines = [" vdd " + " ".join(names), " 1.2000000000e+00 " + " ".join(f"{value: .10e}" for value in values)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_rows(path, header, rows):
+    lines = [" " + " ".join(header)] + [" " + " ".join(f"{value: .10e}" for value in row) + " " for row in rows]
+    path.write_text("\n".join(lines) + "\n")
