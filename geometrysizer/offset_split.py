@@ -189,7 +189,7 @@ def draw_check(texts, group, seed, corner, folder):
     return moved, kept, len(full)
 
 
-def run_sample(group, seed, corner, cells, folder):
+def run_sample(seed, corner, cells, folder):
     figures = benches.run(BENCH, corner, folder, cells=cells, seed=seed)
     return {gain: figures[name][0] for gain, name in GAINS.items()}
 
@@ -281,14 +281,11 @@ def main(arguments):
         folder = runs / re.sub(r"\W+", "_", group).strip("_").lower() / "cells"
         shutil.rmtree(folder, ignore_errors=True)
         cells[group] = write_cells(texts if group == FULL else quiet(texts, group), folder)
-    tasks = [
-        (group, seed, corner, cells[group], cells[group][0].parent.parent / f"sample_{seed}")
-        for group in groups
-        for seed in seeds
-    ]
+    keys = [(group, seed) for group in groups for seed in seeds]
+    tasks = [(seed, corner, cells[group], cells[group][0].parent.parent / f"sample_{seed}") for group, seed in keys]
     results = spice.pool_map(run_sample, tasks, jobs=arguments.jobs, progress=spice.print_progress("offset-split"))
     offsets = {group: {} for group in groups}
-    for (group, seed, *_), result in zip(tasks, results):
+    for (group, seed), result in zip(keys, results):
         offsets[group][seed] = result
     rows, totals = split(offsets)
     page = report(rows, totals, seeds, " ".join(["geometrysizer offset-split", *arguments.command_line]), draws)
