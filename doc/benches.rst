@@ -3,9 +3,9 @@ Benches
 
 The driver is judged by plain ngspice decks in ``benches/``, which signoff
 runs on the extracted cells at its corners and mismatch samples, and which the
-tool runs with its own corner header. The closed, supply, loop and yield
-benches are built. The others are not yet, and their sections give the plan
-they will be built to.
+tool runs with its own corner header. The closed, supply, loop, yield, offset,
+psrr and noise benches are built. The others are not yet, and their sections
+give the plan they will be built to.
 
 Every deck has a title line, instantiates the cells by name, feeds them from
 ``{vdd}`` and prints its figures as ``name = value`` lines. Each run uses one
@@ -69,16 +69,17 @@ same name.
      - yield.rows_pass
      - 40 mismatch samples at tt and 1.08 V
    * - offset
-     - offset.vos_mv
+     - offset.vos_mv, with vos_g4_mv and vos_g13_mv
      - 40 mismatch samples at tt
    * - psrr
-     - psrr.psrr_db, with psrr_se_db
+     - psrr.psrr_db, with supply_gain_db, supply_gain_outp_db and
+       supply_gain_outn_db
      - 40 mismatch samples at tt
    * - mtpr
      - mtpr.mtpr_db, with vout_vrms_mv and vout_vpk_mv
      - tt
    * - noise
-     - noise.vn_out_uvrms
+     - noise.vn_out_uvrms, with vn_1mhz_nv
      - five corners
 
 The figures after "with" are printed for the reader and judged by no row. The
@@ -381,16 +382,173 @@ failed, so a lost measurement never reads as a pass or as a zero.
 Offset
 ------
 
-An operating point with both inputs at VDD/2. vos_mv is v(outp) - v(outn) in
-mV, signed, and signoff takes 3 sigma about the mean over 40 samples.
+The deck takes an operating point with both inputs at VDD/2 in gain 4 and then
+in gain 13.04, and writes the working point and v(outp) - v(outn) of each.
+``offset_post.py`` prints the differential output offset of each gain in mV,
+signed, as vos_g4_mv and vos_g13_mv. signoff takes its 3-sigma statistic over
+one value a sample, so vos_mv, the figure of the offset row, repeats the
+offset of gain 13.04. Its noise gain of 14 against 5 gives it the larger
+spread in every run so far. A sample whose block is not at its working point
+in either gain prints no figure at all, because a block with its bias off
+rests near VDD/2 through its network and would read as a small offset.
+
+On the run ``signoff run signoff/line_driver.toml --only spec -v -j 2`` at commit c5b0f9f, on the schematic netlists (line_driver has no layout yet), over signoff's seeds 1 to 40 at tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Gain
+     - Mean
+     - 3 sigma
+     - Least
+     - Greatest
+   * - 4 (vos_g4_mv)
+     - 0.70 mV
+     - 42.44 mV
+     - -25.17 mV
+     - 25.98 mV
+   * - 13.04 (vos_g13_mv, vos_mv)
+     - -2.93 mV
+     - 107.70 mV
+     - -93.14 mV
+     - 66.28 mV
+
+The row's limit is 10 mV at 3 sigma, so both gains miss it, by a factor of 4
+in gain 4 and 11 in gain 13.04. signoff reports the row from gain 13.04 as
+the mean plus and minus 3 sigma (-110.63 and 104.77 mV).
+
+The 40 samples took 89 s on one core, on the run
+``taskset -c 3 signoff sim signoff/line_driver.toml offset psrr noise --schematic -j 1`` at commit c5b0f9f. That run took 255.7 s of CPU time for the three benches together
+(``/usr/bin/time``), and each bench's time is the span of its run folders.
+
+The offset of the current design is split by device group with
+``python3 -m geometrysizer offset-split --jobs 2`` (commit 5f7179b, the
+schematic netlists, tt, signoff's seeds 1 to 40). For each group the command
+writes a copy of the cells in which the group's kit instances carry
+``mult=1e12`` beside their own ``m``. The kit divides every mismatch term by
+sqrt(l w mult), and ``mult`` enters nothing else, so the copy keeps a
+millionth of the group's mismatch. The group's draws still happen in the same
+order, so every other device keeps its sample. The command checks this on
+sample 1 before the split: every one of 682 probed values outside the group
+(the delvto of each transistor, the body and head of each resistor and each
+MIM capacitance) stays equal to 10 digits, and every value of the group
+changes. It held for every group.
+
+A group's part in a sample is the full offset less the offset of its copy.
+Its share is the variance of that part over the variance of the full offset.
+The full cells read 42.44 mV (gain 4) and 107.70 mV (gain 13.04) at 3 sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Group
+     - Share, gain 4
+     - Share, gain 13.04
+     - 3 sigma without it, gain 4
+     - 3 sigma without it, gain 13.04
+   * - steering devices (xsteer_p, xsteer_n)
+     - 70.3 %
+     - 38.3 %
+     - 19.59 mV
+     - 66.50 mV
+   * - input pairs, dummies included
+     - 14.7 %
+     - 25.5 %
+     - 44.89 mV
+     - 84.15 mV
+   * - folding sources (xfold_p, xfold_n)
+     - 12.3 %
+     - 6.7 %
+     - 39.86 mV
+     - 102.94 mV
+   * - sinks (xsink_p, xsink_n)
+     - 6.8 %
+     - 3.8 %
+     - 39.28 mV
+     - 100.40 mV
+   * - bias generator
+     - 1.0 %
+     - 0.6 %
+     - 43.19 mV
+     - 109.84 mV
+   * - each of the other twelve groups
+     - at most 0.4 %
+     - at most 0.3 %
+     - 42.16 to 42.51 mV
+     - 106.68 to 108.08 mV
+
+The other groups are the tails, the degeneration, the NMOS and PMOS
+cascodes, the output stage, the class-AB bias, the compensation, the
+common-mode amplifier, the VDD/2 reference, the gain select devices, the
+feedback switches and the network resistors. The parts of the steering
+devices, input pairs, folding sources and sinks add up to the full offset
+within 3.4 mV (gain 4) and 6.4 mV (gain 13.04) at 3 sigma, so the offset is
+linear in the draws. The shares nevertheless add up to 106 and 75 percent,
+because over 40 samples the parts of independent groups still correlate by
+chance, by up to 0.33 here against a standard error of 0.16.
+
+The steering devices are the lever in gain 4 and the largest single one in
+gain 13.04. They are 3 um by 0.5 um with ``m=2``. The input pairs come next in
+gain 13.04, where their offset sees the larger noise gain. The tails and the
+degeneration hold almost nothing, because each pair has one common tail.
 
 PSRR
 ----
 
-An AC analysis with 1 V on vdd and the input sources fixed. psrr_db is
--20 log10 of \|v(outp) - v(outn)\| at 1 MHz. psrr_se_db is the same for
-v(outp) alone. The row is judged on every one of the 40 samples in each gain,
-because without mismatch the differential figure is numerical residue.
+In each gain the deck takes an operating point and two AC points at 1 MHz.
+The first has 1 V on vdd and the inputs quiet, and the second has 0.5 V on inp
+and 0.5 V in antiphase on inn with vdd quiet. ``psrr_post.py`` prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - psrr_db
+     - the differential gain over the differential output per volt of
+       supply, in dB
+   * - supply_gain_db
+     - \|v(outp) - v(outn)\| per volt of supply, in dB
+   * - supply_gain_outp_db, supply_gain_outn_db
+     - \|v(outp)\| and \|v(outn)\| per volt of supply, in dB
+
+The row is judged on every one of the 40 samples in each gain, because
+without mismatch the differential supply gain is numerical residue. Each
+output alone follows the supply by about -10 dB, because the common-mode
+loop holds it at VDD/2, and the differential figure is what is left of that
+after the two sides cancel. A differential supply gain of exactly zero is
+refused rather than printed as an infinite rejection, and so are a supply
+point where neither output moves and a signal point where the output does not
+move, because each of these means a source was not driven. A gain off its
+working point prints no figures.
+
+On the run ``signoff run signoff/line_driver.toml --only spec -v -j 2`` at commit c5b0f9f, on the schematic netlists (line_driver has no layout yet), over signoff's seeds 1 to 40 at tt, every sample meets
+the row's 40 dB in both gains:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Gain
+     - Least psrr_db
+     - Median psrr_db
+     - supply_gain_outp_db and supply_gain_outn_db
+   * - 4
+     - 43.37 dB (seed 37)
+     - 55.48 dB
+     - -10.43 to -9.42 dB
+   * - 13.04
+     - 52.31 dB (seed 37)
+     - 63.09 dB
+     - -10.37 to -9.26 dB
+
+Gain 4 has the least margin, 3.4 dB on seed 37. Without mismatch the deck
+reads 224.2 and 225.9 dB (section Checks of the benches).
+
+The 40 samples took 172 s on one core, on the run given in section Offset.
 
 MTPR
 ----
@@ -437,9 +595,117 @@ from the values in the table.
 Noise
 -----
 
-A noise analysis of v(outp) - v(outn) from 10 kHz to 100 MHz at 20 points per
-decade. vn_out_uvrms is the integrated output noise in uVrms. The ideal input
-sources add no noise, so Rin counts in full.
+In each gain the deck takes an operating point and a noise analysis of
+v(outp) - v(outn) from 10 kHz to 100 MHz at 20 points per decade, and writes
+the spectrum and every source's integrated share. The ideal input sources add
+no noise, so Rin counts in full. ``noise_post.py`` prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - vn_out_uvrms
+     - ngspice's integral of the output noise from 10 kHz to 100 MHz, in
+       uVrms
+   * - vn_1mhz_nv
+     - the output noise density at 1 MHz in nV/sqrt(Hz), interpolated in
+       log density against log frequency
+
+The post script refuses the figures of a gain in the following cases:
+
+- The spectrum does not run from 10 kHz to 100 MHz, a density is not
+  positive, or the frequencies do not rise.
+- The spectrum, integrated as a power law between points as ngspice does,
+  differs from ngspice's total by more than 1 percent. The two agree within
+  1e-4 on a sound run.
+- Any noise source's share is negative or not a number. The kit gives a
+  fully-on nfet_g5v0d10v5 negative thermal noise, which lowers the total
+  without any error from ngspice. The feedback switches here are
+  nfet_03v3_nvt devices, and no source has read negative at any corner.
+- The block is not at its working point.
+
+On the run ``signoff run signoff/line_driver.toml --only spec -v -j 2`` at commit c5b0f9f, on the schematic netlists (line_driver has no layout yet):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - vn_out_uvrms, gain 4
+     - vn_out_uvrms, gain 13.04
+     - vn_1mhz_nv, gain 4
+     - vn_1mhz_nv, gain 13.04
+   * - tt
+     - 818.7
+     - 1199.9
+     - 98.8
+     - 215.7
+   * - ss_hot
+     - 942.4
+     - 1381.6
+     - 128.7
+     - 274.1
+   * - ff_cold
+     - 747.1
+     - 1104.6
+     - 78.1
+     - 172.3
+   * - sf_cold
+     - 563.8
+     - 868.8
+     - 87.9
+     - 194.5
+   * - fs_hot
+     - 1227.3
+     - 1668.6
+     - 112.7
+     - 239.0
+
+Gain 13.04 misses the row's 1000 uVrms at every corner but sf_cold, and gain
+4 misses it at fs_hot. The amplifier, not the network, sets the figure. At tt
+the shares of the output noise power are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Device group
+     - Gain 4
+     - Gain 13.04
+   * - folding sources
+     - 22.5 %
+     - 19.3 %
+   * - sinks
+     - 22.4 %
+     - 18.0 %
+   * - steering devices
+     - 15.1 %
+     - 12.1 %
+   * - input pairs
+     - 13.3 %
+     - 20.3 %
+   * - network resistors
+     - 13.0 %
+     - 24.6 %
+   * - PMOS cascodes
+     - 7.3 %
+     - 3.1 %
+   * - degeneration
+     - 5.4 %
+     - 2.0 %
+
+The groups are those of the offset split, and the shares are read from the
+integrated share of every noise source that the deck writes. With an ideal
+amplifier, which has no bandwidth limit, the network alone gives 1140 uVrms
+in gain 13.04 (section Checks of the benches). In the block the closed-loop
+bandwidth ends the band early, and the network's share is about 595 uVrms.
+Without that share the block would still read about 1040 uVrms, so meeting
+the row in gain 13.04 needs quieter folding, sink and steering devices as
+well as a smaller network.
+
+The five corners took 18 s on one core, on the run given in section Offset.
 
 Solver tolerance
 ----------------
@@ -510,7 +776,46 @@ Each bench is checked before its figures are used:
   fail.
 - The MTPR post script on a record at half the stated level, which it must
   refuse.
-- The psrr bench on the schematic at tt without mismatch, which reads above
-  200 dB, and over the 40 samples, which show a finite spread.
-- The noise bench at tt in gain 13.04 against the same deck with an ideal
-  one-pole amplifier.
+- The psrr, offset and noise benches, each against a second calculation at
+  one point, as in the table below. The runs are on the schematic netlists at
+  tt, and the mismatch sample is seed 1, drawn by the tool's runner as
+  signoff draws its sample 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 34 26
+
+   * - Check
+     - Result
+     - Test
+   * - psrr deck at tt without mismatch, which must read above 200 dB
+     - 224.2 dB in gain 4, 225.9 dB in gain 13.04
+     - ``tests/test_psrr.py -k residue``
+   * - supply gain of the psrr deck against a transient with 20 mV at 1 MHz
+       on vdd, read over two whole periods after 3 us, gain 4, within 0.5 dB
+       differential and 0.1 dB on outp
+     - AC -46.575 and -9.655 dB, transient -46.577 and -9.655 dB
+     - ``tests/test_psrr.py -k transient``
+   * - vos_g13_mv against the mean of v(outp) - v(outn) from 6 to 8 us of a
+       transient at rest, after a 10 mV kick of 20 ns on inp at 0.5 us,
+       within 1 percent
+     - 46.7275 mV in both, with 0.1 uV of drift over the record
+     - ``tests/test_offset.py -k rest``
+   * - noise deck on the driver's gain_network with an ideal amplifier
+       (``tests/cases/noise_ideal_amplifier.spice``) against the network's
+       noise by hand, 4kT Rf (1 + Rf/Rin) on each side with 500 Ohm units,
+       within 2 percent
+     - gain 4: 36.72 nV/sqrt(Hz) against 36.42 by hand, gain 13.04: 114.16
+       against 113.93. The feedback switch in series with Rf makes up most
+       of the difference.
+     - ``tests/test_noise.py -k hand``
+   * - vn_1mhz_nv of the block in gain 13.04 against the derivative of
+       ngspice's integral, from two noise runs that end at 0.95 and
+       1.05 MHz, within 1 percent
+     - 215.693 nV/sqrt(Hz) from the spectrum, 215.696 from the integral
+     - ``tests/test_noise.py -k derivative``
+   * - the copies of the offset split keep every other draw of sample 1
+     - every group, 682 probed values each (delvto of each transistor, the
+       body and head of each resistor, each MIM capacitance)
+     - ``tests/test_offset_split.py -k draw`` on one group, and
+       ``geometrysizer offset-split`` on every group

@@ -189,8 +189,10 @@ the work that builds it.
      - moderate
      - The psrr row is judged on every one of 40 mismatch samples at tt, and
        the bench prints the single-ended supply gain beside it.
-     - open: the psrr bench, which must read above 200 dB on the schematic
-       at tt without mismatch and show a finite spread over the 40 samples.
+     - The psrr bench reads 224.2 and 225.9 dB on the schematic at tt
+       without mismatch (``tests/test_psrr.py -k residue``) and 43.37 to
+       74.14 dB in gain 4 and 52.31 to 79.61 dB in gain 13.04 over signoff's
+       40 samples (Benches, section PSRR). Open: the extracted block.
    * - 10
      - The noise and offset stretch rows are out of reach as first set
      - In gain 13.04 the network alone gives about 0.78 mVrms up to 100 MHz
@@ -201,8 +203,13 @@ the work that builds it.
      - The noise bound is 1000 uVrms, and the tool may scale the network
        between Rin = 0.8 and 2 kOhm. The offset limit stays, and the row is
        reported with its best figure and the analysis that bounds it.
-     - open: the noise bench at tt in gain 13.04 against the same deck with
-       an ideal one-pole amplifier, and the offset bench over 40 samples.
+     - The noise bench with an ideal amplifier in place of amp_core reads
+       the network's noise by hand within 1 percent
+       (``tests/test_noise.py -k hand``). Both rows miss on the schematic. The
+       noise reads 1200 uVrms in gain 13.04 at tt and up to 1669 uVrms at
+       fs_hot, and the offset reads 42.4 and 107.7 mV at 3 sigma over 40
+       samples at tt, with the steering devices the largest group (Benches,
+       sections Offset and Noise).
    * - 11
      - The start-up row passes a driver that never starts
      - With a start-up circuit too weak at some corner, the beta multiplier
