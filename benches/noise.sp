@@ -1,6 +1,5 @@
 * output noise of line_driver from 10 kHz to 100 MHz, gain 4 and gain 13.04
-* The noise analysis refers to vinp only to name an input; the figures are those at the
-* differential output. The ideal input sources add no noise, so Rin counts in full.
+* vinp only names the input that ngspice asks for; every figure is at the differential output
 xdut inp inn outp outn gain_hi vdd 0 line_driver
 vvdd vdd 0 dc {vdd}
 vinp inp 0 dc {vdd/2} ac 1

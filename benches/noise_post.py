@@ -1,11 +1,4 @@
-"""Differential output noise of each gain, from the noise analysis that noise.sp wrote.
-
-vn_out_uvrms is ngspice's integral of the output noise from 10 kHz to 100 MHz. The post script
-integrates the spectrum again, piecewise as a power law between points as ngspice does, and
-refuses a figure when the two differ, so that a cut or garbled spectrum never passes. Every
-device's share must be finite and not negative: a kit device biased where its model gives
-negative thermal noise lowers the total without any error from ngspice.
-"""
+"""Differential output noise of each gain, from the noise analysis that noise.sp wrote."""
 
 import math
 import sys
@@ -95,10 +88,13 @@ def density_at(spectrum, frequency):
 
 
 def noise_figures(spectrum, totals):
+    # A kit device biased where its model gives negative thermal noise (a fully-on
+    # nfet_g5v0d10v5) lowers the total without any error from ngspice, so no share may be negative.
     bad = unsound_sources(totals)
     if bad:
         shown = ", ".join(bad[:NAMES_SHOWN]) + (f" and {len(bad) - NAMES_SHOWN} more" if len(bad) > NAMES_SHOWN else "")
         raise DataError(f"{len(bad)} noise sources read negative or not a number ({shown}), so the total reads low")
+    # the spectrum integrated again as ngspice does, so that a cut or garbled file never passes
     total = totals[TOTAL]
     own = math.sqrt(power_law_integral(spectrum))
     if not math.isclose(own, total, rel_tol=AGREEMENT):

@@ -1,15 +1,12 @@
-"""Differential output offset of each gain, from the operating points that offset.sp wrote.
-
-signoff takes its 3-sigma statistic over one value a sample, so vos_mv carries the offset of
-gain 13.04, whose noise gain of 14 against 5 makes its spread the larger. vos_g4_mv and
-vos_g13_mv give both gains.
-"""
+"""Differential output offset of each gain, from the operating points that offset.sp wrote."""
 
 import sys
 
 from working_point import GAINS, POINT, DataError, read_point, run_folder, working_point_problem
 
 OFFSET_POINT = POINT + ("vos_out_v",)
+# signoff takes its 3-sigma statistic over one value a sample, so the row's vos_mv is gain 13.04's,
+# whose noise gain of 14.5 against 5 gives it the larger spread
 JUDGED = "g13"
 
 

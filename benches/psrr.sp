@@ -1,7 +1,4 @@
 * supply rejection of line_driver at 1 MHz, gain 4 and gain 13.04
-* Each gain takes one AC point at 1 MHz with 1 V on vdd and the inputs quiet, then one with
-* 1 V differential on the inputs and vdd quiet, so the post script can refer the differential
-* supply gain to the differential gain.
 xdut inp inn outp outn gain_hi vdd 0 line_driver
 vvdd vdd 0 dc {vdd} ac 1
 vinp inp 0 dc {vdd/2} ac 0

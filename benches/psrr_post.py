@@ -1,9 +1,4 @@
-"""Supply rejection at 1 MHz of each gain, from the AC points that psrr.sp wrote.
-
-psrr_db is the differential gain over the differential output per volt of supply, both at
-1 MHz. Beside it go the supply gains themselves: of the differential output and of each
-output alone, in dB of output per volt of supply.
-"""
+"""Supply rejection at 1 MHz of each gain, from the AC points that psrr.sp wrote."""
 
 import math
 import sys
@@ -32,7 +27,10 @@ def level_db(value):
 
 
 def rejection(supply, signal):
-    """The figures of one gain, or a DataError where a gain of zero leaves a ratio undefined."""
+    """psrr_db, the differential gain over the differential supply gain, with the supply gains of the differential output and of each output.
+
+    A gain of zero leaves a ratio undefined and raises a DataError.
+    """
     outputs = ("voutp", "voutn")
     if all(supply[name] == 0 for name in outputs):
         raise DataError("neither output moves with the supply at 1 MHz, so the supply was not driven")

@@ -387,12 +387,15 @@ in gain 13.04, and writes the working point and v(outp) - v(outn) of each.
 ``offset_post.py`` prints the differential output offset of each gain in mV,
 signed, as vos_g4_mv and vos_g13_mv. signoff takes its 3-sigma statistic over
 one value a sample, so vos_mv, the figure of the offset row, repeats the
-offset of gain 13.04. Its noise gain of 14 against 5 gives it the larger
+offset of gain 13.04. Its noise gain of 14.5 against 5 gives it the larger
 spread in every run so far. A sample whose block is not at its working point
 in either gain prints no figure at all, because a block with its bias off
 rests near VDD/2 through its network and would read as a small offset.
 
-On the run ``signoff run signoff/line_driver.toml --only spec -v -j 2`` at commit c5b0f9f, on the schematic netlists (line_driver has no layout yet), over signoff's seeds 1 to 40 at tt:
+The figures below come from the sign-off run ``signoff run
+signoff/line_driver.toml --only spec -v -j 2`` at commit c5b0f9f, on the
+schematic netlists (line_driver has no layout yet), over signoff's seeds 1 to
+40 at tt.
 
 .. list-table::
    :header-rows: 1
@@ -418,8 +421,9 @@ The row's limit is 10 mV at 3 sigma, so both gains miss it, by a factor of 4
 in gain 4 and 11 in gain 13.04. signoff reports the row from gain 13.04 as
 the mean plus and minus 3 sigma (-110.63 and 104.77 mV).
 
-The 40 samples took 89 s on one core, on the run
-``taskset -c 3 signoff sim signoff/line_driver.toml offset psrr noise --schematic -j 1`` at commit c5b0f9f. That run took 255.7 s of CPU time for the three benches together
+The 40 samples took 89 s on one core, on the timing run ``taskset -c 3 signoff
+sim signoff/line_driver.toml offset psrr noise --schematic -j 1`` at commit
+c5b0f9f. That run took 255.7 s of CPU time for the three benches together
 (``/usr/bin/time``), and each bench's time is the span of its run folders.
 
 The offset of the current design is split by device group with
@@ -520,13 +524,13 @@ without mismatch the differential supply gain is numerical residue. Each
 output alone follows the supply by about -10 dB, because the common-mode
 loop holds it at VDD/2, and the differential figure is what is left of that
 after the two sides cancel. A differential supply gain of exactly zero is
-refused rather than printed as an infinite rejection, and so are a supply
-point where neither output moves and a signal point where the output does not
-move, because each of these means a source was not driven. A gain off its
-working point prints no figures.
+refused rather than printed as an infinite rejection, because a block with
+mismatch always shows some. A supply point where neither output moves and a
+signal point where the output does not move are refused as well, because each
+means a source was not driven. A gain off its working point prints no figures.
 
-On the run ``signoff run signoff/line_driver.toml --only spec -v -j 2`` at commit c5b0f9f, on the schematic netlists (line_driver has no layout yet), over signoff's seeds 1 to 40 at tt, every sample meets
-the row's 40 dB in both gains:
+On the sign-off run given in section Offset, over signoff's seeds 1 to 40 at
+tt, every sample meets the row's 40 dB in both gains.
 
 .. list-table::
    :header-rows: 1
@@ -548,7 +552,8 @@ the row's 40 dB in both gains:
 Gain 4 has the least margin, 3.4 dB on seed 37. Without mismatch the deck
 reads 224.2 and 225.9 dB (section Checks of the benches).
 
-The 40 samples took 172 s on one core, on the run given in section Offset.
+The 40 samples took 172 s on one core, on the timing run given in section
+Offset.
 
 MTPR
 ----
@@ -623,10 +628,11 @@ The post script refuses the figures of a gain in the following cases:
 - Any noise source's share is negative or not a number. The kit gives a
   fully-on nfet_g5v0d10v5 negative thermal noise, which lowers the total
   without any error from ngspice. The feedback switches here are
-  nfet_03v3_nvt devices, and no source has read negative at any corner.
+  nfet_03v3_nvt devices, and no source read negative at any corner of the
+  run below.
 - The block is not at its working point.
 
-On the run ``signoff run signoff/line_driver.toml --only spec -v -j 2`` at commit c5b0f9f, on the schematic netlists (line_driver has no layout yet):
+On the sign-off run given in section Offset, at the five corners:
 
 .. list-table::
    :header-rows: 1
@@ -705,7 +711,8 @@ Without that share the block would still read about 1040 uVrms, so meeting
 the row in gain 13.04 needs quieter folding, sink and steering devices as
 well as a smaller network.
 
-The five corners took 18 s on one core, on the run given in section Offset.
+The five corners took 18 s on one core, on the timing run given in section
+Offset.
 
 Solver tolerance
 ----------------
