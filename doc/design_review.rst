@@ -204,8 +204,9 @@ the work that builds it.
        between Rin = 0.8 and 2 kOhm. The offset limit stays, and the row is
        reported with its best figure and the analysis that bounds it.
      - The noise bench with an ideal amplifier in place of amp_core reads
-       the network's noise by hand within 1 percent
-       (``tests/test_noise.py -k hand``). Both rows miss on the schematic. The
+       the network's noise by hand within 0.8 percent in gain 4 and
+       0.2 percent in gain 13.04 (``tests/test_noise.py -k hand``, bound
+       2 percent). Both rows miss on the schematic. The
        noise reads 1200 uVrms in gain 13.04 at tt and up to 1669 uVrms at
        fs_hot, and the offset reads 42.4 and 107.7 mV at 3 sigma over 40
        samples at tt, with the steering devices the largest group (Benches,
