@@ -32,7 +32,13 @@ FIGURES = {
         "joined_bw_g13_mhz": 1,
         "vcm_out_v": 2,
     },
+    "hd3_g4": {"hd3_dbc": 1, "vout_vpp": 1, "gain_5mhz": 1, "vcm_out_v": 1},
+    "hd3_g13": {"hd3_dbc": 1, "vout_vpp": 1, "gain_5mhz": 1, "vcm_out_v": 1},
+    "mtpr": {"mtpr_db": 2, "crest_factor": 2, "vout_vpk_mv": 2, "vout_vrms_mv": 2, "worst_notch_mhz": 2, "vcm_out_v": 2},
 }
+
+# benches whose post script is not named after the deck
+POSTS = {"hd3_g4": "hd3_post.py", "hd3_g13": "hd3_post.py"}
 
 # signoff spells the nominal passives "typ"
 SIGNOFF_PASSIVES = {"nominal": "typ"}
@@ -62,7 +68,7 @@ def run_bench(bench, corner, folder, cells, sky130):
     figures = spice.run(text, folder, name=bench).figures
 
     # post script, from the project's root as signoff runs it
-    post = BENCHES / f"{bench}_post.py"
+    post = BENCHES / POSTS.get(bench, f"{bench}_post.py")
     if post.is_file():
         for name, values in post_figures(post, corner, folder).items():
             figures.setdefault(name, []).extend(values)
