@@ -13,7 +13,7 @@ LAYOUT_REPORT ?= doc/layout_check.md
 PYTHON_EXE ?= python3
 TOOL := $(wildcard geometrysizer/*.py)
 
-.PHONY: signoff test venv netlists cells layout check-layout lock clean tables check-tables fixture performance design design-check crossings evaluate
+.PHONY: signoff test venv netlists cells layout check-layout lock clean tables check-tables fixture performance design design-check crossings evaluate hd3-samples
 
 signoff: netlists layout design-check
 	signoff run signoff/line_driver.toml
@@ -50,6 +50,10 @@ crossings: venv
 # the yield estimate at 1.08 V on the tool's own seeds, the corner figures and the constraints
 evaluate: venv
 	$(PY) -m geometrysizer evaluate $(SIZES) --jobs $(JOBS) --runs build/runs/evaluate
+
+# HD3 of gain 13.04 on 40 mismatch samples at sf_cold on the tool's seeds, outside CI
+hd3-samples: venv
+	$(PY) -m geometrysizer hd3-samples --jobs $(JOBS) --runs build/runs/hd3_samples --report build/hd3_samples.md
 
 layout: venv
 	$(PY) -m geometrysizer check-sizes --sizes $(SIZES)

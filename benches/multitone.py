@@ -1,5 +1,6 @@
 """Tones, notches and phases of the MTPR bench. Run as a script, it writes benches/mtpr.sp."""
 
+import functools
 import math
 import random
 import sys
@@ -23,10 +24,11 @@ def tone_bins():
     return [k for k in range(FIRST_BIN, LAST_BIN + 1) if k not in NOTCHES]
 
 
+@functools.cache
 def phases_deg():
     """One phase per tone, uniform in 0 to 360 deg from the fixed seed, as written in the deck."""
     generator = random.Random(SEED)
-    return [round(generator.uniform(0, 360), 4) for _ in tone_bins()]
+    return tuple(round(generator.uniform(0, 360), 4) for _ in tone_bins())
 
 
 def unit_sum(time_s, phases=None):
@@ -36,6 +38,7 @@ def unit_sum(time_s, phases=None):
     )
 
 
+@functools.cache
 def unit_peak():
     """Largest magnitude of the sum of unit cosines over one period, refined about the best grid point."""
     period = 1 / GRID_HZ

@@ -4,7 +4,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import crossings, design, evaluate, gmid, kit, netlist, performance, sizes, spice
+from . import crossings, design, evaluate, gmid, hd3_samples, kit, netlist, performance, sizes, spice
 
 LIMITS = "signoff/line_driver.limits.toml"
 
@@ -143,6 +143,14 @@ def main(argv=None):
     estimate.add_argument("--first-seed", type=int, default=evaluate.FIRST_SEED, help="seed of the first sample")
     estimate.add_argument("--block", type=int, default=evaluate.BLOCK, help="samples to one ngspice process")
 
+    mismatch = commands.add_parser("hd3-samples", help="HD3 of gain 13.04 on mismatch samples at sf_cold")
+    mismatch.add_argument("--limits", default=LIMITS, help="limits file whose corner and HD3 row are used")
+    mismatch.add_argument("--runs", default=str(hd3_samples.RUNS), help="folder of the ngspice run folders")
+    mismatch.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
+    mismatch.add_argument("--first-seed", type=int, default=hd3_samples.FIRST_SEED, help="seed of the first sample")
+    mismatch.add_argument("--count", type=int, default=hd3_samples.COUNT, help="number of samples")
+    mismatch.add_argument("--report", help="write the table here")
+
     arguments = parser.parse_args(argv)
     arguments.command_line = argv[1:]
     try:
@@ -162,6 +170,8 @@ def main(argv=None):
             return crossings.main(arguments)
         elif arguments.command == "evaluate":
             return evaluate.main(arguments)
+        elif arguments.command == "hd3-samples":
+            return hd3_samples.main(arguments)
         elif arguments.command == "fixture":
             return fixture(arguments)
         elif arguments.command == "performance":

@@ -44,17 +44,17 @@ POSTS = {"hd3_g4": "hd3_post.py", "hd3_g13": "hd3_post.py"}
 SIGNOFF_PASSIVES = {"nominal": "typ"}
 
 
-def run(bench, corner, folder, cells=CELLS, sky130=None):
-    """Merged figures of the deck benches/BENCH.sp and its post script at one corner."""
+def run(bench, corner, folder, cells=CELLS, sky130=None, deck=None):
+    """Merged figures of the deck benches/BENCH.sp, or of a copy given as deck, and its post script at one corner."""
     folder = Path(folder).resolve()
     try:
-        return run_bench(bench, corner, folder, cells, sky130 or kit.Kit())
+        return run_bench(bench, corner, folder, cells, sky130 or kit.Kit(), deck)
     except spice.SpiceError as error:
         raise spice.SpiceError(f"bench {bench}, corner {corner.name}, folder {folder}: {error}") from None
 
 
-def run_bench(bench, corner, folder, cells, sky130):
-    deck_path = BENCHES / f"{bench}.sp"
+def run_bench(bench, corner, folder, cells, sky130, deck=None):
+    deck_path = Path(deck) if deck else BENCHES / f"{bench}.sp"
     if not deck_path.is_file():
         raise spice.SpiceError(f"no deck {deck_path}")
     missing = [str(cell) for cell in cells if not Path(cell).is_file()]
