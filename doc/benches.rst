@@ -3,9 +3,9 @@ Benches
 
 The driver is judged by plain ngspice decks in ``benches/``, which signoff
 runs on the extracted cells at its corners and mismatch samples, and which the
-tool runs with its own corner header. The closed, supply, loop and yield
-benches are built. The others are not yet, and their sections give the plan
-they will be built to.
+tool runs with its own corner header. The closed, supply, loop, yield,
+hd3_g4, hd3_g13 and mtpr benches are built. The others are not yet, and their
+sections give the plan they will be built to.
 
 Every deck has a title line, instantiates the cells by name, feeds them from
 ``{vdd}`` and prints its figures as ``name = value`` lines. Each run uses one
@@ -57,7 +57,7 @@ same name.
        gain margins and the joined cells' gain and bandwidth
      - five corners
    * - hd3_g4, hd3_g13
-     - hd3_g4.hd3_dbc, hd3_g13.hd3_dbc, each with vout_vpp
+     - hd3_g4.hd3_dbc, hd3_g13.hd3_dbc, each with vout_vpp and gain_5mhz
      - five corners
    * - supply
      - supply.idd_ma
@@ -75,7 +75,8 @@ same name.
      - psrr.psrr_db, with psrr_se_db
      - 40 mismatch samples at tt
    * - mtpr
-     - mtpr.mtpr_db, with vout_vrms_mv and vout_vpk_mv
+     - mtpr.mtpr_db, with worst_notch_mhz, vout_vrms_mv, vout_vpk_mv and
+       crest_factor
      - tt
    * - noise
      - noise.vn_out_uvrms
@@ -261,27 +262,251 @@ The probe and its post script are checked as follows:
 HD3
 ---
 
-There is one deck per gain, so that a fault entry re-runs only its own gain.
-The deck first runs an AC point at 5 MHz and sets the amplitude of the input
-sine so that the differential output fundamental is 0.6 Vpp. The transient
-settles for 0.5 us and then records seven periods of 5 MHz (1.4 us) on 256
-points. A rectangular-window FFT puts the fundamental in bin 7 and HD3 in bin
-21, and hd3_dbc is their ratio in dB. The post script prints the output
-fundamental as vout_vpp and refuses hd3_dbc when it is more than 0.5 dB from
-0.6 Vpp.
+There is one deck per gain (``hd3_g4.sp`` and ``hd3_g13.sp``), so that a
+fault entry re-runs only its own gain. Both are read by ``hd3_post.py``. The
+deck takes an operating point and writes it as the closed deck does. An AC
+point at 5 MHz with 0.5 V on inp and 0.5 V in antiphase on inn then gives the
+closed-loop gain, which the deck prints as gain_5mhz. The amplitude of the
+sine on each input is set to 0.15 V divided by that gain, so the
+differential output fundamental is 0.3 V peak (0.6 Vpp) at every corner and
+sample. Each input sine starts at zero at t = 0 from the operating point.
+
+The transient runs to 4.6 us at reltol 1e-5 with a maximum step of 0.5 ns.
+The record is the last three periods, 4.0 to 4.6 us, interpolated onto a
+0.5 ns grid by ``linearize``, which gives 1200 points. A rectangular-window
+DFT of the record puts the fundamental in bin 3 and the third harmonic in
+bin 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Figure
+     - Meaning
+   * - hd3_dbc
+     - 20 log10 of the third harmonic over the fundamental of
+       v(outp) - v(outn), in dBc
+   * - vout_vpp
+     - twice the peak amplitude of the fundamental, printed whenever the
+       record can be read
+   * - gain_5mhz
+     - closed-loop gain at 5 MHz from the AC point, in V/V
+   * - vcm_out_v
+     - output common mode at the operating point
+
+The post script gives no hd3_dbc and exits non-zero in the following cases:
+
+- The record is not on a uniform time grid, does not span a whole number of
+  5 MHz periods, or has fewer than 40 samples a period. A record cut
+  between periods would leak into every bin of a rectangular window.
+- A file is missing, empty, cut short or garbled.
+- The block is not at its working point, by the rule of the closed bench.
+- The fundamental is more than 0.2 dB from 0.6 Vpp. HD3 follows the square
+  of the level, so the window holds hd3_dbc to within 0.4 dB of its value at
+  0.6 Vpp. A fundamental under the window is reported as clipped or
+  compressed, and one more than 40 dB under it as no signal.
+- The third harmonic lies more than 200 dB under the fundamental, which
+  only a record that was not simulated can give.
+
+Record start
+~~~~~~~~~~~~
+
+The record starts at 4 us because the PMOS output gates settle slowly after
+the sine starts. The signal moves the mean level of o1 at once, Cab carries
+the step to the PMOS gate, and the gate's mean then returns to the level of
+its reference diode through Rab. At sf_cold the mean of gate_p starts 5 mV
+below ref_p and returns with a time constant of about 1.3 us, while the mean
+of o1p falls by 5 mV. Until then HD3 reads high. The other corners settle within
+0.011 dB by 2 us. The start is therefore set at sf_cold as the earliest at
+which three periods read within 0.1 dB of a settled record, with some margin
+in gain 4.
+
+The table compares each 0.6 us record of three periods with the settled
+record, which starts at 6 us and spans 20 periods at a 0.25 ns step. Both
+come from the same deck at sf_cold with its transient changed to 10 us at a
+0.25 ns step, or to 7 us at 0.5 ns for the 0.5 ns column, on the netlists
+of commit 02987cc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 19 19
+
+   * - Record start
+     - gain 4, 0.5 ns step
+     - gain 4, 0.25 ns step
+     - gain 13.04, 0.5 ns step
+     - gain 13.04, 0.25 ns step
+   * - 2.0 us
+     - +0.412 dB
+     - +0.413 dB
+     - +0.308 dB
+     - +0.319 dB
+   * - 3.0 us
+     - +0.189 dB
+     - +0.189 dB
+     - +0.133 dB
+     - +0.144 dB
+   * - 3.8 us
+     - +0.098 dB
+     - +0.099 dB
+     - +0.063 dB
+     - +0.075 dB
+   * - 4.0 us
+     - +0.083 dB
+     - +0.083 dB
+     - +0.051 dB
+     - +0.063 dB
+   * - 5.0 us
+     - +0.034 dB
+     - +0.034 dB
+     - +0.014 dB
+     - +0.026 dB
+
+The settled records read -56.79 dBc in gain 4 and -52.99 dBc in gain 13.04.
+The step of 0.5 ns moves the figure by at most 0.012 dB against 0.25 ns.
+
+Checks
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Check
+     - Test
+   * - A known cubic, y = x + b x^3 behind a 10 MHz pole
+       (``tests/cases/cubic_driver.spice``), through each deck and the post
+       script. The hand values are -45.14 dBc (b = 0.25, gain-4 deck) and
+       -65.01 dBc (b = 0.025, gain-13.04 deck), within 0.1 dB.
+     - ``tests/test_hd3.py -k cubic``
+   * - The gain-4 deck at sf_cold against the ``fourier`` command of ngspice
+       on the last period of the same record, within 0.5 dB
+     - ``tests/test_hd3.py -k fourier``
+   * - The same point at reltol 1e-6, within 1 dB
+     - ``tests/test_hd3.py -k tenth``
+   * - The same point against a record that starts at 6 us and spans 20
+       periods at a 0.25 ns step with reltol 1e-5, within 0.2 dB
+     - ``tests/test_hd3.py -k settled``
+   * - Known records: harmonics of given level, other harmonics and DC kept
+       out, the level window 0.01 dB inside and past each edge, a clipped
+       sine, an absent fundamental, records of no whole period, off the grid
+       or too coarse, missing and garbled files, and a block off its working
+       point
+     - ``tests/test_hd3_post.py``
+
+Figures
+~~~~~~~
+
+``signoff sim signoff/line_driver.toml hd3_g4 --schematic -j 1`` and the same
+for hd3_g13, at commit 9b1de65 (the netlists of 02987cc), without mismatch:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - hd3_dbc, gain 4
+     - vout_vpp, gain 4
+     - hd3_dbc, gain 13.04
+     - vout_vpp, gain 13.04
+   * - tt
+     - -52.95 dBc
+     - 0.5994 V
+     - -49.12 dBc
+     - 0.5986 V
+   * - ss_hot
+     - -54.10 dBc
+     - 0.5998 V
+     - -51.27 dBc
+     - 0.5976 V
+   * - ff_cold
+     - -54.05 dBc
+     - 0.5995 V
+     - -49.73 dBc
+     - 0.5989 V
+   * - sf_cold
+     - -56.70 dBc
+     - 0.5983 V
+     - -52.94 dBc
+     - 0.5955 V
+   * - fs_hot
+     - -58.80 dBc
+     - 0.5998 V
+     - -55.14 dBc
+     - 0.5997 V
+
+Every corner meets the -45 dBc limit on the schematic. The least margin is
+4.12 dB, in gain 13.04 at tt. The settled records of 20 periods from 6 us
+agree with these figures within 0.002 dB at the four corners other than
+sf_cold.
+
+Class-AB fault
+~~~~~~~~~~~~~~
+
+The fault entries classab_third_g4 and classab_third_g13 apply
+``tests/faults/classab_third.patch``, which draws classab_p and classab_n at
+a third of their width (3.477 um against 10.43 um, two fingers each), and
+write the netlists again with the netlist writer. The table gives the same
+``signoff sim`` runs as above on a copy of commit 9b1de65 with the patch
+applied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - gain 4, fault
+     - gain 4, design
+     - gain 13.04, fault
+     - gain 13.04, design
+   * - tt
+     - -44.64 dBc
+     - -52.95 dBc
+     - -43.85 dBc
+     - -49.12 dBc
+   * - ss_hot
+     - -50.16 dBc
+     - -54.10 dBc
+     - -49.33 dBc
+     - -51.27 dBc
+   * - ff_cold
+     - -44.64 dBc
+     - -54.05 dBc
+     - -43.26 dBc
+     - -49.73 dBc
+   * - sf_cold
+     - -25.97 dBc
+     - -56.70 dBc
+     - -24.16 dBc
+     - -52.94 dBc
+   * - fs_hot
+     - -49.86 dBc
+     - -58.80 dBc
+     - -46.37 dBc
+     - -55.14 dBc
+
+Both rows catch the fault at tt, ff_cold and sf_cold. At tt and ff_cold the
+catch is narrow, 0.36 dB past the limit in gain 4 and 1.15 and 1.74 dB in
+gain 13.04. The output NMOS rests at 125 uA at tt against 357 uA as
+designed, and at 59 uA at sf_cold against 192 uA, where HD3 rises by about
+30 dB (output current from the operating point of ``geometrysizer
+evaluate``'s quiescent deck on the same netlists).
+
+Output stage and mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The HD3 rows run without mismatch, so the output stage must also leave room
 for a mismatched part. The output quiescent current of each side at sf_cold
 must be at least the 3-sigma output offset of gain 13.04 divided by 1 kOhm,
-plus the 0.3 mA peak output current of these benches (0.3 V across
-1 kOhm). The tool checks this on the operating point of the schematic at
-sf_cold, with the sigma from the offset bench. The crossing study runs the
-matching HD3 case on mismatch samples.
+plus the NMOS share of the 0.3 mA peak output current of these benches
+(0.3 V across 1 kOhm). ``geometrysizer evaluate`` checks this on the
+operating point of the schematic at sf_cold.
 
-Rab and Cab give the PMOS gate a time constant of about 1 us in the first cut
-(500 kOhm and 2 pF, the geometrysizer architecture, section First cut), which
-is longer than the 0.5 us of settling. The first sized netlist is therefore
-also run at tt with 2 us of settling, and hd3_dbc must agree within 1 dB.
+``make hd3-samples`` runs the gain-13.04 deck on 40 mismatch samples at
+sf_cold, on the tool's seeds 1001 to 1040, one ngspice process a sample. It
+prints hd3_dbc, vout_vpp and the quiescent current of the weaker output NMOS
+of each sample, and the least, mean and worst HD3 with the current of the
+worst sample. It runs outside CI.
 
 Supply
 ------
@@ -400,14 +625,16 @@ The multitone has 19 tones on a 1 MHz grid from 2 to 24 MHz, with the bins at
 
 .. math::
 
-   v(t) = a \sum_{n=1}^{19} \cos(2\pi f_n t + \varphi_n), \qquad
-   \varphi_n = -\frac{\pi n (n-1)}{19}
+   v(t) = a \sum_{n=1}^{19} \cos(2\pi f_n t + \varphi_n)
 
-with :math:`f_n` the n-th tone in rising order and Schroeder's phases. The
-peak is 0.3 V, which matches the 0.6 Vpp differential of the HD3 rows. The sum
-with these phases has a crest factor of 2.05 (6.2 dB), against 6.16 with all
-phases at zero (numpy, one 1 us period at 2.5 ps steps). The output level is
-therefore:
+with :math:`f_n` the n-th tone in rising order. The phases are drawn uniform
+in 0 to 360 deg by Python's ``random.Random(1)`` and written with four
+decimals. ``benches/multitone.py`` holds the tones, the notches and the seed
+and writes ``benches/mtpr.sp`` from them, and a test requires the committed
+deck to equal its output. The amplitude a is set so that the peak of the sum
+over one 1 us period is 0.3 V, the 0.6 Vpp differential level of the HD3
+rows. The peak is found on a grid of 10,000 points and refined by a
+golden-section search.
 
 .. list-table::
    :header-rows: 1
@@ -415,24 +642,106 @@ therefore:
 
    * - Quantity
      - Value
+   * - crest factor of the designed sum
+     - 2.727 (8.71 dB)
    * - per-tone amplitude a
-     - 47.5 mV peak
+     - 35.69 mV peak
    * - rms
-     - 146.5 mV
+     - 110.0 mV
    * - peak
      - 300 mV (0.6 Vpp)
 
-The deck first runs AC at the 19 tone frequencies and divides each output
-tone by the closed-loop response to set the input tone's amplitude and phase.
-A SIN source takes :math:`\varphi_n` plus 90 deg, less the closed-loop phase.
-The transient settles for 0.5 us and records 1 us on 256 points, so bin k is
-k MHz. mtpr_db is the mean power of the 19 tone bins over the power of the
-strongest notched bin, in dB.
+Each tone is a SIN source, and the 19 sources sit in series with the AC
+source below them. Ideal controlled sources put half the sum on inp and half
+in antiphase on inn, about VDD/2. In each gain the deck takes an operating
+point, then an AC point at the 23 grid frequencies from 2 to 24 MHz, and sets
+each input tone to the output tone over the closed-loop response. A SIN
+source takes the tone's phase plus 90 deg, less the closed-loop phase, so the
+output holds the designed sum to first order. The transient runs to 5 us at
+reltol 1e-5 with a maximum step of 0.5 ns, and the record is 4 to 5 us on a
+0.5 ns grid, so bin k is k MHz.
 
-The post script prints the output rms from the tone bins as vout_vrms_mv and
-the peak of v(outp) - v(outn) over the record, taken at the time points of the
-simulation, as vout_vpk_mv. It refuses mtpr_db when either is more than 0.5 dB
-from the values in the table.
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - Meaning
+   * - mtpr_db
+     - the mean power of the 19 tone bins over the power of the strongest
+       notched bin, in dB, once per gain, gain 4 first
+   * - worst_notch_mhz
+     - the notched bin that sets mtpr_db
+   * - vout_vrms_mv
+     - the output rms of the 19 tone bins
+   * - vout_vpk_mv
+     - the largest magnitude of v(outp) - v(outn) on the record's grid
+   * - crest_factor
+     - vout_vpk_mv over the rms of the whole record
+   * - vcm_out_v
+     - output common mode at the operating point, printed by the deck
+
+The post script refuses mtpr_db, and exits non-zero, when the tone rms or the
+peak is more than 0.2 dB from its design value, when the block is not at its
+working point, or on any record or file that the HD3 post script would
+refuse. The intermodulation follows the cube of the level, so the window
+holds mtpr_db to within 0.4 dB.
+
+The record starts at 4 us for the same reason as that of the HD3 benches.
+At tt the records read high before the output gates settle, by 0.84 dB in
+gain 4 and 0.73 dB in gain 13.04 for a record from 2 us. From 4 us they
+read 0.088 and 0.078 dB above a record from 9 us. These come from the deck
+with its transient changed to 10 us at a 0.25 ns step, on the netlists of
+commit 02987cc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Check
+     - Test
+   * - A known cubic, y = x + b x^3 with b = 0.25 behind a 10 MHz pole,
+       through the deck and the post script, against the products of every
+       three tones summed by hand, within 0.1 dB on the strongest notched
+       bin (16 MHz, which stands 2 dB clear of the next)
+     - ``tests/test_mtpr.py -k cubic``
+   * - The gain-13.04 point at tt at reltol 1e-6, within 1 dB
+     - ``tests/test_mtpr.py -k tenth``
+   * - Known records: notch levels given, the worst notch in either order,
+       the gains read apart, the level window 0.01 dB inside and past each
+       edge, a record at half the level, records of no whole period, missing
+       and garbled files, and a block off its working point
+     - ``tests/test_mtpr.py``
+   * - The designed peak against a grid of 400,000 points
+     - ``tests/test_mtpr.py -k dense``
+
+``signoff sim signoff/line_driver.toml mtpr --schematic -j 1`` at commit
+9b1de65 reads, at tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Gain
+     - mtpr_db
+     - worst notch
+     - vout_vrms_mv
+     - vout_vpk_mv
+     - crest_factor
+   * - 4
+     - 50.85 dB
+     - 16 MHz
+     - 109.82
+     - 297.6
+     - 2.710
+   * - 13.04
+     - 46.04 dB
+     - 16 MHz
+     - 109.42
+     - 295.5
+     - 2.700
+
+Both gains meet the 40 dB stretch row.
 
 Noise
 -----
@@ -445,9 +754,9 @@ Solver tolerance
 ----------------
 
 The hd3_g4, hd3_g13 and mtpr decks set reltol to 1e-5 in their own control
-block ahead of the transient. reltol 1e-4 with a maximum step of 0.2 ns may
-replace it only if it passes the same check. A test re-runs one point of each
-deck at a tenth of its reltol, and the figure must agree within 1 dB.
+block, with a maximum step of 0.5 ns. The tests re-run one point of each at
+reltol 1e-6 and require agreement within 1 dB, and the HD3 point is also
+held against a settled record at half the step (sections HD3 and MTPR).
 
 Crossing study
 --------------
@@ -499,17 +808,17 @@ Checks of the benches
 
 Each bench is checked before its figures are used:
 
-- The FFT and MTPR post scripts against the ``fourier`` command of ngspice at
-  one point, and against a deck with a known cubic nonlinearity whose HD3 is
-  near -55 dBc.
+- The HD3 post script against the ``fourier`` command of ngspice at one
+  point, and the HD3 and MTPR post scripts against a deck with a known cubic
+  nonlinearity (sections HD3 and MTPR).
 - The loop bench's checks, given in its own section. They run on the
   schematic netlists. The joined cells are not yet compared with an
   extracted block, because amp_core, gain_network and line_driver have no
   layout.
 - The startup bench on a copy whose start-up circuit is disabled, which must
   fail.
-- The MTPR post script on a record at half the stated level, which it must
-  refuse.
+- The MTPR post script on a record at half the stated level, which it
+  refuses (``tests/test_mtpr.py -k level_window``).
 - The psrr bench on the schematic at tt without mismatch, which reads above
   200 dB, and over the 40 samples, which show a finite spread.
 - The noise bench at tt in gain 13.04 against the same deck with an ideal

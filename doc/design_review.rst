@@ -136,8 +136,13 @@ the work that builds it.
      - serious
      - The HD3 and MTPR decks fix reltol at 1e-5, or at 1e-4 with a maximum
        step of 0.2 ns. The cubic check deck has an HD3 near -55 dBc.
-     - open: the HD3 and MTPR benches, with a test that re-runs one point at
-       a tenth of the deck's tolerance and requires agreement within 1 dB.
+     - The HD3 and MTPR decks run at reltol 1e-5 with a maximum step of
+       0.5 ns (Benches, section HD3). ``tests/test_hd3.py -k tenth`` re-runs
+       gain 4 at sf_cold at reltol 1e-6 and ``-k settled`` holds the same
+       point against a record from 6 us of 20 periods at 0.25 ns, within 1
+       and 0.2 dB. ``tests/test_mtpr.py -k tenth`` re-runs gain 13.04 of the
+       MTPR deck at tt at reltol 1e-6. The cubic decks read -45.14 and
+       -65.01 dBc within 0.1 dB.
    * - 6
      - The class-AB fault is caught at one corner at most
      - With the class-AB bias device at a third of its width, the first cut
@@ -147,8 +152,12 @@ the work that builds it.
      - The fault has one entry per HD3 row and runs at all five corners on
        the first sized netlist. The design is not weakened to catch it, and
        a miss is listed with its figures.
-     - open: the fault patches, with the HD3 benches run with and without
-       the patch at five corners in both gains.
+     - The entries ``classab_third_g4`` and ``classab_third_g13``. On the
+       schematic both rows catch the fault at tt, ff_cold and sf_cold,
+       narrowly at tt (-44.64 dBc in gain 4, -43.85 dBc in gain 13.04) and
+       by about 30 dB at sf_cold (Benches, section HD3, ``signoff sim`` at
+       five corners with and without the patch). Open: the same on the
+       extracted block.
    * - 7
      - Bias current and GBW spread at the skewed corners
      - The beta multiplier gives 1.57 times the tt current at fs_hot and 0.69
@@ -518,8 +527,15 @@ the work that builds it.
      - minor
      - The HD3 record starts as early as the 0.1 dB settling rule allows,
        and the budget is set again from the first timed run.
-     - open: the HD3 benches, then the timed ``.ci/run`` under ``taskset -c
-       0,1``.
+     - The HD3 record starts at 4 us, the earliest start at which three
+       periods read within 0.1 dB of a settled record at sf_cold, with some
+       margin in gain 4 (Benches, section HD3). ``signoff sim`` with ``-j 1``
+       on the schematic at commit 9b1de65 took 151 s of CPU for hd3_g4 at
+       five corners, 150 s for hd3_g13 and 70 s for mtpr at tt, 6.2
+       CPU-minutes against the 21 of the plan's HD3 and MTPR lines. At the
+       plan's factor of eight for an extracted bench they would take about
+       49 CPU-minutes, over those lines. Open: the timed ``.ci/run`` on the
+       first extracted block.
    * - 34
      - Seeded workers repeat each other, and three seeds cannot rank two
        samplers

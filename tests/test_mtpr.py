@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from geometrysizer import benches, kit
-from posts import run_post
+from geometrysizer import benches, kit, spice
+from posts import post_script, run_post
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "line_driver.limits.toml"
@@ -17,6 +17,9 @@ CUBIC = ROOT / "tests" / "cases" / "cubic_driver.spice"
 
 sys.path.insert(0, str(ROOT / "benches"))
 import multitone  # noqa: E402
+import spectrum  # noqa: E402
+
+mtpr_post = post_script(MTPR_POST)
 
 STEP_S = 0.5e-9
 PERIOD_S = 1e-6
@@ -202,3 +205,28 @@ def test_cubic_intermodulation_in_notched_bin(tmp_path):
     assert sorted(notches.values())[-1] > 1.5 * sorted(notches.values())[-2]
     assert figures["worst_notch_mhz"] == [worst, worst]
     assert figures["mtpr_db"] == [pytest.approx(10 * math.log10(mean_tone / notches[worst]), abs=0.1)] * 2
+
+
+# the driver at tt, gain 13.04 only
+
+def gain_13_mtpr(folder, reltol):
+    """mtpr_db of gain 13.04 from a copy of the deck that runs that gain alone."""
+    text = (ROOT / "benches" / "mtpr.sp").read_text()
+    for old, new in (("foreach gain g4 g13", "foreach gain g13"), ("option reltol=1e-05", f"option reltol={reltol:g}")):
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    folder.mkdir(parents=True)
+    deck = folder / "mtpr.sp"
+    deck.write_text(text)
+    tt = kit.find_corner(kit.corners_from_limits(LIMITS), "tt")
+    title, *body = text.splitlines()
+    includes = [f".include {cell}" for cell in benches.CELLS]
+    spice.run(spice.deck(title[1:].strip(), kit.Kit().header(tt), includes + body, temp=tt.temp, vdd=tt.vdd), folder / "run", name="mtpr")
+    samples, periods = spectrum.read_record(folder / "run" / "mtpr_g13_tran.txt", PERIOD_S)
+    tones, notches, _, _ = mtpr_post.spectrum_figures(samples, periods)
+    return 10 * math.log10(sum(tones.values()) / len(tones) / max(notches.values()))
+
+
+@pytest.mark.ngspice
+def test_at_a_tenth_of_the_tolerance(tmp_path):
+    assert gain_13_mtpr(tmp_path / "tight", 1e-6) == pytest.approx(gain_13_mtpr(tmp_path / "deck", 1e-5), abs=1.0)
