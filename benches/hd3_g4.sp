@@ -30,7 +30,7 @@ let drive_n = -drive
 alter @vinp[sin] = [ $&common $&drive 5meg ]
 alter @vinn[sin] = [ $&common $&drive_n 5meg ]
 
-* the record starts once the class-AB gates have settled at sf_cold
+* the record starts once the PMOS output gates have settled through Rab at sf_cold
 tran 0.5n 4.6u 4u 0.5n
 linearize v(outp) v(outn)
 let vout = v(outp) - v(outn)

@@ -12,7 +12,7 @@ LAST_BIN = 24
 NOTCHES = (6, 11, 16, 21)
 SEED = 1
 PEAK_V = 0.3
-# the record starts once the output stage's class-AB gates have settled (Benches, section MTPR)
+# the record starts once the PMOS output gates have settled through Rab
 RECORD_START_S = 4e-6
 STEP_S = 0.5e-9
 RELTOL = 1e-5

@@ -316,10 +316,10 @@ the sine starts. The signal moves the mean level of o1 at once, Cab carries
 the step to the PMOS gate, and the gate's mean then returns to the level of
 its reference diode through Rab. At sf_cold the mean of gate_p starts 5 mV
 below ref_p and returns with a time constant of about 1.3 us, while the mean
-of o1p falls by 5 mV. Until then HD3 reads high. The other corners settle within
-0.011 dB by 2 us. The start is therefore set at sf_cold as the earliest at
-which three periods read within 0.1 dB of a settled record, with some margin
-in gain 4.
+of o1p falls by 5 mV. Until then HD3 reads high, which errs towards failing.
+The other corners settle within 0.011 dB by 2 us, so the start is set at
+sf_cold. From 4 us three periods read within 0.1 dB of a settled record in
+both gains, while a start at 3.8 us would leave gain 4 at 0.098 dB.
 
 The table compares each 0.6 us record of three periods with the settled
 record, which starts at 6 us and spans 20 periods at a 0.25 ns step. Both

@@ -45,7 +45,7 @@ The sizing tool composes each corner of the limits file from the kit's `libs.tec
 | `make check-layout` | the layout check of the drawn cells (guard ring and its contact gaps, dummies at every row end, drawn sizes, centroids, metal over resistor bodies) on the GDS of `make layout`, with the report `doc/layout_check.md` |
 | `make crossings` | the closed, supply and loop benches at the five corners and at the range crossings, with their table |
 | `make evaluate` | the yield estimate at 1.08 V from 40 mismatch samples on the tool's own seeds (seeds 1001 to 1040), the corner figures at 1.2 V and the offset-rule and pm_cm constraints, as `geometrysizer evaluate design/sizes.json` prints them |
-| `make hd3-samples` | HD3 of gain 13.04 on 40 mismatch samples at sf_cold (seeds 1001 to 1040), with the output NMOS current of each sample, into `build/hd3_samples.md`; it runs outside CI |
+| `make hd3-samples` | HD3 of gain 13.04 on 40 mismatch samples at sf_cold (seeds 1001 to 1040), with the output NMOS current of each sample, into `build/hd3_samples.md`, outside CI |
 
 `JOBS` sets the number of ngspice processes (default: the number of cores).
 
