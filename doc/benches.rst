@@ -688,9 +688,10 @@ refuse. The intermodulation follows the cube of the level, so the window
 holds mtpr_db to within 0.4 dB.
 
 The record starts at 4 us for the same reason as that of the HD3 benches.
-At tt the records read high before the output gates settle, by 0.84 dB in
-gain 4 and 0.73 dB in gain 13.04 for a record from 2 us. From 4 us they
-read 0.088 and 0.078 dB above a record from 9 us. These come from the deck
+Before the output gates settle, mtpr_db reads high, which errs towards
+passing. At tt a record from 2 us reads 0.84 dB high in gain 4 and 0.73 dB
+in gain 13.04, and a record from 4 us reads 0.088 and 0.078 dB above a
+record from 9 us. These come from the deck
 with its transient changed to 10 us at a 0.25 ns step, on the netlists of
 commit 02987cc.
 

@@ -69,3 +69,15 @@ The start of Python with the klayout module takes 0.13 s of it (`import klayout.
 A sample costs 5.8 s of CPU in the loop and 7.0 s as a process of its own, so the loop does the same work in 0.82 of the time. signoff's figure includes its own work for each sample. The saving is small because a sample spends most of its time in the ten AC sweeps of 281 points, not in the start of ngspice. The five corners and the output current take 28 s of the evaluation. On the same seeds both ways give the same figures in every printed digit (Yield estimate, section Same seeds).
 
 Each block ends its samples with `destroy all`. Without it, ngspice keeps every vector of every sweep, and one block of ten samples grew to 1.2 GB. With it, the whole evaluation peaks at 218 MB.
+
+## Transient benches
+
+The HD3 and MTPR benches were timed on the schematic netlists at commit 9b1de65, on 2026-12-22 between 05:12 and 05:17 UTC (the 15-minute load average at 05:26 was 9.6 on 8 cores), each with `signoff sim signoff/line_driver.toml BENCH --schematic -j 1`, so one ngspice process at a time, and timed by `/usr/bin/time`. The three commands ran side by side, unpinned.
+
+| Bench | Runs | Wall time | CPU time | CPU time a run |
+|---|---|---|---|---|
+| hd3_g4 | 5 corners | 206 s | 151 s | 30 s |
+| hd3_g13 | 5 corners | 204 s | 150 s | 30 s |
+| mtpr | tt, both gains in one run | 101 s | 70 s | 70 s |
+
+Together they take 6.2 CPU-minutes. An HD3 run simulates 4.6 us at a maximum step of 0.5 ns, and the MTPR run 5 us in each gain. The two class-AB fault entries re-run the HD3 benches at five corners, which took 180 and 183 s of CPU in the same way on the patched netlists, under the same load.
