@@ -506,7 +506,29 @@ operating point of the schematic at sf_cold.
 sf_cold, on the tool's seeds 1001 to 1040, one ngspice process a sample. It
 prints hd3_dbc, vout_vpp and the quiescent current of the weaker output NMOS
 of each sample, and the least, mean and worst HD3 with the current of the
-worst sample. It runs outside CI.
+worst sample. It runs outside CI. At commit 9b1de65 on the schematic
+(``make hd3-samples JOBS=3``, 23 CPU-minutes) it read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure over the 40 samples
+     - Value
+   * - least hd3_dbc
+     - -58.22 dBc (seed 1013)
+   * - mean hd3_dbc
+     - -53.26 dBc
+   * - worst hd3_dbc
+     - -45.56 dBc (seed 1006)
+   * - output NMOS current of the worst sample
+     - 96.4 uA, against 192 uA without mismatch
+   * - samples past -45 dBc
+     - 0
+
+Every sample meets the row, the worst by 0.56 dB. The two samples with the
+least output NMOS current (96.4 and 97.1 uA) read the two highest figures
+(-45.56 and -46.35 dBc).
 
 Supply
 ------

@@ -361,8 +361,10 @@ the work that builds it.
        output offset of 90.8 mV in gain 13.04 at tt and 1.08 V (seeds 1001
        to 1040), and the rule misses by 48.4 uA (row 15). The reviewer's HD3
        runs, on netlists without ``mult``, read -46.0 dBc at worst at
-       sf_cold and -45.2 dBc at tt and 1.08 V. Open: the offset bench, the
-       crossing study's HD3 run on mismatch samples, and a class-AB bias
+       sf_cold and -45.2 dBc at tt and 1.08 V. ``make hd3-samples`` reads
+       -45.56 dBc at worst in gain 13.04 at sf_cold on the schematic (seeds
+       1001 to 1040, output NMOS at 96.4 uA, Benches, section HD3). Open:
+       the offset bench, the crossing study's HD3 runs, and a class-AB bias
        that droops less at sf_cold.
    * - 21
      - The supply current settles after the start-up row's 10 us
@@ -445,8 +447,9 @@ the work that builds it.
        no fix in this sizing.
      - ``tests/test_operating_point.py`` fails on a singular matrix, a
        failed gmin stepping or a source stepping at ss and sf, -40 C,
-       1.08 V in both gains. Open: the HD3 benches, and the crossing study's
-       headroom print.
+       1.08 V in both gains. The HD3 bench reads -49.12 dBc in gain 13.04
+       at tt on the schematic, so the -55 dBc target is still missed
+       (Benches, section HD3). Open: the crossing study's headroom print.
    * - 28
      - Pruning hides the constraints that the search must move
      - The first sizing passes the tt samples with a least margin of 4.4,
