@@ -380,12 +380,15 @@ Checks
        -65.01 dBc (b = 0.025, gain-13.04 deck), within 0.1 dB.
      - ``tests/test_hd3.py -k cubic``
    * - The gain-4 deck at sf_cold against the ``fourier`` command of ngspice
-       on the last period of the same record, within 0.5 dB
+       on the last period of the same record, within 0.5 dB. At commit
+       403cfd8 they read -56.704 and -56.718 dBc.
      - ``tests/test_hd3.py -k fourier``
-   * - The same point at reltol 1e-6, within 1 dB
+   * - The same point at reltol 1e-6, within 1 dB. It read -56.703 dBc at
+       commit 403cfd8.
      - ``tests/test_hd3.py -k tenth``
    * - The same point against a record that starts at 6 us and spans 20
-       periods at a 0.25 ns step with reltol 1e-5, within 0.2 dB
+       periods at a 0.25 ns step with reltol 1e-5, within 0.2 dB. The
+       settled record reads -56.787 dBc (table above).
      - ``tests/test_hd3.py -k settled``
    * - Known records: harmonics of given level, other harmonics and DC kept
        out, the level window 0.01 dB inside and past each edge, a clipped
