@@ -539,8 +539,9 @@ the work that builds it.
        plan's factor of eight for an extracted bench they would take about
        49 CPU-minutes, over those lines. A fresh clone's ``.ci/run`` at
        commit 6a14104, under ``taskset -c 0,1`` on the schematic netlists,
-       passed in 1373 s with 1784 s of CPU, 578 s of it in pytest, 467 s in
-       the spec check and 202 s in the ten fault entries. The tests of the
+       ended green (SIGNOFF OPEN) after 1373 s with 1784 s of CPU. Of the
+       wall time, pytest took 578 s, the spec check 467 s and the ten fault
+       entries 202 s. The tests of the
        HD3 and MTPR methods take 4.8 CPU-minutes of the pytest time, 2.3 of
        them in the settled record of 10 us. Open: the timed ``.ci/run`` on
        the first extracted block.
