@@ -652,7 +652,7 @@ The multitone has 19 tones on a 1 MHz grid from 2 to 24 MHz, with the bins at
 
    v(t) = a \sum_{n=1}^{19} \cos(2\pi f_n t + \varphi_n)
 
-with :math:`f_n` the n-th tone in rising order. The phases are drawn uniform
+with :math:`f_n` the n-th tone in rising order. The phases are drawn uniformly
 in 0 to 360 deg by Python's ``random.Random(1)`` and written with four
 decimals. ``benches/multitone.py`` holds the tones, the notches and the seed
 and writes ``benches/mtpr.sp`` from them, and a test requires the committed
@@ -679,7 +679,7 @@ golden-section search.
 Each tone is a SIN source, and the 19 sources sit in series with the AC
 source below them. Ideal controlled sources put half the sum on inp and half
 in antiphase on inn, about VDD/2. In each gain the deck takes an operating
-point, then an AC point at the 23 grid frequencies from 2 to 24 MHz, and sets
+point, then an AC sweep over the 23 grid frequencies from 2 to 24 MHz, and sets
 each input tone to the output tone over the closed-loop response. A SIN
 source takes the tone's phase plus 90 deg, less the closed-loop phase, so the
 output holds the designed sum to first order. The transient runs to 5 us at

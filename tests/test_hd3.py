@@ -97,3 +97,13 @@ def test_record_against_a_settled_one(deck_point, tmp_path):
     deck = deck_copy(tmp_path / "deck", "hd3_g4", [(TRAN, "tran 0.25n 10u 6u 0.25n")])
     settled = benches.run("hd3_g4", corner("sf_cold"), tmp_path / "run", deck=deck)
     assert figures["hd3_dbc"][0] == pytest.approx(settled["hd3_dbc"][0], abs=0.2)
+
+
+def test_decks_differ_only_in_gain():
+    g4, g13 = ((ROOT / "benches" / f"{bench}.sp").read_text().splitlines() for bench in ("hd3_g4", "hd3_g13"))
+    differences = [(a, b) for a, b in zip(g4, g13) if a != b]
+    assert len(g4) == len(g13)
+    assert differences == [
+        (g4[0], g4[0].replace("gain 4", "gain 13.04")),
+        ("vgain gain_hi 0 dc 0", "vgain gain_hi 0 dc {vdd}"),
+    ]
