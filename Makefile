@@ -13,7 +13,7 @@ LAYOUT_REPORT ?= doc/layout_check.md
 PYTHON_EXE ?= python3
 TOOL := $(wildcard geometrysizer/*.py)
 
-.PHONY: signoff test venv netlists cells layout check-layout lock clean tables check-tables fixture performance design design-check crossings evaluate degeneration
+.PHONY: signoff test venv netlists cells layout check-layout lock clean tables check-tables fixture performance design design-check crossings evaluate degeneration hd3-samples
 
 signoff: netlists layout design-check
 	signoff run signoff/line_driver.toml
@@ -57,6 +57,10 @@ degeneration: venv
 	$(PY) -m geometrysizer degeneration $(SIZES) --jobs $(JOBS) --runs build/runs/degeneration \
 	  --report doc/degeneration.md --plot-data doc/degeneration/bode_tt.csv
 	$(PY) doc/degeneration/plot_bode.py doc/degeneration/bode_tt.csv doc/degeneration
+
+# HD3 of gain 13.04 on 40 mismatch samples at sf_cold on the tool's seeds, outside CI
+hd3-samples: venv
+	$(PY) -m geometrysizer hd3-samples --jobs $(JOBS) --runs build/runs/hd3_samples --report build/hd3_samples.md
 
 layout: venv
 	$(PY) -m geometrysizer check-sizes --sizes $(SIZES)

@@ -41,26 +41,32 @@ FIGURES = {
     "offset": {"vos_g4_mv": 1, "vos_g13_mv": 1, "vos_mv": 1, "vcm_out_v": 2},
     "psrr": {"psrr_db": 2, "supply_gain_db": 2, "supply_gain_outp_db": 2, "supply_gain_outn_db": 2, "vcm_out_v": 2},
     "noise": {"vn_out_uvrms": 2, "vn_1mhz_nv": 2, "vcm_out_v": 2},
+    "hd3_g4": {"hd3_dbc": 1, "vout_vpp": 1, "gain_5mhz": 1, "vcm_out_v": 1},
+    "hd3_g13": {"hd3_dbc": 1, "vout_vpp": 1, "gain_5mhz": 1, "vcm_out_v": 1},
+    "mtpr": {"mtpr_db": 2, "crest_factor": 2, "vout_vpk_mv": 2, "vout_vrms_mv": 2, "worst_notch_mhz": 2, "vcm_out_v": 2},
 }
+
+# benches whose post script is not named after the deck
+POSTS = {"hd3_g4": "hd3_post.py", "hd3_g13": "hd3_post.py"}
 
 # signoff spells the nominal passives "typ"
 SIGNOFF_PASSIVES = {"nominal": "typ"}
 
 
-def run(bench, corner, folder, cells=CELLS, sky130=None, seed=None):
-    """Merged figures of the deck benches/BENCH.sp and its post script at one corner.
+def run(bench, corner, folder, cells=CELLS, sky130=None, seed=None, deck=None):
+    """Merged figures of the deck benches/BENCH.sp, or of a copy given as deck, and its post script at one corner.
 
     With a seed the run is that mismatch sample of the corner, as signoff draws its samples.
     """
     folder = Path(folder).resolve()
     try:
-        return run_bench(bench, corner, folder, cells, sky130 or kit.Kit(), seed)
+        return run_bench(bench, corner, folder, cells, sky130 or kit.Kit(), seed, deck)
     except spice.SpiceError as error:
         raise spice.SpiceError(f"bench {bench}, corner {corner.name}, folder {folder}: {error}") from None
 
 
-def run_bench(bench, corner, folder, cells, sky130, seed=None):
-    deck_path = BENCHES / f"{bench}.sp"
+def run_bench(bench, corner, folder, cells, sky130, seed=None, deck=None):
+    deck_path = Path(deck) if deck else BENCHES / f"{bench}.sp"
     if not deck_path.is_file():
         raise spice.SpiceError(f"no deck {deck_path}")
     missing = [str(cell) for cell in cells if not Path(cell).is_file()]
@@ -77,7 +83,7 @@ def run_bench(bench, corner, folder, cells, sky130, seed=None):
     figures = spice.run(text, folder, name=bench).figures
 
     # post script, from the project's root as signoff runs it
-    post = BENCHES / f"{bench}_post.py"
+    post = BENCHES / POSTS.get(bench, f"{bench}_post.py")
     if post.is_file():
         for name, values in post_figures(post, corner, folder, seed).items():
             figures.setdefault(name, []).extend(values)

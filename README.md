@@ -46,6 +46,7 @@ The sizing tool composes each corner of the limits file from the kit's `libs.tec
 | `make crossings` | the closed, supply and loop benches at the five corners and at the range crossings, with their table |
 | `make degeneration` | the input stage with its degeneration capacitor, without it, and resized without it to the same phase margins at fs_hot, on the loop and closed benches at tt, fs_hot, sf_cold and sf, -40 C, 1.08 V, with the page `doc/degeneration.md` and its Bode plots |
 | `make evaluate` | the yield estimate at 1.08 V from 40 mismatch samples on the tool's own seeds (seeds 1001 to 1040), the corner figures at 1.2 V and the offset-rule and pm_cm constraints, as `geometrysizer evaluate design/sizes.json` prints them |
+| `make hd3-samples` | HD3 of gain 13.04 on 40 mismatch samples at sf_cold (seeds 1001 to 1040), with the output NMOS current of each sample, into `build/hd3_samples.md`, outside CI |
 
 `JOBS` sets the number of ngspice processes (default: the number of cores).
 
