@@ -23,6 +23,11 @@ def add_corner_options(parser):
     parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
 
 
+def add_leaf_options(parser):
+    parser.add_argument("--schematic", action="store_true", help="every leaf from its schematic, none drawn or extracted")
+    parser.add_argument("--without-allowance", action="store_true", help="no allowance for the leaves not drawn yet")
+
+
 def chosen_corners(arguments):
     corners = kit.corners_from_limits(arguments.limits)
     if not arguments.corner:
@@ -134,6 +139,8 @@ def main(argv=None):
     study.add_argument("--runs", default=str(crossings.RUNS), help="folder of the ngspice run folders")
     study.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
     study.add_argument("--report", help="write the report fragment here")
+    study.add_argument("--mismatch", action="store_true", help="the loop bench on 40 mismatch samples at fs, 125 C, 1.32 V instead")
+    add_leaf_options(study)
 
     estimate = commands.add_parser("evaluate", help="the yield estimate at 1.08 V, the corner figures and the constraints")
     estimate.add_argument("sizes", help="sizes file whose netlists are run")
@@ -142,6 +149,8 @@ def main(argv=None):
     estimate.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
     estimate.add_argument("--first-seed", type=int, default=evaluate.FIRST_SEED, help="seed of the first sample")
     estimate.add_argument("--block", type=int, default=evaluate.BLOCK, help="samples to one ngspice process")
+    estimate.add_argument("--trial", action="store_true", help="the loop bench and the samples on the trial decks")
+    add_leaf_options(estimate)
 
     arguments = parser.parse_args(argv)
     arguments.command_line = argv[1:]

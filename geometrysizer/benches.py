@@ -1,8 +1,10 @@
 """The project's bench decks and post scripts, run with the tool's own corner header."""
 
 import os
+import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit, spice
@@ -37,28 +39,73 @@ FIGURES = {
 # signoff spells the nominal passives "typ"
 SIGNOFF_PASSIVES = {"nominal": "typ"}
 
+# The trial decks sweep from the reference frequency of the gain to past every crossover and band
+# edge at 20 points a decade, and solve with KLU. Held against the full decks by a test.
+FULL_SWEEP = re.compile(r"^(\s*)ac dec 40 1k 10g\s*$", re.IGNORECASE)
+TRIAL_SWEEP = "ac dec 20 100k 400meg"
+TRIAL_SOLVER = ".options klu"
 
-def run(bench, corner, folder, cells=CELLS, sky130=None):
-    """Merged figures of the deck benches/BENCH.sp and its post script at one corner."""
+
+@dataclass(frozen=True)
+class Outcome:
+    figures: dict | None = None
+    error: str | None = None
+
+
+def trial_body(body):
+    """The deck's lines with the trial sweep in place of every full one."""
+    changed = [FULL_SWEEP.sub(lambda match: match.group(1) + TRIAL_SWEEP, line) for line in body]
+    if sum(1 for old, new in zip(body, changed) if old != new) == 0:
+        raise spice.SpiceError("the deck has no full sweep (ac dec 40 1k 10g) for the trial deck to shorten")
+    return [TRIAL_SOLVER, *changed]
+
+
+def run(bench, corner, folder, cells=CELLS, sky130=None, leaves=None, trial=False):
+    """Merged figures of the deck benches/BENCH.sp and its post script at one corner.
+
+    With leaves, the bench runs on the cells of that evaluation, with its allowance in the header.
+    """
     folder = Path(folder).resolve()
     try:
-        return run_bench(bench, corner, folder, cells, sky130 or kit.Kit())
+        return run_bench(bench, corner, folder, cells, sky130 or kit.Kit(), leaves, trial)
     except spice.SpiceError as error:
         raise spice.SpiceError(f"bench {bench}, corner {corner.name}, folder {folder}: {error}") from None
 
 
-def run_bench(bench, corner, folder, cells, sky130):
+def attempt(bench, setting, folder, leaves, sky130, trial=False):
+    """The bench's figures, or its message, run from an empty folder."""
+    # each run starts from an empty folder, because a post script would otherwise read a data
+    # file that an earlier run left behind
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    if not hasattr(leaves, "cells"):
+        leaves, cells = None, leaves
+    else:
+        cells = leaves.cells
+    try:
+        return Outcome(figures=run(bench, setting, folder, cells=cells, sky130=sky130, leaves=leaves, trial=trial))
+    except spice.SpiceError as error:
+        return Outcome(error=str(error))
+
+
+def run_bench(bench, corner, folder, cells, sky130, leaves=None, trial=False):
     deck_path = BENCHES / f"{bench}.sp"
     if not deck_path.is_file():
         raise spice.SpiceError(f"no deck {deck_path}")
+    if leaves is not None:
+        cells = leaves.cells
     missing = [str(cell) for cell in cells if not Path(cell).is_file()]
     if missing:
         raise spice.SpiceError(f"no cell netlist {', '.join(missing)}")
 
     # deck
     title, *body = deck_path.read_text().splitlines()
+    if trial:
+        body = trial_body(body)
     includes = [f".include {Path(cell).resolve()}" for cell in cells]
-    text = spice.deck(title.lstrip("*").strip(), sky130.header(corner), includes + body, temp=corner.temp, vdd=corner.vdd)
+    header = sky130.header(corner) + (leaves.header(body) if leaves is not None else [])
+    text = spice.deck(title.lstrip("*").strip(), header, includes + body, temp=corner.temp, vdd=corner.vdd)
     figures = spice.run(text, folder, name=bench).figures
 
     # post script, from the project's root as signoff runs it

@@ -3,12 +3,12 @@
 import datetime
 import math
 import shlex
-import shutil
+import statistics
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches, kit, netlist, sizes, spice
+from . import benches, kit, leaves, sizes, spice
 
 LIMITS = Path("signoff/line_driver.limits.toml")
 RUNS = Path("build/runs/crossings")
@@ -45,6 +45,12 @@ SETTINGS = (
 COMMON_MODE = "vcm_out_v"
 COMMON_MODE_BENCH = "closed"
 COMMON_MODE_WINDOW_V = 0.05
+
+# the loop bench on mismatch samples at the fast hot crossing at 1.32 V, on seeds of its own
+MISMATCH_SETTING = "fs_hot_1v32"
+MISMATCH_SEEDS = tuple(range(9601, 9641))
+MISMATCH_FIGURE = "pm_g4_deg"
+MISMATCH_ROW = "pm_g4"
 
 GAINS = ("gain 4", "gain 13.04")
 DECIMALS = {"dB": 3, "MHz": 2, "mA": 3, "V": 3, "deg": 1}
@@ -85,10 +91,7 @@ class Row:
         return f"at most {self.maximum:g}{unit}"
 
 
-@dataclass(frozen=True)
-class Outcome:
-    figures: dict | None = None
-    error: str | None = None
+Outcome = benches.Outcome
 
 
 @dataclass(frozen=True)
@@ -234,35 +237,13 @@ def check_decks():
             raise CrossingsError(f"unknown bench {bench}: there is no deck {deck}")
 
 
-def write_cells(sizes_path, folder):
-    try:
-        netlist.write(sizes_path, folder)
-    except sizes.SizesError as error:
-        raise CrossingsError(str(error)) from None
-    except ValueError as error:
-        raise CrossingsError(f"{sizes_path}: {error}") from None
-    return [Path(folder) / f"{name}.spice" for name in netlist.CELLS]
-
-
-def run_bench(bench, setting, folder, cells, sky130):
-    # each run starts from an empty folder, because a post script would otherwise read a data
-    # file that an earlier run left behind
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    try:
-        return Outcome(figures=benches.run(bench, setting, folder, cells=cells, sky130=sky130))
-    except spice.SpiceError as error:
-        return Outcome(error=str(error))
-
-
-def run(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, names=None, progress=None):
-    """The judged results of every chosen setting, and the rows they were judged on."""
+def run(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, names=None, progress=None, schematic=False, with_allowance=True):
+    """The judged results of every chosen setting, the rows they were judged on, and the cells they ran on."""
     rows = read_rows(limits)
     chosen = settings(limits, names)
     check_decks()
     runs = Path(runs)
-    cells = write_cells(sizes_path, runs / "cells")
+    cells = leaves.prepare(sizes_path, runs / "leaves", schematic, with_allowance)
 
     # every model header is composed once here, so a missing model file stops the study at once
     sky130 = kit.Kit()
@@ -272,13 +253,13 @@ def run(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, names=None, progress=None)
     tasks = [
         (bench, setting, runs / setting.name / bench, cells, sky130) for setting, _ in chosen for bench in BENCHES
     ]
-    outcomes = spice.pool_map(run_bench, tasks, jobs=jobs, progress=progress)
+    outcomes = spice.pool_map(benches.attempt, tasks, jobs=jobs, progress=progress)
 
     results = []
     for index, (setting, corner) in enumerate(chosen):
         own = outcomes[index * len(BENCHES):(index + 1) * len(BENCHES)]
         results.append(assess(setting, corner, dict(zip(BENCHES, own)), rows))
-    return results, rows
+    return results, rows, cells
 
 
 # judging
@@ -391,10 +372,11 @@ def tables(results, rows):
     return "\n".join([*setting_table(results, rows), "", *worst_table(results, rows)]) + "\n"
 
 
-def report(results, rows, command, date):
+def report(results, rows, command, date, cells=None):
     lines = [
         f"This section is written by `{COMMAND}` and was made by `{command}` on {date}.",
         "",
+        *([leaves.report(cells), ""] if cells is not None else []),
         "Each figure is judged against its row of the limits file, and the output common mode",
         f"against the design target of VDD/2 within {1000 * COMMON_MODE_WINDOW_V:g} mV. A value marked (miss) is past",
         "its limit or target. Where a gain gives its own value, gain 4 comes first. A bench that did",
@@ -410,31 +392,89 @@ def report(results, rows, command, date):
     return "\n".join(lines) + "\n"
 
 
+# mismatch samples
+
+def run_mismatch(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, block=10, schematic=False, with_allowance=True, progress=None):
+    """pm_g4 of the loop bench on each mismatch sample at the fast hot crossing at 1.32 V, with the row and the cells."""
+    from . import evaluate
+
+    setting = next(setting for setting, _ in settings(limits, [MISMATCH_SETTING]))
+    row = next(row for row in read_rows(limits) if row.name == MISMATCH_ROW)
+    runs = Path(runs)
+    cells = leaves.prepare(sizes_path, runs / "leaves", schematic, with_allowance)
+    kit.Kit().header(setting, mismatch=True)
+    tasks = [
+        (f"samples {seeds[0]} to {seeds[-1]}", evaluate.run_block, (seeds, setting, cells, evaluate.block_folder(runs / "samples", seeds)))
+        for seeds in evaluate.blocks(MISMATCH_SEEDS, block)
+    ]
+    printed = {}
+    for figures in evaluate.run_tasks(tasks, jobs, progress):
+        printed.update(figures)
+    values = {}
+    for seed in MISMATCH_SEEDS:
+        found = printed[seed].get(MISMATCH_FIGURE, [])
+        if len(found) != 1:
+            raise CrossingsError(f"sample {seed}: {MISMATCH_FIGURE} printed {len(found)} times, expected once")
+        values[seed] = found[0]
+    return setting, row, values, cells
+
+
+def mismatch_report(setting, row, values):
+    ordered = sorted(values.items(), key=lambda item: item[1])
+    missed = [(seed, value) for seed, value in ordered if row.margin(value) < 0]
+    seeds = list(values)
+    lines = [
+        f"{MISMATCH_FIGURE} on {len(values)} mismatch samples at {setting.name} ({setting.describe()}), "
+        f"seeds {seeds[0]} to {seeds[-1]}:",
+        f"least {ordered[0][1]:.2f} deg (seed {ordered[0][0]}), greatest {ordered[-1][1]:.2f} deg, "
+        f"mean {statistics.fmean(values.values()):.2f} deg, sigma {statistics.stdev(values.values()):.2f} deg",
+        f"under {row.limit_text()}: {len(missed)} of {len(values)}"
+        + (" (" + ", ".join(f"{seed} {value:.2f}" for seed, value in missed) + ")" if missed else ""),
+    ]
+    return "\n".join(lines) + "\n"
+
+
 # command
 
 def main(arguments):
     command = shlex.join([*COMMAND.split(), *arguments.command_line])
+    allowance = not arguments.without_allowance
     try:
         if arguments.jobs < 1:
             raise CrossingsError(f"--jobs {arguments.jobs}: give at least 1")
-        results, rows = run(
+        if arguments.mismatch:
+            setting, row, values, cells = run_mismatch(
+                arguments.sizes, arguments.runs, arguments.limits, arguments.jobs,
+                schematic=arguments.schematic, with_allowance=allowance,
+            )
+            text = leaves.report(cells) + mismatch_report(setting, row, values)
+            print(text, end="")
+            if arguments.report:
+                Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+                Path(arguments.report).write_text(f"Made by `{command}` on {datetime.date.today().isoformat()}.\n\n" + text)
+                print(f"wrote {arguments.report}")
+            return 0
+        results, rows, cells = run(
             arguments.sizes,
             arguments.runs,
             arguments.limits,
             arguments.jobs,
             arguments.setting,
             spice.print_progress("crossings"),
+            arguments.schematic,
+            allowance,
         )
-    except (CrossingsError, sizes.SizesError, kit.KitError) as error:
+    except (CrossingsError, sizes.SizesError, kit.KitError, leaves.LeavesError) as error:
         print(f"geometrysizer: {error}", file=sys.stderr)
         return 2
 
+    print(leaves.report(cells), end="")
     print(tables(results, rows), end="")
     if arguments.report:
         path = Path(arguments.report)
         try:
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(report(results, rows, command, datetime.date.today().isoformat()))
+            path.write_text(report(results, rows, command, datetime.date.today().isoformat(), cells))
         except OSError as error:
             print(f"geometrysizer: {path}: cannot write the report ({error.strerror})", file=sys.stderr)
             return 2

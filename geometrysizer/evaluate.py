@@ -11,12 +11,14 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches, crossings, kit, spice
+from . import benches, crossings, kit, leaves, spice
 
 LIMITS = Path("signoff/line_driver.limits.toml")
 RUNS = Path("build/runs/evaluate")
 YIELD_ROW = "yield"
 BENCH = "yield"
+# the corner bench that the trial deck shortens; closed and supply keep their own sweeps
+BENCH_TRIAL = "loop"
 # the tool's seeds differ from signoff's (1 to 40), so that the search cannot tune on the samples that judge it
 FIRST_SEED = 1001
 BLOCK = 10
@@ -141,6 +143,7 @@ class Evaluation:
     rows: list
     currents: dict
     constraints: tuple
+    cells: leaves.Leaves | None = None
 
     @property
     def objective(self):
@@ -230,6 +233,11 @@ def blocks(seeds, size=BLOCK):
     return [tuple(seeds[start:start + size]) for start in range(0, len(seeds), size)]
 
 
+def block_folder(folder, seeds):
+    """Each block runs in a folder of its own, so parallel blocks never share a deck or a log."""
+    return Path(folder) / f"block_{seeds[0]}_{seeds[-1]}"
+
+
 # samples
 
 def split_deck(path):
@@ -242,15 +250,18 @@ def split_deck(path):
     return title.lstrip("*").strip(), lines[:start], lines[start + 1:end]
 
 
-def sample_deck(header, cells, seeds, corner):
+def sample_deck(header, cells, seeds, corner, trial=False):
     """The yield deck with its control lines run once per seed, each sample in a folder of its own.
 
     Every sample ends by destroying its plots, because ngspice keeps every vector of every AC
     sweep and a block of ten samples would otherwise hold more than 1 GB.
     """
+    cells = leaves.given(cells)
     title, circuit, control = split_deck(benches.BENCHES / f"{BENCH}.sp")
+    if trial:
+        circuit, control = [benches.TRIAL_SOLVER, *circuit], benches.trial_body(control)[1:]
     body = [
-        *(f".include {Path(cell).resolve()}" for cell in cells),
+        *(f".include {Path(cell).resolve()}" for cell in cells.cells),
         *circuit,
         ".control",
         *spice.samples_loop(seeds, ["cd sample_{$sample_seed}", *control, "cd ..", "destroy all"]),
@@ -270,17 +281,18 @@ def failing_seed(log, seeds):
     return None
 
 
-def run_block(seeds, corner, cells, folder):
-    """{seed: figures} of one block of samples, run in one ngspice process."""
+def run_block(seeds, corner, cells, folder, trial=False):
+    """{seed: figures} of one block of samples, run in one ngspice process in a folder of its own."""
     # each sample starts from an empty folder, because the post script would otherwise read a file
     # that an earlier run left behind
     folder = Path(folder)
     for seed in seeds:
         shutil.rmtree(folder / f"sample_{seed}", ignore_errors=True)
         (folder / f"sample_{seed}").mkdir(parents=True)
-    header = kit.Kit().header(corner, mismatch=True)
+    cells = leaves.given(cells)
+    header = kit.Kit().header(corner, mismatch=True) + cells.header(split_deck(benches.BENCHES / f"{BENCH}.sp")[1])
     try:
-        result = spice.run(sample_deck(header, cells, seeds, corner), folder, name="samples")
+        result = spice.run(sample_deck(header, cells, seeds, corner, trial), folder, name="samples")
         done = result.per_sample("sample", seeds)
     except spice.SpiceError as error:
         log = folder / "samples.log"
@@ -321,15 +333,20 @@ def sample_values(seed, printed, rows):
 
 # corners and the output current
 
-def run_corner(corner, folder, cells):
+def run_corner(corner, folder, cells, trial=False):
     sky130 = kit.Kit()
-    return {bench: crossings.run_bench(bench, corner, Path(folder) / bench, cells, sky130) for bench in crossings.BENCHES}
+    return {
+        bench: benches.attempt(bench, corner, Path(folder) / bench, cells, sky130, trial and bench == BENCH_TRIAL)
+        for bench in crossings.BENCHES
+    }
 
 
 def run_quiescent(corner, folder, cells):
     """Quiescent current of each output NMOS in uA, for each gain, without mismatch."""
-    body = [*(f".include {Path(cell).resolve()}" for cell in cells), *QUIESCENT_BENCH]
-    text = spice.deck("output quiescent current", kit.Kit().header(corner), body, temp=corner.temp, vdd=corner.vdd)
+    cells = leaves.given(cells)
+    body = [*(f".include {Path(cell).resolve()}" for cell in cells.cells), *QUIESCENT_BENCH]
+    header = kit.Kit().header(corner) + cells.header(QUIESCENT_BENCH)
+    text = spice.deck("output quiescent current", header, body, temp=corner.temp, vdd=corner.vdd)
     try:
         result = spice.run(text, folder, name="quiescent")
     except spice.SpiceError as error:
@@ -397,7 +414,10 @@ def pm_cm_everywhere(results, row, spreads):
 
 # the whole evaluation
 
-def evaluate(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, first_seed=FIRST_SEED, block=BLOCK, progress=None):
+def evaluate(
+    sizes_path, runs=RUNS, limits=LIMITS, jobs=1, first_seed=FIRST_SEED, block=BLOCK, progress=None,
+    schematic=False, with_allowance=True, trial=False,
+):
     sampling = plan(limits, first_seed)
     sample_rows = {row.name: row for row in crossings.read_rows(limits, tuple(dict.fromkeys(row for _, row in FIGURES)))}
     corner_rows = crossings.read_rows(limits, CORNER_ROWS)
@@ -408,16 +428,16 @@ def evaluate(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, first_seed=FIRST_SEED
             raise EvaluateError(f"no {benches.BENCHES / name}")
 
     runs = Path(runs)
-    cells = crossings.write_cells(sizes_path, runs / "cells")
+    cells = leaves.prepare(sizes_path, runs / "leaves", schematic, with_allowance)
     sky130 = kit.Kit()
     for corner in [sampling.corner, *corners]:
         sky130.header(corner, mismatch=corner is sampling.corner)
 
     quiescent_corner = kit.find_corner(corners, RULE_CORNER)
-    tasks = [(f"corner {corner.name}", run_corner, (corner, runs / "corners" / corner.name, cells)) for corner in corners]
+    tasks = [(f"corner {corner.name}", run_corner, (corner, runs / "corners" / corner.name, cells, trial)) for corner in corners]
     tasks.append((f"output current at {quiescent_corner.name}", run_quiescent, (quiescent_corner, runs / "quiescent", cells)))
     tasks.extend(
-        (f"samples {seeds[0]} to {seeds[-1]}", run_block, (seeds, sampling.corner, cells, runs / "samples"))
+        (f"samples {seeds[0]} to {seeds[-1]}", run_block, (seeds, sampling.corner, cells, block_folder(runs / "samples", seeds), trial))
         for seeds in blocks(sampling.seeds, block)
     )
     outputs = run_tasks(tasks, jobs, progress)
@@ -440,7 +460,7 @@ def evaluate(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, first_seed=FIRST_SEED
     offsets = {gain: [samples[seed][name] for seed in sampling.seeds] for gain, name in OFFSETS.items()}
     pm_cm_row = next(row for row in corner_rows if row.name == PM_CM_ROW)
     constraints = (offset_rule(currents, offsets), pm_cm_everywhere(results, pm_cm_row, spreads))
-    evaluation = Evaluation(sampling, samples, spreads, results, corner_rows, currents, constraints)
+    evaluation = Evaluation(sampling, samples, spreads, results, corner_rows, currents, constraints, cells)
     write_figures(evaluation, runs / "evaluation.json")
     return evaluation
 
@@ -489,6 +509,7 @@ def write_figures(evaluation, path):
     """Every sample's figures and the corner figures, so a report can be made again without a rerun."""
     data = {
         "corner": evaluation.plan.corner.describe(),
+        "extracted": list(evaluation.cells.extracted) if evaluation.cells is not None else [],
         "seeds": list(evaluation.plan.seeds),
         "samples": {str(seed): values for seed, values in evaluation.samples.items()},
         "corners": {
@@ -509,6 +530,7 @@ def report(evaluation):
     low, high = binomial_interval(evaluation.pass_count, count)
     worst = least(evaluation.spreads)
     lines = [
+        *(leaves.report(evaluation.cells).splitlines() if evaluation.cells is not None else []),
         f"samples: {count} at {plan.corner.describe()}, seeds {plan.seeds[0]} to {plan.seeds[-1]}",
         "",
         f"{'figure':15} {'limit':18} {'mean':>10} {'sigma':>9} {'least':>10} {'greatest':>10} {'passed':>7} {'margin/sigma':>13}",
@@ -557,8 +579,11 @@ def main(arguments):
             arguments.first_seed,
             arguments.block,
             progress_line,
+            arguments.schematic,
+            not arguments.without_allowance,
+            arguments.trial,
         )
-    except (EvaluateError, crossings.CrossingsError, kit.KitError, spice.SpiceError) as error:
+    except (EvaluateError, crossings.CrossingsError, kit.KitError, spice.SpiceError, leaves.LeavesError) as error:
         print(f"geometrysizer: {error}", file=sys.stderr)
         return 2
     print(report(evaluation), end="")
