@@ -1,6 +1,7 @@
 """The crossing study: the closed, supply and loop benches at the corners and at the supply and temperature crossings."""
 
 import datetime
+import json
 import math
 import shlex
 import statistics
@@ -259,7 +260,24 @@ def run(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, names=None, progress=None,
     for index, (setting, corner) in enumerate(chosen):
         own = outcomes[index * len(BENCHES):(index + 1) * len(BENCHES)]
         results.append(assess(setting, corner, dict(zip(BENCHES, own)), rows))
+    write_figures(results, cells, runs / "figures.json")
     return results, rows, cells
+
+
+def write_figures(results, cells, path):
+    """Every bench's printed figures at every setting, so a table can be made again without a rerun."""
+    data = {
+        "extracted": list(cells.extracted),
+        "settings": {
+            result.setting.name: {
+                bench: outcome.figures if outcome.error is None else {"error": outcome.error}
+                for bench, outcome in result.outcomes.items()
+            }
+            for result in results
+        },
+    }
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1) + "\n")
 
 
 # judging
