@@ -13,7 +13,7 @@ LAYOUT_REPORT ?= doc/layout_check.md
 PYTHON_EXE ?= python3
 TOOL := $(wildcard geometrysizer/*.py)
 
-.PHONY: signoff test venv netlists cells layout check-layout lock clean tables check-tables fixture performance design design-check crossings evaluate
+.PHONY: signoff test venv netlists cells layout check-layout lock clean tables check-tables fixture performance design design-check crossings crossings-mismatch evaluate
 
 signoff: netlists layout design-check
 	signoff run signoff/line_driver.toml
@@ -46,6 +46,11 @@ design-check: tables
 # closed, supply and loop benches at the corners and the range crossings
 crossings: venv
 	$(PY) -m geometrysizer crossings $(SIZES) --jobs $(JOBS) --runs build/runs/crossings --report build/crossings.md
+
+# the loop bench on 40 mismatch samples at fs, 125 C, 1.32 V
+crossings-mismatch: venv
+	$(PY) -m geometrysizer crossings $(SIZES) --mismatch --jobs $(JOBS) --runs build/runs/crossings_mismatch \
+	  --report build/crossings_mismatch.md
 
 # the yield estimate at 1.08 V on the tool's own seeds, the corner figures and the constraints
 evaluate: venv
