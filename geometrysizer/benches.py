@@ -39,11 +39,16 @@ FIGURES = {
 # signoff spells the nominal passives "typ"
 SIGNOFF_PASSIVES = {"nominal": "typ"}
 
-# The trial decks sweep from the reference frequency of the gain to past every crossover and band
-# edge at 20 points a decade, and solve with KLU. Held against the full decks by a test.
+# The trial decks sweep from the reference frequency to past every crossover and band edge at 20
+# points a decade, and solve with KLU. ngspice solves the operating point again at every ac, so
+# each gain runs in a process of its own whose nodesets are that gain's operating point, written
+# by a first process. A test holds them against the full decks.
 FULL_SWEEP = re.compile(r"^(\s*)ac dec 40 1k 10g\s*$", re.IGNORECASE)
 TRIAL_SWEEP = "ac dec 20 100k 400meg"
 TRIAL_SOLVER = ".options klu"
+GAIN_LOOP = re.compile(r"^(\s*)foreach gain g4 g13\s*$", re.IGNORECASE)
+TRIAL_GAINS = ("g4", "g13")
+NODE_VOLTAGE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
 @dataclass(frozen=True)
@@ -52,12 +57,68 @@ class Outcome:
     error: str | None = None
 
 
-def trial_body(body):
-    """The deck's lines with the trial sweep in place of every full one."""
-    changed = [FULL_SWEEP.sub(lambda match: match.group(1) + TRIAL_SWEEP, line) for line in body]
-    if sum(1 for old, new in zip(body, changed) if old != new) == 0:
+def split(lines, where="the deck"):
+    """Circuit lines and control lines of a deck's body."""
+    words = [line.strip().lower() for line in lines]
+    if words.count(".control") != 1 or words.count(".endc") != 1:
+        raise spice.SpiceError(f"{where}: expected one .control section")
+    start, end = words.index(".control"), words.index(".endc")
+    return lines[:start], lines[start + 1:end]
+
+
+def trial_sweeps(control):
+    changed = [FULL_SWEEP.sub(lambda match: match.group(1) + TRIAL_SWEEP, line) for line in control]
+    if changed == list(control):
         raise spice.SpiceError("the deck has no full sweep (ac dec 40 1k 10g) for the trial deck to shorten")
-    return [TRIAL_SOLVER, *changed]
+    return changed
+
+
+def gain_loop(control):
+    found = [index for index, line in enumerate(control) if GAIN_LOOP.match(line)]
+    if len(found) != 1:
+        raise spice.SpiceError("the deck has no single 'foreach gain g4 g13' for the trial deck to split")
+    return found[0]
+
+
+def operating_point_control(control):
+    """The deck's control lines up to the operating point of each gain, which is written as node voltages."""
+    start = gain_loop(control)
+    after = [index for index in range(start, len(control)) if control[index].strip().lower() == "op"]
+    if not after:
+        raise spice.SpiceError("the deck's gain loop has no op for the trial deck to reuse")
+    return [
+        *control[:after[0] + 1],
+        "  set nodes_file = nodes_{$gain}.txt",
+        "  wrnodev $nodes_file",
+        "  let supply_v = v(vdd)",
+        "  print supply_v",
+        "end",
+    ]
+
+
+def gain_control(control, gain):
+    """The trial control lines of one gain."""
+    start = gain_loop(control)
+    lines = trial_sweeps(control)
+    lines[start] = GAIN_LOOP.sub(lambda match: f"{match.group(1)}foreach gain {gain}", lines[start])
+    return lines
+
+
+def nodesets(folder, gain):
+    """The operating point of a gain as .nodeset lines in a file of the folder."""
+    source = Path(folder) / f"nodes_{gain}.txt"
+    if not source.is_file():
+        raise spice.SpiceError(f"no node voltages {source}")
+    lines = []
+    for line in source.read_text(errors="replace").splitlines():
+        match = NODE_VOLTAGE.match(line.strip())
+        if match:
+            lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
+    if not lines:
+        raise spice.SpiceError(f"{source} holds no node voltage")
+    path = Path(folder) / f"nodeset_{gain}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def run(bench, corner, folder, cells=CELLS, sky130=None, leaves=None, trial=False):
@@ -101,12 +162,14 @@ def run_bench(bench, corner, folder, cells, sky130, leaves=None, trial=False):
 
     # deck
     title, *body = deck_path.read_text().splitlines()
-    if trial:
-        body = trial_body(body)
+    title = title.lstrip("*").strip()
     includes = [f".include {Path(cell).resolve()}" for cell in cells]
     header = sky130.header(corner) + (leaves.header(body) if leaves is not None else [])
-    text = spice.deck(title.lstrip("*").strip(), header, includes + body, temp=corner.temp, vdd=corner.vdd)
-    figures = spice.run(text, folder, name=bench).figures
+    if trial:
+        figures = run_trial(title, header, includes, body, corner, folder, bench)
+    else:
+        text = spice.deck(title, header, includes + body, temp=corner.temp, vdd=corner.vdd)
+        figures = spice.run(text, folder, name=bench).figures
 
     # post script, from the project's root as signoff runs it
     post = BENCHES / f"{bench}_post.py"
@@ -118,6 +181,26 @@ def run_bench(bench, corner, folder, cells, sky130, leaves=None, trial=False):
         printed = len(figures.get(name, []))
         if printed != count:
             raise spice.SpiceError(f"figure {name} printed {printed} times, expected {count}")
+    return figures
+
+
+def run_trial(title, header, includes, body, corner, folder, name):
+    """Figures of the trial decks: the operating points, then each gain from its own."""
+    circuit, control = split(body)
+    text = spice.deck(
+        f"{title}, operating points", header, [*includes, *circuit, ".control", *operating_point_control(control), ".endc"],
+        temp=corner.temp, vdd=corner.vdd,
+    )
+    spice.run(text, folder, name=f"{name}_op")
+    figures = {}
+    for gain in TRIAL_GAINS:
+        lines = [TRIAL_SOLVER, f".include {nodesets(folder, gain).name}", *includes, *circuit]
+        text = spice.deck(
+            f"{title}, {gain}", header, [*lines, ".control", *gain_control(control, gain), ".endc"],
+            temp=corner.temp, vdd=corner.vdd,
+        )
+        for key, values in spice.run(text, folder, name=f"{name}_{gain}").figures.items():
+            figures.setdefault(key, []).extend(values)
     return figures
 
 

@@ -250,21 +250,19 @@ def split_deck(path):
     return title.lstrip("*").strip(), lines[:start], lines[start + 1:end]
 
 
-def sample_deck(header, cells, seeds, corner, trial=False):
+def sample_deck(header, cells, seeds, corner, circuit=None, control=None):
     """The yield deck with its control lines run once per seed, each sample in a folder of its own.
 
     Every sample ends by destroying its plots, because ngspice keeps every vector of every AC
     sweep and a block of ten samples would otherwise hold more than 1 GB.
     """
     cells = leaves.given(cells)
-    title, circuit, control = split_deck(benches.BENCHES / f"{BENCH}.sp")
-    if trial:
-        circuit, control = [benches.TRIAL_SOLVER, *circuit], benches.trial_body(control)[1:]
+    title, deck_circuit, deck_control = split_deck(benches.BENCHES / f"{BENCH}.sp")
     body = [
         *(f".include {Path(cell).resolve()}" for cell in cells.cells),
-        *circuit,
+        *(deck_circuit if circuit is None else circuit),
         ".control",
-        *spice.samples_loop(seeds, ["cd sample_{$sample_seed}", *control, "cd ..", "destroy all"]),
+        *spice.samples_loop(seeds, ["cd sample_{$sample_seed}", *(deck_control if control is None else control), "cd ..", "destroy all"]),
         ".endc",
     ]
     return spice.deck(f"{title}, samples {seeds[0]} to {seeds[-1]}", header, body, temp=corner.temp, vdd=corner.vdd, seed=None)
@@ -282,7 +280,11 @@ def failing_seed(log, seeds):
 
 
 def run_block(seeds, corner, cells, folder, trial=False):
-    """{seed: figures} of one block of samples, run in one ngspice process in a folder of its own."""
+    """{seed: figures} of one block of samples, run in one ngspice process in a folder of its own.
+
+    The trial decks run the block's first draw for the operating point of each gain, then one
+    process for each gain with that operating point as its nodesets.
+    """
     # each sample starts from an empty folder, because the post script would otherwise read a file
     # that an earlier run left behind
     folder = Path(folder)
@@ -290,17 +292,43 @@ def run_block(seeds, corner, cells, folder, trial=False):
         shutil.rmtree(folder / f"sample_{seed}", ignore_errors=True)
         (folder / f"sample_{seed}").mkdir(parents=True)
     cells = leaves.given(cells)
-    header = kit.Kit().header(corner, mismatch=True) + cells.header(split_deck(benches.BENCHES / f"{BENCH}.sp")[1])
-    try:
-        result = spice.run(sample_deck(header, cells, seeds, corner, trial), folder, name="samples")
-        done = result.per_sample("sample", seeds)
-    except spice.SpiceError as error:
-        log = folder / "samples.log"
-        seed = failing_seed(log.read_text(errors="replace"), seeds) if log.is_file() else None
-        where = f"sample {seed}" if seed is not None else f"samples {seeds[0]} to {seeds[-1]}"
-        raise EvaluateError(f"{where}: {error}") from None
-    if [int(value) for value in done] != list(seeds):
-        raise EvaluateError(f"{folder}: the samples ran as {done}, expected {list(seeds)}")
+    title, circuit, control = split_deck(benches.BENCHES / f"{BENCH}.sp")
+    header = kit.Kit().header(corner, mismatch=True) + cells.header(circuit)
+
+    runs = [("samples", circuit, control)]
+    if trial:
+        body = [
+            *(f".include {Path(cell).resolve()}" for cell in cells.cells),
+            *circuit,
+            ".control",
+            *benches.operating_point_control(control),
+            ".endc",
+        ]
+        text = spice.deck(f"{title}, operating points", header, body, temp=corner.temp, vdd=corner.vdd, seed=seeds[0])
+        try:
+            spice.run(text, folder, name="samples_op")
+            runs = [
+                (
+                    f"samples_{gain}",
+                    [benches.TRIAL_SOLVER, f".include {benches.nodesets(folder, gain).name}", *circuit],
+                    benches.gain_control(control, gain),
+                )
+                for gain in benches.TRIAL_GAINS
+            ]
+        except spice.SpiceError as error:
+            raise EvaluateError(f"samples {seeds[0]} to {seeds[-1]}, operating points: {error}") from None
+
+    for name, circuit_lines, control_lines in runs:
+        try:
+            result = spice.run(sample_deck(header, cells, seeds, corner, circuit_lines, control_lines), folder, name=name)
+            done = result.per_sample("sample", seeds)
+        except spice.SpiceError as error:
+            log = folder / f"{name}.log"
+            seed = failing_seed(log.read_text(errors="replace"), seeds) if log.is_file() else None
+            where = f"sample {seed}" if seed is not None else f"samples {seeds[0]} to {seeds[-1]}"
+            raise EvaluateError(f"{where}: {error}") from None
+        if [int(value) for value in done] != list(seeds):
+            raise EvaluateError(f"{folder}: the samples ran as {done}, expected {list(seeds)}")
 
     post = benches.BENCHES / f"{BENCH}_post.py"
     figures = {}
