@@ -388,6 +388,20 @@ not at its working point, or whose figure cannot be measured, prints no
 figure, and the post script exits non-zero. signoff then counts the run as
 failed, so a lost measurement never reads as a pass or as a zero.
 
+Trial decks
+-----------
+
+The search runs the loop deck in a short form. Its sweeps run from 100 kHz,
+the reference frequency of the gain, to 400 MHz at 20 points a decade, past
+every crossover and band edge of the five corners, and it solves with KLU.
+ngspice solves the operating point again at every ``ac``, so the trial deck
+first writes the operating point of each gain and then runs each gain in a
+process of its own with that operating point as its nodesets. The post
+scripts read the trial files unchanged. ``tests/test_trial.py`` holds the
+trial deck against the full deck at the five corners, on the schematic and
+with the drawn leaves extracted, within 0.1 deg on every phase margin and 0.5
+percent on every crossover, gain and bandwidth.
+
 Offset
 ------
 
@@ -499,6 +513,9 @@ supply and startup.
    * - sf_cold, 40 mismatch samples
      - 1.2 V
      - hd3_g13, every sample within the limit
+   * - fs at 125 C, low passives, 40 mismatch samples (seeds 9601 to 9640)
+     - 1.32 V
+     - loop, the least pm_g4 and the count under its limit
 
 At -40 C and 1.08 V the study also prints, from the operating point, the
 headroom of the bias branch and the window at o1 that the geometrysizer

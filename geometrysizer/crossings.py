@@ -440,7 +440,7 @@ def run_mismatch(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, block=10, schemat
 def mismatch_report(setting, row, values):
     ordered = sorted(values.items(), key=lambda item: item[1])
     missed = [(seed, value) for seed, value in ordered if row.margin(value) < 0]
-    seeds = list(values)
+    seeds = sorted(values)
     lines = [
         f"{MISMATCH_FIGURE} on {len(values)} mismatch samples at {setting.name} ({setting.describe()}), "
         f"seeds {seeds[0]} to {seeds[-1]}:",

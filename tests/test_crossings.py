@@ -449,3 +449,16 @@ def test_command_runs_tt(tmp_path):
     command = "geometrysizer crossings " + " ".join(arguments[1:])
     assert f"`{command}` on {datetime.date.today().isoformat()}" in page
     assert line in page
+
+
+# mismatch samples at the fast hot crossing
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_mismatch_report_by_hand(order):
+    setting = kit.Corner("fs_hot_1v32", "fs", 125.0, 1.32, "low", "low")
+    row = crossings.Row("pm_g4", "loop", "pm_g4_deg", 45.0, None, "deg")
+    values = dict(list({9601: 44.99, 9602: 46.0, 9603: 45.0, 9604: 44.1}.items())[::order])
+    text = crossings.mismatch_report(setting, row, values)
+    assert "least 44.10 deg (seed 9604), greatest 46.00 deg" in text
+    # 45.00 is on the limit and passes; 44.99 is just past it
+    assert "under at least 45 deg: 2 of 4 (9604 44.10, 9601 44.99)" in text

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import shutil
@@ -7,7 +8,7 @@ import numpy
 import pytest
 from scipy import stats
 
-from geometrysizer import benches, crossings, evaluate, kit, spice
+from geometrysizer import benches, crossings, evaluate, kit, leaves, spice
 from geometrysizer.__main__ import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -458,3 +459,37 @@ def test_sample_folder_emptied_first(sample_corner, tmp_path, monkeypatch):
     (stale / "loop_g4_offset.txt").write_text("left behind\n")
     found = evaluate.run_block((1001,), sample_corner, CELLS, tmp_path / "run")
     assert found[1001]["files"] == [0.0]
+
+
+# blocks in folders of their own
+
+@pytest.mark.ngspice
+def test_parallel_blocks_keep_their_own_deck_and_log(sample_corner, tmp_path):
+    seeds = (1001, 1002)
+    tasks = [
+        (f"samples {block[0]}", evaluate.run_block, (block, sample_corner, CELLS, evaluate.block_folder(tmp_path / "samples", block)))
+        for block in evaluate.blocks(seeds, 1)
+    ]
+    found = evaluate.run_tasks(tasks, 2, None)
+    assert [list(block) for block in found] == [[1001], [1002]]
+    decks = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("samples.sp"))
+    logs = sorted(tmp_path.rglob("samples.log"))
+    assert decks == ["samples/block_1001_1001/samples.sp", "samples/block_1002_1002/samples.sp"]
+    assert len(logs) == 2
+    for log, seed in zip(logs, seeds):
+        assert f"sample = {seed}" in log.read_text()
+
+
+def test_failing_seed_read_from_its_own_block():
+    log = "sample = 1011\nError: singular matrix\n"
+    assert evaluate.failing_seed(log, (1011, 1012)) == 1012
+    assert evaluate.failing_seed(log, (1001, 1002)) == 1002
+
+
+def test_report_names_the_extracted_leaves(tmp_path):
+    found = small_evaluation()
+    cells = leaves.Leaves(tmp_path, tuple(CELLS), ("input_pairs", "feedback_array"))
+    text = evaluate.report(dataclasses.replace(found, cells=cells))
+    assert text.startswith("extracted leaves: input_pairs, feedback_array (signoff extract)")
+    schematic = evaluate.report(dataclasses.replace(found, cells=leaves.given(CELLS)))
+    assert schematic.startswith("extracted leaves: none, every leaf is simulated from its schematic")

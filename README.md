@@ -31,6 +31,8 @@ Both make a Python virtual environment under `build/` first. The flow needs ngsp
 
 Every size lives in `design/sizes.json`, which `python3 -m geometrysizer design` writes. The netlists of every cell are written from it by `python3 -m geometrysizer netlist` and committed in `cells/`. After a change of sizes, `make cells` refreshes them, and sign-off compares the committed files with freshly written ones. The Magic generators in `layout/` read the same file. The benches in `benches/` are plain ngspice decks with Python post scripts, which signoff runs at its corners and the tool runs with its own corner header. doc/first_sizing.md gives the sizes and the figures at every corner and crossing.
 
+`geometrysizer evaluate` and `geometrysizer crossings` draw every leaf that has a generator in `layout/` (today input_pairs and feedback_array) into a folder of their own run, extract it with `signoff extract`, and simulate the extracted leaf in place of its schematic. The leaves not drawn yet carry a capacitance allowance in each bench's header, scaled per finger from the extracted input_pairs. Every report names the extracted leaves and prints their capacitance and the allowance. `--schematic` runs every leaf from its schematic, and `--trial` runs the evaluation on the short trial decks of the loop bench.
+
 The sizing tool composes each corner of the limits file from the kit's `libs.tech/combined/sky130.lib.spice`, taking the process section's transistor files and the corner's resistor and capacitor files, the way signoff composes it. Every ngspice run has a folder and one thread of its own, a fixed seed, and a limit on the points of each analysis.
 
 | Command | Result |
@@ -44,6 +46,7 @@ The sizing tool composes each corner of the limits file from the kit's `libs.tec
 | `make netlists` | every cell netlist from the sizes file, under `build/cells/` (`make cells` copies them into `cells/`) |
 | `make check-layout` | the layout check of the drawn cells (guard ring and its contact gaps, dummies at every row end, drawn sizes, centroids, metal over resistor bodies) on the GDS of `make layout`, with the report `doc/layout_check.md` |
 | `make crossings` | the closed, supply and loop benches at the five corners and at the range crossings, with their table |
+| `make crossings-mismatch` | the loop bench on 40 mismatch samples at fs, 125 C, 1.32 V (seeds 9601 to 9640), with the least pm_g4 and the count under its limit |
 | `make evaluate` | the yield estimate at 1.08 V from 40 mismatch samples on the tool's own seeds (seeds 1001 to 1040), the corner figures at 1.2 V and the offset-rule and pm_cm constraints, as `geometrysizer evaluate design/sizes.json` prints them |
 
 `JOBS` sets the number of ngspice processes (default: the number of cores).
