@@ -35,6 +35,12 @@ rule and the gain-change bench, after runs outside the project on the first
 sizing. Its eight findings are rows 28 to 35, numbered as there, and their
 failing cases quote that section.
 
+"Design review of the plan" (section Review of the layout plan and the
+held-out runs on the repaired netlists) then read the plan's layout after one
+reviewer drew and extracted input_pairs and feedback_array and ran the loop
+bench with them in place of their schematics. Its findings 36, 37, 40, 44 and
+45 are the rows of those numbers, and their failing cases quote that section.
+
 A cover that does not exist yet is marked "open:" and is named by the step of
 the work that builds it.
 
@@ -539,6 +545,91 @@ the work that builds it.
      - The refinement is derivative-free on the unsnapped sizing, snapped
        once at the end and evaluated again.
      - open: the refinement's test on a toy objective with a rounded step.
+   * - 36
+     - The allowance at the inputs is a quarter of what the drawn input pairs
+       hold, and a grounded capacitor misses the coupling
+     - signoff's extraction of input_pairs holds 82 fF at ap (26 fF to vss,
+       23 fF to an, 17 fF to dp), 106 fF at dp and 70 fF at s4p, against
+       allowances of 30, 20 and 10 fF. With the extracted leaf in place of
+       its schematic, pm_g4 at fs_hot falls from 48.16 to 45.80 deg, while
+       the planned allowance costs 0.53 deg.
+     - serious
+     - ``geometrysizer evaluate`` and ``geometrysizer crossings`` draw every
+       leaf that has a generator into the run's own folder, extract it with
+       ``signoff extract`` and simulate it in place of its schematic. The
+       leaves not drawn yet carry capacitors to vss and between named pairs
+       of nets in the bench header, each scaled per finger from the
+       extracted input_pairs by the fingers of the devices that set it (the
+       table ``ALLOWANCE`` in ``geometrysizer/leaves.py``).
+     - ``tests/test_leaves.py``: ``-k lower_pm_g4`` (the extracted leaves
+       read a lower pm_g4 at fs_hot than the schematic),
+       ``-k matches_signoff_extract`` (the run's own extraction against
+       ``signoff extract`` within 2 percent on every named net and pair),
+       ``-k allowance`` (refused entries, a value by hand, the node names in
+       the loop and closed benches, and the pole of a header capacitor
+       against 1/(2 pi R C)). ``make evaluate`` at commit 890f781 reads
+       pm_g4 44.63 deg at fs_hot with both leaves extracted and the
+       allowance (First sizing, section Corners and crossings with the drawn
+       leaves). Open: input_pairs redrawn with its gate tracks apart, and the
+       search's trials with the extracted leaves.
+   * - 37
+     - The feedback strings hold 380 fF on nodes that have no allowance
+     - The inner nodes of the extracted feedback_array hold 64 fF on Rf4,
+       175 fF on Rf13 and 140 fF on the sense string. With the leaf
+       extracted, pm_cm at ff_cold falls from 54.95 to 48.40 deg, and with
+       both leaves extracted pm_g4 reads 45.02 deg at fs_hot and 42.59 deg at
+       fs, 125 C, 1.32 V, a miss.
+     - serious
+     - The extracted feedback_array is simulated in every evaluation and
+       crossing run, as in row 36. The design was not changed.
+     - ``geometrysizer crossings design/sizes.json --without-allowance`` at
+       commit 384d98e reads the reviewer's figures again (45.02, 42.59 and
+       48.40 deg), and ``make crossings`` at commit db8134c reads 44.6, 42.2
+       and 48.3 deg with the allowance (First sizing, section Corners and
+       crossings with the drawn leaves). The misses stand in the pending row
+       ``geometrysizer:study:crossings``. Open: the network's unit length,
+       the sense bypass and the lead capacitors in the search space.
+   * - 40
+     - The search's offset lever grows the input wiring that a fixed
+       allowance ignores
+     - The search may double the input pairs' area to meet the offset
+       constraint while the allowance at ap and an stays fixed. With the
+       extracted wiring of input_pairs doubled as a lower bound, pm_g4 at
+       fs_hot reads 43.57 deg.
+     - serious
+     - Each evaluation draws and extracts input_pairs at the size of its own
+       sizes file, and every allowance is scaled per finger from that
+       extraction, so both follow a larger pair.
+     - ``tests/test_leaves.py -k "allowance_by_hand or finger"`` (the
+       scaling by the fingers of the drawn and the undrawn devices). Open:
+       the search's trial with a larger pair.
+   * - 44
+     - Held-out run: 3 of 40 samples miss pm_g4 at fs, 125 C, 1.32 V on the
+       schematic
+     - The loop bench on 40 mismatch samples there (seeds 9601 to 9640)
+       read pm_g4 from 44.13 to 47.82 deg, and samples 9628, 9637 and 9615
+       fail on pm_g4 only.
+     - serious
+     - The crossing study runs that case (``make crossings-mismatch``), and
+       the pending row ``geometrysizer:study:crossings`` gives its least
+       pm_g4 and its count under 45 deg.
+     - ``make crossings-mismatch`` at commit MISMATCH_COMMIT with the two
+       leaves extracted and the allowance: MISMATCH_EXTRACTED. The same run
+       with ``--schematic``: MISMATCH_SCHEMATIC. Open: the search's fifth
+       constraint.
+   * - 45
+     - Held-out find: parallel sample blocks of the tool's evaluation share
+       one deck and log
+     - ``geometrysizer evaluate`` ran every block of samples in one folder
+       under one deck and log name, so a block could start on a deck that
+       another had just written, and the failing-seed report could read
+       another block's log.
+     - minor
+     - Each block runs in a folder of its own
+       (``samples/block_FIRST_LAST``), and the failing-seed report reads
+       the log of its own block.
+     - ``tests/test_evaluate.py -k parallel_blocks`` runs two blocks on two
+       jobs and finds two decks and two logs, each with its own seed.
 
 
 Planted faults that no row caught

@@ -197,3 +197,19 @@ def test_extracted_leaves_lower_pm_g4_at_fs_hot(extracted, tmp_path):
     drawn = benches.run("loop", corner, tmp_path / "extracted", leaves=extracted)
     # 48.16 deg on the schematic and 45.02 deg with the two leaves alone extracted
     assert drawn["pm_g4_deg"][0] < schematic["pm_g4_deg"][0] - 2.0
+
+
+@pytest.mark.magic
+@pytest.mark.signoff
+def test_parallel_evaluations_keep_their_own_leaves(tmp_path):
+    from concurrent.futures import ProcessPoolExecutor
+
+    folders = [tmp_path / "first", tmp_path / "second"]
+    with ProcessPoolExecutor(max_workers=2) as executor:
+        found = list(executor.map(leaves.prepare, [SIZES, SIZES], folders))
+    for cells, folder in zip(found, folders):
+        for leaf in DRAWN:
+            assert (folder / "layout" / leaf / f"{leaf}.gds").is_file()
+            extracted = folder / "build" / "extracted" / f"{leaf}.spice"
+            assert extracted in [Path(cell) for cell in cells.cells]
+    assert found[0].capacitance == found[1].capacitance
