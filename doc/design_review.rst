@@ -583,7 +583,7 @@ the work that builds it.
      - The extracted feedback_array is simulated in every evaluation and
        crossing run, as in row 36. The design was not changed.
      - ``geometrysizer crossings design/sizes.json --without-allowance`` at
-       commit 384d98e reads the reviewer's figures again (45.02, 42.59 and
+       commit 76f15ff reads the reviewer's figures again (45.02, 42.59 and
        48.40 deg), and ``make crossings`` at commit db8134c reads 44.6, 42.2
        and 48.3 deg with the allowance (First sizing, section Corners and
        crossings with the drawn leaves). The misses stand in the pending row
@@ -613,9 +613,12 @@ the work that builds it.
      - The crossing study runs that case (``make crossings-mismatch``), and
        the pending row ``geometrysizer:study:crossings`` gives its least
        pm_g4 and its count under 45 deg.
-     - ``make crossings-mismatch`` at commit MISMATCH_COMMIT with the two
-       leaves extracted and the allowance: MISMATCH_EXTRACTED. The same run
-       with ``--schematic``: MISMATCH_SCHEMATIC. Open: the search's fifth
+     - ``make crossings-mismatch`` at commit 384d98e with the two leaves
+       extracted and the allowance: least pm_g4 40.07 deg (seed 9615), 40
+       of 40 samples under 45 deg. The same run with ``--schematic`` at
+       commit 76f15ff: 44.13 to 47.82 deg, 3 of 40 under 45 deg (9628, 9637
+       and 9615), the reviewer's figures. Listed in the pending row
+       ``geometrysizer:study:crossings``. Open: the search's fifth
        constraint.
    * - 45
      - Held-out find: parallel sample blocks of the tool's evaluation share

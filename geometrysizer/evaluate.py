@@ -558,7 +558,7 @@ def report(evaluation):
     low, high = binomial_interval(evaluation.pass_count, count)
     worst = least(evaluation.spreads)
     lines = [
-        *(leaves.report(evaluation.cells).splitlines() if evaluation.cells is not None else []),
+        *([*leaves.report(evaluation.cells).splitlines(), ""] if evaluation.cells is not None else []),
         f"samples: {count} at {plan.corner.describe()}, seeds {plan.seeds[0]} to {plan.seeds[-1]}",
         "",
         f"{'figure':15} {'limit':18} {'mean':>10} {'sigma':>9} {'least':>10} {'greatest':>10} {'passed':>7} {'margin/sigma':>13}",

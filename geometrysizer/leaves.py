@@ -15,7 +15,6 @@ GENERATORS = ROOT / "layout"
 LIMITS = ROOT / "signoff" / "line_driver.limits.toml"
 MAGICRC = Path("sky130A") / "libs.tech" / "magic" / "sky130A.magicrc"
 FINGER_MAX_UM = 20.0
-ARROW = "-"
 
 
 class LeavesError(RuntimeError):
@@ -45,7 +44,7 @@ class Allowance:
 
     @property
     def name(self):
-        return f"{self.cell}.{self.net}{ARROW}{self.other}"
+        return f"{self.cell}.{self.net}-{self.other}"
 
 
 # Each named net of amp_core and gain_network that the drawn leaves do not hold in full, with the
@@ -139,6 +138,7 @@ def fingers(device):
         count = int(values.get("m", 1))
     except (KeyError, ValueError):
         raise LeavesError(f"a device without a readable w or m ({values})") from None
+    # a width of exactly 20 um stays one finger whatever the rounding of the written number
     return count * math.ceil(width / FINGER_MAX_UM - 1e-9)
 
 
@@ -452,11 +452,11 @@ def report(leaves):
         nets = sorted(net for net, kind in totals if kind == "total")
         lines.append("  " + ", ".join(f"{net} {totals[net, 'total']:.1f}" for net in nets))
         pairs = sorted((key for key in totals if key[1] != "total"), key=lambda key: (key[0] == "vss", key))
-        lines.append("  " + ", ".join(f"{first}{ARROW}{second} {totals[first, second]:.1f}" for first, second in pairs))
+        lines.append("  " + ", ".join(f"{first}-{second} {totals[first, second]:.1f}" for first, second in pairs))
     if leaves.allowance:
         lines.append("allowance for the leaves not drawn yet, fF (from the drawn pair per finger, times the fingers):")
         for entry in leaves.allowance:
-            drawn = f"{entry.leaf} {entry.drawn[0]}{ARROW}{entry.drawn[1]}"
+            drawn = f"{entry.leaf} {entry.drawn[0]}-{entry.drawn[1]}"
             lines.append(
                 f"  {entry.name:24} {entry.value_ff:7.1f}  {drawn} {entry.per_finger_ff:.3f} x {entry.fingers} "
                 f"({', '.join(entry.devices)})"

@@ -200,15 +200,15 @@ The drawn leaves take 2.4 to 4.5 deg from pm_g4 and pm_g13 and 5.5 to 8.8 deg fr
 
 ### Against the review's runs
 
-The review of the layout plan ran the loop bench with the two leaves extracted and every other cell on its schematic, without an allowance ("Design review of the plan", section Review of the layout plan and the held-out runs on the repaired netlists). The tool's run without the allowance (`NOALLOW_COMMAND`, commit NOALLOW_COMMIT) reads the same figures:
+The review of the layout plan ran the loop bench with the two leaves extracted and every other cell on its schematic, without an allowance ("Design review of the plan", section Review of the layout plan and the held-out runs on the repaired netlists). The tool's run without the allowance (`geometrysizer crossings design/sizes.json --without-allowance --setting fs_hot --setting fs_hot_1v32 --setting ff_cold --jobs 1 --runs build/runs/crossings_no_allowance --report build/crossings_no_allowance.md`, commit 76f15ff) reads the same figures:
 
 | Figure | Schematic | Review, two leaves extracted | Two leaves extracted, no allowance | Two leaves extracted, with the allowance |
 |---|---|---|---|---|
-| pm_g4 at fs_hot | 48.16 deg | 45.02 deg | NOALLOW_FS deg | 44.63 deg |
-| pm_g4 at fs, 125 C, 1.32 V | 45.88 deg | 42.59 deg | NOALLOW_FS132 deg | 42.21 deg |
-| pm_cm at ff_cold | 54.95 deg | 48.40 deg | NOALLOW_FF deg | 48.33 deg |
+| pm_g4 at fs_hot | 48.16 deg | 45.02 deg | 45.02 deg | 44.63 deg |
+| pm_g4 at fs, 125 C, 1.32 V | 45.88 deg | 42.59 deg | 42.59 deg | 42.21 deg |
+| pm_cm at ff_cold | 54.95 deg | 48.40 deg | 48.40 deg | 48.33 deg |
 
-The allowance for the leaves not drawn yet takes a further 0.4 deg from pm_g4 and 0.1 deg from pm_cm.
+The allowance for the leaves not drawn yet takes a further 0.39 and 0.38 deg from pm_g4 and 0.07 deg from pm_cm, which is the whole difference between `make crossings` and the review's figures.
 
 ### Mismatch at the fast hot crossing
 
@@ -217,12 +217,27 @@ The allowance for the leaves not drawn yet takes a further 0.4 deg from pm_g4 an
 | Run | Least pm_g4 | Mean | Sigma | Samples under 45 deg |
 |---|---|---|---|---|
 | review, schematic, outside the project | 44.13 deg | 45.90 deg | 0.78 deg | 3 of 40 |
-| `MISMATCH_SCHEMATIC_COMMAND`, commit MISMATCH_SCHEMATIC_COMMIT | MS_LEAST | MS_MEAN | MS_SIGMA | MS_COUNT |
+| `geometrysizer crossings design/sizes.json --mismatch --schematic --jobs 1 --runs build/runs/crossings_mismatch_schematic --report build/crossings_mismatch_schematic.md`, commit 76f15ff, schematic | 44.13 deg (seed 9628) | 45.90 deg | 0.78 deg | 3 of 40 (9628, 9637, 9615) |
 | `make crossings-mismatch JOBS=1`, commit 384d98e, drawn leaves extracted | 40.07 deg (seed 9615) | 42.26 deg | 1.02 deg | 40 of 40 |
+
+The tool's run on the schematic reads the review's figures and failing seeds again. With the drawn leaves and the allowance every sample misses, by 0.12 to 4.93 deg.
 
 ### Yield estimate with the drawn leaves
 
-EVALUATE_TABLE
+`geometrysizer evaluate design/sizes.json --schematic --jobs 1 --runs build/runs/evaluate_schematic` (commit 384d98e) and `make evaluate JOBS=1` (commit 890f781, with the drawn leaves and the allowance) ran the yield bench on the tool's 40 samples at tt and 1.08 V (seeds 1001 to 1040) and the two constraints.
+
+| Figure | Schematic | Drawn leaves extracted |
+|---|---|---|
+| samples passing the yield row | 40 of 40 | 40 of 40 |
+| least normalised margin, the search's objective | 4.64 (gain_g13_db, upper limit) | 3.55 (pm_cm_g4_deg, lower limit) |
+| pm_g4, mean and sigma | 62.55 deg, 0.77 deg | 58.97 deg, 0.89 deg |
+| pm_cm in gain 4, least sample | 55.56 deg | 48.28 deg |
+| bw_g4, mean | 57.38 MHz | 54.45 MHz |
+| 3-sigma output offset, gain 13.04 | 90.8 mV | 78.8 mV |
+| offset rule at sf_cold, output NMOS current against the need | 192.3 uA against 240.8 uA, a miss | 192.3 uA against 228.8 uA, a miss |
+| pm_cm at every corner | 54.95 deg at ff_cold, gain 13.04, 3.70 sigma | 48.33 deg at ff_cold, gain 4, 1.27 sigma |
+
+The extracted netlist lists the pair's fingers in another order than the schematic and holds its dummies too, so one seed does not draw the same values for the same devices, and the two offset figures are two estimates of one spread rather than a change. The offset rule misses in both.
 
 ## Misses and open points
 
