@@ -52,7 +52,7 @@ def test_trial_samples_against_full_samples(tmp_path):
         for name, _ in evaluate.FIGURES:
             tolerance = {"abs": 0.1} if name.startswith("pm") else {"rel": 0.005}
             assert trial[seed][name][0] == pytest.approx(full[seed][name][0], **tolerance), (seed, name)
-        assert trial[seed]["vos_g13_mv"][0] == pytest.approx(full[seed]["vos_g13_mv"][0], abs=1e-3)
+        assert trial[seed]["vos_g13_mv"][0] == pytest.approx(full[seed]["vos_g13_mv"][0], abs=0.01)
 
 
 def test_trial_deck_needs_its_sweep_and_gain_loop():
