@@ -72,7 +72,7 @@ Each block ends its samples with `destroy all`. Without it, ngspice keeps every 
 
 ## Trial decks and drawn leaves
 
-The evaluation now draws and extracts input_pairs and feedback_array for each run and simulates them in place of their schematics, and `--trial` runs the loop bench and the samples on the trial decks (Benches, section Trial decks). One 40-sample evaluation was run in each of the four forms on 2026-12-22 between 05:13 and 05:59 UTC, one ngspice process at a time (`--jobs 1`), on the first sizing's sizes file. The whole run's CPU time is that of `/usr/bin/time` over the process and its children. A loop sample's time is the CPU time of its block of ten samples from the evaluation's progress lines, divided by ten, so it includes the block's share of the start of ngspice and the post scripts. The machine was shared with other work (load average 4 to 6 on 8 cores).
+The evaluation now draws and extracts input_pairs and feedback_array for each run and simulates them in place of their schematics, and `--trial` runs the loop bench and the samples on the trial decks (Benches, section Trial decks). One 40-sample evaluation was run in each of the four forms on 2026-12-22 between 05:13 and 05:59 UTC, one ngspice process at a time (`--jobs 1`), on the first sizing's sizes file. The whole run's CPU time is that of `/usr/bin/time` over the process and its children. A loop sample's time is the CPU time of its block of ten samples from the evaluation's progress lines, divided by ten, so it includes the block's share of the start of ngspice and the post scripts. The machine was shared with other work, and the load average was 8.9 on 8 cores when the last run ended.
 
 | Command | Commit | Leaves | Decks | One loop sample | 40 samples | Whole run |
 |---|---|---|---|---|---|---|
@@ -81,6 +81,6 @@ The evaluation now draws and extracts input_pairs and feedback_array for each ru
 | `make evaluate JOBS=1` | 890f781 | extracted | full | 21.6 s | 864 s | 1009 s |
 | `taskset -c 6 geometrysizer evaluate design/sizes.json --trial --jobs 1` | 76f15ff | extracted | trial | 3.8 s | 153 s | 244 s |
 
-The drawn leaves cost 3.3 times the schematic's time on the full decks and 1.9 times on the trial decks. The trial decks take 0.18 of the full decks' time with the leaves extracted and 0.31 on the schematic. KLU alone took the full loop deck with the extracted leaves at fs_hot from 11.5 s to 5.0 s of CPU in one process of its own, with the same figures in every printed digit. With the operating point of its gain as nodesets, each later operating point of the extracted netlist needs no gmin stepping and took about 0.07 s against 0.25 s. The whole run also holds the five corners, where the closed and supply benches keep their full sweeps, and the drawing and extraction of the two leaves, which took 7.8 s of CPU (12.6 s of wall time) in a run of its own.
+The drawn leaves cost 3.3 times the schematic's time on the full decks and 1.9 times on the trial decks. The trial decks take 0.18 of the full decks' time with the leaves extracted and 0.31 on the schematic. In single ngspice runs of the full loop deck with the extracted leaves at fs_hot, timed by `/usr/bin/time` at 06:02 UTC, KLU took the run from 8.3 s to 4.9 s of user time with the same figures in every printed digit. With the operating point of its gain as nodesets, each later operating point of that netlist needed no gmin stepping and took 0.08 s against 0.19 s (six operating points of gain 4 against one, with and without the nodesets). The whole run also holds the five corners, where the closed and supply benches keep their full sweeps, and the drawing and extraction of the two leaves, which took 7.8 s of CPU (12.6 s of wall time) in a run of its own.
 
 On the same seeds the trial decks read every figure of the 40 extracted samples within 0.08 deg on the phase margins, 0.32 percent on the bandwidths and 0.004 mV on the output offset of the full decks, with the same pass count.
