@@ -81,6 +81,8 @@ The evaluation now draws and extracts input_pairs and feedback_array for each ru
 | `make evaluate JOBS=1` | 890f781 | extracted | full | 21.6 s | 864 s | 1009 s |
 | `taskset -c 6 geometrysizer evaluate design/sizes.json --trial --jobs 1` | 76f15ff | extracted | trial | 3.8 s | 153 s | 244 s |
 
-The drawn leaves cost 3.3 times the schematic's time on the full decks and 1.9 times on the trial decks. The trial decks take 0.18 of the full decks' time with the leaves extracted and 0.31 on the schematic. In single ngspice runs of the full loop deck with the extracted leaves at fs_hot, timed by `/usr/bin/time` at 06:02 UTC, KLU took the run from 8.3 s to 4.9 s of user time with the same figures in every printed digit. With the operating point of its gain as nodesets, each later operating point of that netlist needed no gmin stepping and took 0.08 s against 0.19 s (six operating points of gain 4 against one, with and without the nodesets). The whole run also holds the five corners, where the closed and supply benches keep their full sweeps, and the drawing and extraction of the two leaves, which took 7.8 s of CPU (12.6 s of wall time) in a run of its own.
+The drawn leaves cost 3.3 times the schematic's time on the full decks and 1.9 times on the trial decks. The trial decks take 0.18 of the full decks' time with the leaves extracted and 0.31 on the schematic. In single ngspice runs of the full loop deck with the extracted leaves at fs_hot, timed by `/usr/bin/time` at 06:00 UTC, KLU took the run from 8.3 s to 4.9 s of user time with the same figures in every printed digit. With the operating point of its gain as nodesets, each later operating point of that netlist needed no gmin stepping and took 0.08 s against 0.19 s (six operating points of gain 4 against one, with and without the nodesets). The whole run also holds the five corners, where the closed and supply benches keep their full sweeps, and the drawing and extraction of the two leaves, which took 7.8 s of CPU (12.6 s of wall time) in a run of its own.
 
 On the same seeds the trial decks read every figure of the 40 extracted samples within 0.08 deg on the phase margins, 0.32 percent on the bandwidths and 0.004 mV on the output offset of the full decks, with the same pass count.
+
+The tests added with the drawn leaves and the trial decks (`tests/test_trial.py`, `tests/test_leaves.py` and the sample-block tests of `tests/test_evaluate.py`) took 281 s of CPU (261 s of wall time) in a run of their own at commit 186fa5b. The whole `make test` took 563 s of CPU and 552 s of wall time at the same commit.
