@@ -52,7 +52,8 @@ crossings-mismatch: venv
 	$(PY) -m geometrysizer crossings $(SIZES) --mismatch --jobs $(JOBS) --runs build/runs/crossings_mismatch \
 	  --report build/crossings_mismatch.md
 
-# the yield estimate at 1.08 V on the tool's own seeds, the corner figures and the constraints
+# the yield estimate at 1.08 V on the tool's own seeds, the corner figures and the constraints,
+# with the drawn leaves extracted
 evaluate: venv
 	$(PY) -m geometrysizer evaluate $(SIZES) --jobs $(JOBS) --runs build/runs/evaluate
 

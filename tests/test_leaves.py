@@ -213,3 +213,13 @@ def test_parallel_evaluations_keep_their_own_leaves(tmp_path):
             extracted = folder / "build" / "extracted" / f"{leaf}.spice"
             assert extracted in [Path(cell) for cell in cells.cells]
     assert found[0].capacitance == found[1].capacitance
+
+
+@pytest.mark.magic
+def test_failed_drawing_stops(tmp_path):
+    generators = tmp_path / "generators"
+    generators.mkdir()
+    # a generator that stops before it writes the cell
+    (generators / "input_pairs.tcl").write_text('puts "no sizes for input_pairs"\nquit -noprompt\n')
+    with pytest.raises(leaves.LeavesError, match="leaf input_pairs: drawing failed .*no sizes for input_pairs"):
+        leaves.prepare(SIZES, tmp_path / "run", leaves=("input_pairs",), generators=generators)

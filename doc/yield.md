@@ -6,7 +6,7 @@ A true yield of 95 percent passes 38 of 40 samples only about two times in three
 
 ## Evaluation
 
-`geometrysizer evaluate SIZES` writes the netlists of the sizes file and runs three groups of tasks on `--jobs` processes:
+`geometrysizer evaluate SIZES` writes the netlists of the sizes file into its run folder, draws and extracts there every leaf that has a generator (input_pairs and feedback_array), and simulates the extracted leaves in place of their schematics, with an allowance in each bench's header for the leaves not drawn yet (First sizing, section Corners and crossings with the drawn leaves). `--schematic` runs every leaf from its schematic. The figures in the sections below were read on the schematic, before the leaves were drawn. The evaluation runs three groups of tasks on `--jobs` processes:
 
 | Task | Setting | What it gives |
 |---|---|---|
@@ -14,7 +14,7 @@ A true yield of 95 percent passes 38 of 40 samples only about two times in three
 | corners | the five corners of the limits file at 1.2 V without mismatch | the closed, supply and loop benches, judged against every row they print |
 | output current | sf_cold without mismatch | the quiescent current of each output NMOS in each gain, read from the device on the schematic |
 
-Ten samples share one ngspice process (`--block` sets the count). Each sample calls `setseed` and `reset`, works in a folder of its own and ends with `destroy all`, and the post script then reads each folder as signoff's would. The row's corner, supply, count and limits are read from the limits file. The tool's seeds differ from signoff's (1 to 40), so a search cannot tune its design on the samples that judge it. `--first-seed` moves them.
+Ten samples share one ngspice process, which runs in a folder of its own (`--block` sets the count). Each sample calls `setseed` and `reset`, works in a folder of its own and ends with `destroy all`, and the post script then reads each folder as signoff's would. The row's corner, supply, count and limits are read from the limits file. The tool's seeds differ from signoff's (1 to 40), so a search cannot tune its design on the samples that judge it. `--first-seed` moves them.
 
 An ngspice error in a sample names that sample and stops the evaluation, and so does a post script that exits non-zero, a figure that is missing, printed twice or not a number, and a `rows_pass` that disagrees with the eight figures against the limits. None of them reads as a pass or a zero.
 
