@@ -426,8 +426,11 @@ def run_mismatch(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, block=10, schemat
         for seeds in evaluate.blocks(MISMATCH_SEEDS, block)
     ]
     printed = {}
-    for figures in evaluate.run_tasks(tasks, jobs, progress):
-        printed.update(figures)
+    try:
+        for figures in evaluate.run_tasks(tasks, jobs, progress):
+            printed.update(figures)
+    except evaluate.EvaluateError as error:
+        raise CrossingsError(f"{setting.name}: {error}") from None
     values = {}
     for seed in MISMATCH_SEEDS:
         found = printed[seed].get(MISMATCH_FIGURE, [])

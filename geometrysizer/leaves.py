@@ -124,7 +124,7 @@ def read_subcircuits(path):
                 model = nodes.pop()
                 current["instances"].append((words[0].lower(), tuple(nodes), model))
                 current["devices"][words[0].lower()[1:]] = (tuple(nodes), model, parameters(words[1:]))
-            current["nets"].update(nodes[:4] if keyword[0] in "xm" else nodes[:2])
+            current["nets"].update(nodes if keyword[0] == "x" else nodes[:4] if keyword[0] == "m" else nodes[:2])
     if current is not None:
         raise LeavesError(f"{path}: .subckt {current['name']} has no .ends")
     return found

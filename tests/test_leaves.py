@@ -223,3 +223,17 @@ def test_failed_drawing_stops(tmp_path):
     (generators / "input_pairs.tcl").write_text('puts "no sizes for input_pairs"\nquit -noprompt\n')
     with pytest.raises(leaves.LeavesError, match="leaf input_pairs: drawing failed .*no sizes for input_pairs"):
         leaves.prepare(SIZES, tmp_path / "run", leaves=("input_pairs",), generators=generators)
+
+
+def test_garbled_capacitor_refused(tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_text(".subckt input_pairs ap an\nCw0 ap an 2.0e-14x\n.ends\n")
+    with pytest.raises(leaves.LeavesError, match="cannot read the capacitor"):
+        leaves.capacitances(path)
+
+
+def test_unclosed_subcircuit_refused(tmp_path):
+    path = tmp_path / "open.spice"
+    path.write_text(".subckt input_pairs ap an\nCw0 ap an 2.0e-14\n")
+    with pytest.raises(leaves.LeavesError, match="has no .ends"):
+        leaves.read_subcircuits(path)

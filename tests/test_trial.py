@@ -63,3 +63,17 @@ def test_trial_deck_needs_its_sweep_and_gain_loop():
         benches.operating_point_control(["op", "ac dec 40 1k 10g"])
     lines = benches.gain_control(["foreach gain g4 g13", "  op", "  ac dec 40 1k 10g", "end"], "g13")
     assert lines == ["foreach gain g13", "  op", "  ac dec 20 100k 400meg", "end"]
+
+
+def test_operating_point_without_node_voltages_refused(tmp_path):
+    (tmp_path / "nodes_g4.txt").write_text("* Intermediate Transient Solution\n")
+    with pytest.raises(spice.SpiceError, match="holds no node voltage"):
+        benches.nodesets(tmp_path, "g4")
+    with pytest.raises(spice.SpiceError, match="no node voltages"):
+        benches.nodesets(tmp_path, "g13")
+
+
+def test_nodesets_from_node_voltages(tmp_path):
+    (tmp_path / "nodes_g4.txt").write_text("* Recorded at simulation time: 0\n.ic v(xcore.dp) = 0.512\n.ic v(ap) = 0.6\n")
+    path = benches.nodesets(tmp_path, "g4")
+    assert path.read_text() == ".nodeset v(xcore.dp)=0.512\n.nodeset v(ap)=0.6\n"
