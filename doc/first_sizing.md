@@ -194,7 +194,7 @@ The tables set the schematic run (`geometrysizer crossings design/sizes.json --s
 | sf_cold_1v32 | 45.62 | 46.19 | 16.96 | 18.03 | 12.018 | 12.018 | 22.475 | 22.475 |
 | ss_hot_1v32 | 55.90 | 52.55 | 20.84 | 21.75 | 12.076 | 12.076 | 22.509 | 22.509 |
 
-The drawn leaves take 2.4 to 4.5 deg from pm_g4 and pm_g13 and 5.5 to 8.8 deg from pm_cm at every setting. pm_g4 misses at fs_hot (44.63 deg) and at fs, 125 C, 1.32 V (42.21 deg). The bandwidth of gain 4 falls by up to 8.4 percent at the fast settings and rises by up to 5.7 percent at the cold settings with high passives, so the schematic's miss at sf, -40 C, 1.08 V (29.76 MHz) reads 31.45 MHz with the drawn leaves. The cause of the rise has not been looked into.
+The drawn leaves take 2.4 to 4.5 deg from pm_g4 and pm_g13 and 5.4 to 8.8 deg from pm_cm at every setting. pm_g4 misses at fs_hot (44.63 deg) and at fs, 125 C, 1.32 V (42.21 deg). The bandwidth of gain 4 falls by up to 8.4 percent at the fast settings and rises by up to 5.7 percent at the cold settings with high passives, so the schematic's miss at sf, -40 C, 1.08 V (29.76 MHz) reads 31.45 MHz with the drawn leaves. The cause of the rise has not been looked into.
 
 `make evaluate` (commit 890f781) reads the same corner figures as the crossing study to the printed digits, for example pm_g4 44.63 deg at fs_hot and pm_cm 48.33 deg at ff_cold in gain 4.
 
@@ -244,7 +244,8 @@ The extracted netlist lists the pair's fingers in another order than the schemat
 The design review of this sizing ran mismatch samples and a Tian probe outside the project's benches, on netlists without `mult` and junction areas. Its findings that this sizing does not fix are open, and doc/design_review.rst lists each with its cover. Where the project has its own figure it is given here, and a figure from the review's runs says so.
 
 - The offset rule of the geometrysizer architecture (section Headroom) fails. `geometrysizer evaluate design/sizes.json` (seeds 1001 to 1040, tt, 1.08 V) reads a 3-sigma output offset of 90.8 mV in gain 13.04 and 34.0 mV in gain 4, so the output stage needs 240.8 uA a side at sf_cold and has 192.3 uA. The tool's own rule in the table above counts only the pair and reads a spare of 54 uA. The project has no HD3 bench yet. In the review's runs, on the netlists before `mult` and junction areas, HD3 in gain 13.04 on 40 mismatch samples at sf_cold read -46.0 dBc at worst, and the same seeds on later netlists, still without `mult`, read -44.6 dBc on one sample, past the -45 dBc row.
-- At sf, -40 C, 1.08 V the bandwidth of gain 4 is 29.76 MHz without mismatch (crossing study above), under the 30 MHz row. The junction areas took it from 30.82 MHz, because their capacitance now loads the amplifier's nodes. In the review's runs on netlists without junction areas, 16 of 40 mismatch samples lay under 30 MHz there. The yield row is judged at tt only, but the range requirement is not met at this setting.
+- With the drawn leaves extracted, pm_g4 misses at fs_hot (44.63 deg) and at fs, 125 C, 1.32 V (42.21 deg), where all 40 mismatch samples miss (section Corners and crossings with the drawn leaves).
+- At sf, -40 C, 1.08 V the bandwidth of gain 4 is 29.76 MHz on the schematic without mismatch (crossing study above), under the 30 MHz row, and 31.45 MHz with the drawn leaves extracted. The junction areas took it from 30.82 MHz, because their capacitance now loads the amplifier's nodes. In the review's runs on netlists without junction areas, 16 of 40 mismatch samples lay under 30 MHz there. The yield row is judged at tt only, but the range requirement is not met at this setting.
 - The output common mode strays under mismatch. On signoff's 40 samples of the yield bench (seeds 1 to 40, tt, 1.08 V, `signoff sim ... yield`) it lies 11 and 13 mV above VDD/2 on average with a sigma of 23 and 22 mV in the two gains, and 4 and 3 samples lie more than 50 mV from VDD/2.
 - gain_g13 has a sigma of 0.073 dB on the tool's seeds (1001 to 1040) and 0.103 dB on signoff's seeds (1 to 40) from the small Rin units. Its upper limit gives the yield row's least normalised margin, 4.64 and 3.30 (Yield estimate).
 - At fs, 125 C, 1.08 V gain 13.04 reads 22.045 dB nominal, 0.24 dB above its limit. In the review's runs one of 40 mismatch samples of an earlier sizing fell under it. Several first-stage devices there have less than 45 mV of saturation margin.
