@@ -1,4 +1,4 @@
-"""A sizes file's cells written, its drawn leaves drawn and extracted, into one folder for one evaluation."""
+"""The cells of one evaluation in a folder of its own: the netlists of a sizes file, with its drawn leaves drawn and extracted."""
 
 import math
 import os
