@@ -11,12 +11,14 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches, crossings, kit, spice
+from . import benches, crossings, kit, leaves, spice
 
 LIMITS = Path("signoff/line_driver.limits.toml")
 RUNS = Path("build/runs/evaluate")
 YIELD_ROW = "yield"
 BENCH = "yield"
+# the corner bench that the trial deck shortens; closed and supply keep their own sweeps
+BENCH_TRIAL = "loop"
 # the tool's seeds differ from signoff's (1 to 40), so that the search cannot tune on the samples that judge it
 FIRST_SEED = 1001
 BLOCK = 10
@@ -141,6 +143,7 @@ class Evaluation:
     rows: list
     currents: dict
     constraints: tuple
+    cells: leaves.Leaves | None = None
 
     @property
     def objective(self):
@@ -230,6 +233,11 @@ def blocks(seeds, size=BLOCK):
     return [tuple(seeds[start:start + size]) for start in range(0, len(seeds), size)]
 
 
+def block_folder(folder, seeds):
+    """Each block runs in a folder of its own, so parallel blocks never share a deck or a log."""
+    return Path(folder) / f"block_{seeds[0]}_{seeds[-1]}"
+
+
 # samples
 
 def split_deck(path):
@@ -242,18 +250,19 @@ def split_deck(path):
     return title.lstrip("*").strip(), lines[:start], lines[start + 1:end]
 
 
-def sample_deck(header, cells, seeds, corner):
+def sample_deck(header, cells, seeds, corner, circuit=None, control=None):
     """The yield deck with its control lines run once per seed, each sample in a folder of its own.
 
     Every sample ends by destroying its plots, because ngspice keeps every vector of every AC
     sweep and a block of ten samples would otherwise hold more than 1 GB.
     """
-    title, circuit, control = split_deck(benches.BENCHES / f"{BENCH}.sp")
+    cells = leaves.given(cells)
+    title, deck_circuit, deck_control = split_deck(benches.BENCHES / f"{BENCH}.sp")
     body = [
-        *(f".include {Path(cell).resolve()}" for cell in cells),
-        *circuit,
+        *(f".include {Path(cell).resolve()}" for cell in cells.cells),
+        *(deck_circuit if circuit is None else circuit),
         ".control",
-        *spice.samples_loop(seeds, ["cd sample_{$sample_seed}", *control, "cd ..", "destroy all"]),
+        *spice.samples_loop(seeds, ["cd sample_{$sample_seed}", *(deck_control if control is None else control), "cd ..", "destroy all"]),
         ".endc",
     ]
     return spice.deck(f"{title}, samples {seeds[0]} to {seeds[-1]}", header, body, temp=corner.temp, vdd=corner.vdd, seed=None)
@@ -270,25 +279,56 @@ def failing_seed(log, seeds):
     return None
 
 
-def run_block(seeds, corner, cells, folder):
-    """{seed: figures} of one block of samples, run in one ngspice process."""
+def run_block(seeds, corner, cells, folder, trial=False):
+    """{seed: figures} of one block of samples, run in one ngspice process in a folder of its own.
+
+    The trial decks run the block's first draw for the operating point of each gain, then one
+    process for each gain with that operating point as its nodesets.
+    """
     # each sample starts from an empty folder, because the post script would otherwise read a file
     # that an earlier run left behind
     folder = Path(folder)
     for seed in seeds:
         shutil.rmtree(folder / f"sample_{seed}", ignore_errors=True)
         (folder / f"sample_{seed}").mkdir(parents=True)
-    header = kit.Kit().header(corner, mismatch=True)
-    try:
-        result = spice.run(sample_deck(header, cells, seeds, corner), folder, name="samples")
-        done = result.per_sample("sample", seeds)
-    except spice.SpiceError as error:
-        log = folder / "samples.log"
-        seed = failing_seed(log.read_text(errors="replace"), seeds) if log.is_file() else None
-        where = f"sample {seed}" if seed is not None else f"samples {seeds[0]} to {seeds[-1]}"
-        raise EvaluateError(f"{where}: {error}") from None
-    if [int(value) for value in done] != list(seeds):
-        raise EvaluateError(f"{folder}: the samples ran as {done}, expected {list(seeds)}")
+    cells = leaves.given(cells)
+    title, circuit, control = split_deck(benches.BENCHES / f"{BENCH}.sp")
+    header = kit.Kit().header(corner, mismatch=True) + cells.header(circuit)
+
+    runs = [("samples", circuit, control)]
+    if trial:
+        body = [
+            *(f".include {Path(cell).resolve()}" for cell in cells.cells),
+            *circuit,
+            ".control",
+            *benches.operating_point_control(control),
+            ".endc",
+        ]
+        text = spice.deck(f"{title}, operating points", header, body, temp=corner.temp, vdd=corner.vdd, seed=seeds[0])
+        try:
+            spice.run(text, folder, name="samples_op")
+            runs = [
+                (
+                    f"samples_{gain}",
+                    [benches.TRIAL_SOLVER, f".include {benches.nodesets(folder, gain).name}", *circuit],
+                    benches.gain_control(control, gain),
+                )
+                for gain in benches.TRIAL_GAINS
+            ]
+        except spice.SpiceError as error:
+            raise EvaluateError(f"samples {seeds[0]} to {seeds[-1]}, operating points: {error}") from None
+
+    for name, circuit_lines, control_lines in runs:
+        try:
+            result = spice.run(sample_deck(header, cells, seeds, corner, circuit_lines, control_lines), folder, name=name)
+            done = result.per_sample("sample", seeds)
+        except spice.SpiceError as error:
+            log = folder / f"{name}.log"
+            seed = failing_seed(log.read_text(errors="replace"), seeds) if log.is_file() else None
+            where = f"sample {seed}" if seed is not None else f"samples {seeds[0]} to {seeds[-1]}"
+            raise EvaluateError(f"{where}: {error}") from None
+        if [int(value) for value in done] != list(seeds):
+            raise EvaluateError(f"{folder}: the samples ran as {done}, expected {list(seeds)}")
 
     post = benches.BENCHES / f"{BENCH}_post.py"
     figures = {}
@@ -321,15 +361,20 @@ def sample_values(seed, printed, rows):
 
 # corners and the output current
 
-def run_corner(corner, folder, cells):
+def run_corner(corner, folder, cells, trial=False):
     sky130 = kit.Kit()
-    return {bench: crossings.run_bench(bench, corner, Path(folder) / bench, cells, sky130) for bench in crossings.BENCHES}
+    return {
+        bench: benches.attempt(bench, corner, Path(folder) / bench, cells, sky130, trial and bench == BENCH_TRIAL)
+        for bench in crossings.BENCHES
+    }
 
 
 def run_quiescent(corner, folder, cells):
     """Quiescent current of each output NMOS in uA, for each gain, without mismatch."""
-    body = [*(f".include {Path(cell).resolve()}" for cell in cells), *QUIESCENT_BENCH]
-    text = spice.deck("output quiescent current", kit.Kit().header(corner), body, temp=corner.temp, vdd=corner.vdd)
+    cells = leaves.given(cells)
+    body = [*(f".include {Path(cell).resolve()}" for cell in cells.cells), *QUIESCENT_BENCH]
+    header = kit.Kit().header(corner) + cells.header(QUIESCENT_BENCH)
+    text = spice.deck("output quiescent current", header, body, temp=corner.temp, vdd=corner.vdd)
     try:
         result = spice.run(text, folder, name="quiescent")
     except spice.SpiceError as error:
@@ -397,7 +442,10 @@ def pm_cm_everywhere(results, row, spreads):
 
 # the whole evaluation
 
-def evaluate(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, first_seed=FIRST_SEED, block=BLOCK, progress=None):
+def evaluate(
+    sizes_path, runs=RUNS, limits=LIMITS, jobs=1, first_seed=FIRST_SEED, block=BLOCK, progress=None,
+    schematic=False, with_allowance=True, trial=False,
+):
     sampling = plan(limits, first_seed)
     sample_rows = {row.name: row for row in crossings.read_rows(limits, tuple(dict.fromkeys(row for _, row in FIGURES)))}
     corner_rows = crossings.read_rows(limits, CORNER_ROWS)
@@ -408,16 +456,16 @@ def evaluate(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, first_seed=FIRST_SEED
             raise EvaluateError(f"no {benches.BENCHES / name}")
 
     runs = Path(runs)
-    cells = crossings.write_cells(sizes_path, runs / "cells")
+    cells = leaves.prepare(sizes_path, runs / "leaves", schematic, with_allowance)
     sky130 = kit.Kit()
     for corner in [sampling.corner, *corners]:
         sky130.header(corner, mismatch=corner is sampling.corner)
 
     quiescent_corner = kit.find_corner(corners, RULE_CORNER)
-    tasks = [(f"corner {corner.name}", run_corner, (corner, runs / "corners" / corner.name, cells)) for corner in corners]
+    tasks = [(f"corner {corner.name}", run_corner, (corner, runs / "corners" / corner.name, cells, trial)) for corner in corners]
     tasks.append((f"output current at {quiescent_corner.name}", run_quiescent, (quiescent_corner, runs / "quiescent", cells)))
     tasks.extend(
-        (f"samples {seeds[0]} to {seeds[-1]}", run_block, (seeds, sampling.corner, cells, runs / "samples"))
+        (f"samples {seeds[0]} to {seeds[-1]}", run_block, (seeds, sampling.corner, cells, block_folder(runs / "samples", seeds), trial))
         for seeds in blocks(sampling.seeds, block)
     )
     outputs = run_tasks(tasks, jobs, progress)
@@ -440,7 +488,7 @@ def evaluate(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, first_seed=FIRST_SEED
     offsets = {gain: [samples[seed][name] for seed in sampling.seeds] for gain, name in OFFSETS.items()}
     pm_cm_row = next(row for row in corner_rows if row.name == PM_CM_ROW)
     constraints = (offset_rule(currents, offsets), pm_cm_everywhere(results, pm_cm_row, spreads))
-    evaluation = Evaluation(sampling, samples, spreads, results, corner_rows, currents, constraints)
+    evaluation = Evaluation(sampling, samples, spreads, results, corner_rows, currents, constraints, cells)
     write_figures(evaluation, runs / "evaluation.json")
     return evaluation
 
@@ -489,6 +537,7 @@ def write_figures(evaluation, path):
     """Every sample's figures and the corner figures, so a report can be made again without a rerun."""
     data = {
         "corner": evaluation.plan.corner.describe(),
+        "extracted": list(evaluation.cells.extracted) if evaluation.cells is not None else [],
         "seeds": list(evaluation.plan.seeds),
         "samples": {str(seed): values for seed, values in evaluation.samples.items()},
         "corners": {
@@ -509,6 +558,7 @@ def report(evaluation):
     low, high = binomial_interval(evaluation.pass_count, count)
     worst = least(evaluation.spreads)
     lines = [
+        *([*leaves.report(evaluation.cells).splitlines(), ""] if evaluation.cells is not None else []),
         f"samples: {count} at {plan.corner.describe()}, seeds {plan.seeds[0]} to {plan.seeds[-1]}",
         "",
         f"{'figure':15} {'limit':18} {'mean':>10} {'sigma':>9} {'least':>10} {'greatest':>10} {'passed':>7} {'margin/sigma':>13}",
@@ -557,8 +607,11 @@ def main(arguments):
             arguments.first_seed,
             arguments.block,
             progress_line,
+            arguments.schematic,
+            not arguments.without_allowance,
+            arguments.trial,
         )
-    except (EvaluateError, crossings.CrossingsError, kit.KitError, spice.SpiceError) as error:
+    except (EvaluateError, crossings.CrossingsError, kit.KitError, spice.SpiceError, leaves.LeavesError) as error:
         print(f"geometrysizer: {error}", file=sys.stderr)
         return 2
     print(report(evaluation), end="")

@@ -376,7 +376,7 @@ def run_forms(forms, settings, runs, sky130, jobs, progress):
         for setting in settings
         for bench in BENCHES
     ]
-    outcomes = iter(spice.pool_map(crossings.run_bench, tasks, jobs=jobs, progress=progress))
+    outcomes = iter(spice.pool_map(benches.attempt, tasks, jobs=jobs, progress=progress))
     for form in forms:
         for setting in settings:
             for bench in BENCHES:
@@ -399,7 +399,7 @@ def matched_form(base_path, runs, targets, setting, sky130):
             trial.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(resized(current, length, resistors), indent=1) + "\n")
             cells = write_cells(path, trial / "cells", CAPACITORS)
-            outcome = crossings.run_bench("loop", setting, trial / "loop", cells, sky130)
+            outcome = benches.attempt("loop", setting, trial / "loop", cells, sky130)
             value = figure(outcome, name)
             if value is None:
                 raise StudyError(f"resize of {', '.join(resistors)} at {length:g} um: {outcome.error or f'no {name}'}")
