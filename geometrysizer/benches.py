@@ -32,6 +32,8 @@ FIGURES = {
         "joined_bw_g13_mhz": 1,
         "vcm_out_v": 2,
     },
+    "startup": {"settle_us": 2, "vcm_out_v": 2},
+    "gain_change": {"cm_excursion_mv": 2, "settle_us": 2, "vout_vpp": 1, "vcm_out_v": 2},
 }
 
 # signoff spells the nominal passives "typ"

@@ -48,6 +48,13 @@ MILLER_ZERO_RATIO = 6.0
 # The degeneration zero sits near the crossover: lower, it lifts the loop gain at the hot corners
 # and costs margin there; higher, it gives up bandwidth at sf, -40 C, 1.08 V.
 DEGENERATION_ZERO_RATIO = 1.4
+# The pass devices steer the tail between the pairs. They are native, because an LVT device with
+# its source near 0.45 V would be left little gate drive at sf, -40 C and 1.08 V. Two fingers of
+# 20 um drop 3 to 13 mV at the tail current. At L 0.9 um the idle pair sat further off and kept
+# 0.8 deg more of pm_g4 at fs_hot, but the slower select edges moved the output common mode 30 mV
+# more at a gain change.
+PASS_FINGER_W_UM = 20.0
+PASS_L_UM = 0.5
 # the NMOS share of the 0.3 mA signal peak at 5 MHz, where Cab drives the PMOS as well
 SIGNAL_SHARE_A = 150e-6
 # two MIM halves of 2 pF each are the most the degeneration capacitor is given
@@ -425,16 +432,13 @@ class Designer:
             devices[f"sink_{side}"] = device(w_nmos_unit * sink_ratio / count, 2.0, count)
             devices[f"steer_{side}"] = device(w_steer / 2, 0.5, 2)
 
-        # tail select
+        # gain select
         devices["select_inv_p"] = device(2.0, 0.35)
         devices["select_inv_n"] = device(1.0, 0.35)
         for gain in ("4", "13"):
-            # The gate passes vb_tail at mid-rail, where both devices sit below threshold at -40 C
-            # and 1.08 V. At 1 and 2 um the tail gate hung on 2 to 3 uS and the operating point
-            # needed source stepping there, so the gate is made 80 and 160 um wide.
-            devices[f"select{gain}_n"] = device(5.0, 0.35, 16)
-            devices[f"select{gain}_p"] = device(5.0, 0.35, 32)
-            devices[f"select{gain}_off"] = device(1.0, 0.35)
+            for half in "ab":
+                devices[f"select{gain}_p{half}"] = device(2.0, 0.35)
+                devices[f"select{gain}_n{half}"] = device(2.0, 0.35)
 
         # vdd/2 reference
         half = SUPPLY_LOW / 2 / targets["reference_current_a"]
@@ -524,16 +528,23 @@ class Designer:
             f"40 mismatch samples at tt, sigma(dI) {sigma_tail * 1e6:.3f} uA",
         )
 
+        # one tail serves both pairs, through a native pass device at the selected pair's sources
+        if pairs["tail"] == "split":
+            for side in "pn":
+                devices[f"tail_{side}"] = device(unit["w_um"] * tail_ratio, 2.0, tail_count)
+                for gain in values:
+                    devices[f"pass{gain}_{side}"] = device(PASS_FINGER_W_UM, PASS_L_UM, 1)
+        else:
+            devices["tail"] = device(unit["w_um"] * tail_ratio, 2.0, 2 * tail_count)
+            for gain in values:
+                devices[f"pass{gain}"] = device(PASS_FINGER_W_UM, PASS_L_UM, 2)
         for gain, (r, c) in values.items():
             if pairs["tail"] == "split":
                 resistors[f"deg{gain}"] = resistor(r, WIDE_PO, self.constants)
-                devices[f"tail{gain}_p"] = device(unit["w_um"] * tail_ratio, 2.0, tail_count)
-                devices[f"tail{gain}_n"] = device(unit["w_um"] * tail_ratio, 2.0, tail_count)
             else:
                 # half the resistor in each source, no shorter than the shortest body
                 resistors[f"deg{gain}_p"] = resistor(max(r / 2, shortest), WIDE_PO, self.constants)
                 resistors[f"deg{gain}_n"] = resistor(max(r / 2, shortest), WIDE_PO, self.constants)
-                devices[f"tail{gain}"] = device(unit["w_um"] * tail_ratio, 2.0, 2 * tail_count)
             # two capacitors of opposite orientation make up each degeneration capacitor
             capacitors[f"cdeg{gain}_p"] = capacitors[f"cdeg{gain}_n"] = capacitor(c / 2, self.constants)
         fingers = 4 * round(sizes["w_g13_um"] / finger)

@@ -9,15 +9,18 @@ DEGENERATION = "sky130_fd_pr__res_high_po_5p73"
 
 # drain, gate, source and body of every transistor of amp_core; the tails depend on the arrangement
 AMP_DEVICES = {
-    # tail select; the idle pair's tails are held off
+    # gain select: two NAND gates, so the newly selected pass device turns on before the other
+    # turns off and the tail always has a path
     "select_inv_p": ("gain_lo", "gain_hi", "vdd", "vdd", PFET),
     "select_inv_n": ("gain_lo", "gain_hi", "vss", "vss", NFET),
-    "select4_n": ("vb_tail", "gain_lo", "g4", "vss", NFET),
-    "select4_p": ("vb_tail", "gain_hi", "g4", "vdd", PFET),
-    "select4_off": ("g4", "gain_hi", "vss", "vss", NFET),
-    "select13_n": ("vb_tail", "gain_hi", "g13", "vss", NFET),
-    "select13_p": ("vb_tail", "gain_lo", "g13", "vdd", PFET),
-    "select13_off": ("g13", "gain_lo", "vss", "vss", NFET),
+    "select4_pa": ("select4", "gain_hi", "vdd", "vdd", PFET),
+    "select4_pb": ("select4", "select13", "vdd", "vdd", PFET),
+    "select4_na": ("select4", "gain_hi", "select4_stack", "vss", NFET),
+    "select4_nb": ("select4_stack", "select13", "vss", "vss", NFET),
+    "select13_pa": ("select13", "gain_lo", "vdd", "vdd", PFET),
+    "select13_pb": ("select13", "select4", "vdd", "vdd", PFET),
+    "select13_na": ("select13", "gain_lo", "select13_stack", "vss", NFET),
+    "select13_nb": ("select13_stack", "select4", "vss", "vss", NFET),
     # folded cascode; the p side folds at dn and drives outp, so a rise of ap lowers outp
     "fold_p": ("dn", "vb_fold", "vdd", "vdd", PFET),
     "pcas_p": ("o1p", "vb_pcas", "dn", "vdd", PFET),
@@ -77,15 +80,22 @@ AMP_DEVICES = {
     "pcas_pull_cascode": ("vb_pcas", "vb_ncas", "pcas_pull_drain", "vss", NFET),
     "pcas_diode": ("vb_pcas", "vb_pcas", "pcas_source", "vdd", PFET),
 }
+# One tail serves both pairs and stays biased from vb_tail, and a native pass device steers its
+# current to the selected pair's sources. A switched tail gate drew its charge from vb_tail, which
+# also biases the class-AB reference and the common-mode amplifier, and both outputs fell to
+# ground for about 110 ns at each gain change.
 SPLIT_TAILS = {
-    "tail4_p": ("s4p", "g4", "vss", "vss", NFET),
-    "tail4_n": ("s4n", "g4", "vss", "vss", NFET),
-    "tail13_p": ("s13p", "g13", "vss", "vss", NFET),
-    "tail13_n": ("s13n", "g13", "vss", "vss", NFET),
+    "tail_p": ("tail_drain_p", "vb_tail", "vss", "vss", NFET),
+    "tail_n": ("tail_drain_n", "vb_tail", "vss", "vss", NFET),
+    "pass4_p": ("s4p", "select4", "tail_drain_p", "vss", NATIVE),
+    "pass4_n": ("s4n", "select4", "tail_drain_n", "vss", NATIVE),
+    "pass13_p": ("s13p", "select13", "tail_drain_p", "vss", NATIVE),
+    "pass13_n": ("s13n", "select13", "tail_drain_n", "vss", NATIVE),
 }
 COMMON_TAILS = {
-    "tail4": ("t4", "g4", "vss", "vss", NFET),
-    "tail13": ("t13", "g13", "vss", "vss", NFET),
+    "tail": ("tail_drain", "vb_tail", "vss", "vss", NFET),
+    "pass4": ("t4", "select4", "tail_drain", "vss", NATIVE),
+    "pass13": ("t13", "select13", "tail_drain", "vss", NATIVE),
 }
 # resistors: the two ends and the model; the body is vss
 AMP_RESISTORS = {

@@ -356,8 +356,11 @@ def test_common_tail(tmp_path):
     data = sizes.load(case("driver_common_tail"))
     text = written(netlist.write(case("driver_common_tail"), tmp_path))["amp_core"]
     found = {instance.name: instance for instance in instances(text)}
-    assert found["tail4"].nodes[:3] == ["t4", "g4", "vss"]
-    assert found["tail13"].nodes[:3] == ["t13", "g13", "vss"]
+    assert found["tail"].nodes[:3] == ["tail_drain", "vb_tail", "vss"]
+    for gain in ("4", "13"):
+        passes = drawn(found.values(), f"pass{gain}")
+        assert len(passes) == data["amp"]["devices"][f"pass{gain}"]["m"]
+        assert all(instance.nodes == [f"t{gain}", f"select{gain}", "tail_drain", "vss"] for instance in passes)
     for gain in ("4", "13"):
         for side in "pn":
             half = drawn(found.values(), f"deg{gain}_{side}")
@@ -365,7 +368,7 @@ def test_common_tail(tmp_path):
             assert len(half) == size["series"]
             ends = (f"s{gain}{side}", f"t{gain}", topology.DEGENERATION)
             check_resistor(list(found.values()), f"deg{gain}_{side}", ends, size)
-        for split in (f"tail{gain}_p", f"tail{gain}_n", f"deg{gain}"):
+        for split in (f"pass{gain}_p", f"pass{gain}_n", f"deg{gain}"):
             assert not drawn(found.values(), split), split
     assert "* common tails" in text and "* split tails" not in text
     check_every_entry(data, text, "amp")
@@ -375,10 +378,14 @@ def test_common_tail(tmp_path):
 
 def test_split_tail(cells):
     found = instances(cells["amp_core"])
-    for name in ("tail4_p", "tail4_n", "tail13_p", "tail13_n", "deg4", "deg13"):
+    for name in ("tail_p", "tail_n", "pass4_p", "pass4_n", "pass13_p", "pass13_n", "deg4", "deg13"):
         assert drawn(found, name), name
-    for name in ("tail4", "tail13", "deg4_p", "deg4_n", "deg13_p", "deg13_n"):
+    for name in ("tail", "pass4", "pass13", "deg4_p", "deg4_n", "deg13_p", "deg13_n"):
         assert not drawn(found, name), name
+    by_name = {instance.name: instance for instance in found}
+    for gain in ("4", "13"):
+        for side in "pn":
+            assert by_name[f"pass{gain}_{side}"].nodes == [f"s{gain}{side}", f"select{gain}", f"tail_drain_{side}", "vss"]
     nodes = {node for instance in found for node in instance.nodes}
     assert not nodes & {"t4", "t13"}
 

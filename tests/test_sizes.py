@@ -115,7 +115,7 @@ def test_command_reports_bad_file(cases, capsys):
         ("no_amp", r"section amp is missing"),
         ("missing_device", r"amp\.devices has no entry for cm_tail$"),
         ("unknown_device", r"amp\.devices has unknown entries cm_spare$"),
-        ("lvt_narrow", r"amp\.devices\.tail4_p\.w_um = 0\.41 is below 0\.42"),
+        ("lvt_narrow", r"amp\.devices\.tail_p\.w_um = 0\.41 is below 0\.42"),
         ("native_short", r"amp\.devices\.cm_sense\.l_um = 0\.49 is below 0\.5"),
         ("native_long", r"amp\.devices\.cm_ref\.l_um = 0\.91 is above 0\.9"),
         ("native_wide", r"network\.devices\.switch4_p\.w_um = 100\.5 is above 100"),
@@ -163,7 +163,7 @@ def test_driver_case_reads(cases, case):
         ("network.capacitors.sense_cap_q", {"w_um": 6.9, "l_um": 6.9}, r"network\.capacitors has unknown entries sense_cap_q$"),
         ("amp.tail", DELETE, r"amp\.tail = None, expected one of split, common"),
         # a split arrangement with the common tails' names misses its own
-        ("amp.tail", "common", r"amp\.devices has no entry for tail13, tail4$"),
+        ("amp.tail", "common", r"amp\.devices has no entry for pass13, pass4, tail$"),
     ],
 )
 def test_driver_value_fails(cases, tmp_path, key_path, value, message):
@@ -175,7 +175,7 @@ def test_driver_value_fails(cases, tmp_path, key_path, value, message):
 @pytest.mark.parametrize(
     "key_path, value",
     [
-        ("amp.devices.tail4_p.w_um", 0.42),
+        ("amp.devices.tail_p.w_um", 0.42),
         ("amp.devices.nout_p.w_um", 500.0),
         ("amp.devices.start_pull.l_um", 0.35),
         ("amp.devices.start_pull.l_um", 50.0),
