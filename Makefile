@@ -13,7 +13,7 @@ LAYOUT_REPORT ?= doc/layout_check.md
 PYTHON_EXE ?= python3
 TOOL := $(wildcard geometrysizer/*.py)
 
-.PHONY: signoff test venv netlists cells layout check-layout lock clean tables check-tables fixture performance design design-check crossings evaluate
+.PHONY: signoff test venv netlists cells layout check-layout lock clean tables check-tables fixture performance design design-check crossings gain-change evaluate
 
 signoff: netlists layout design-check
 	signoff run signoff/line_driver.toml
@@ -43,9 +43,13 @@ design: tables
 design-check: tables
 	$(PY) -m geometrysizer design --tables $(TABLES) --runs build/runs/design_check --out build/design/sizes.json
 
-# closed, supply and loop benches at the corners and the range crossings
+# closed, supply and loop benches at the corners and the range crossings, startup at the corners and the slowest settings
 crossings: venv
 	$(PY) -m geometrysizer crossings $(SIZES) --jobs $(JOBS) --runs build/runs/crossings --report build/crossings.md
+
+# the gain_change bench at tt, sf_cold and fs_hot against the design's target; outside CI for its time
+gain-change: venv
+	$(PY) -m geometrysizer gain-change $(SIZES) --jobs $(JOBS) --runs build/runs/gain_change --report build/gain_change.md
 
 # the yield estimate at 1.08 V on the tool's own seeds, the corner figures and the constraints
 evaluate: venv

@@ -4,7 +4,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import crossings, design, evaluate, gmid, kit, netlist, performance, sizes, spice
+from . import crossings, design, evaluate, gain_change, gmid, kit, netlist, performance, sizes, spice
 
 LIMITS = "signoff/line_driver.limits.toml"
 
@@ -127,13 +127,20 @@ def main(argv=None):
     timing.add_argument("--cell", default=str(performance.CELL))
     timing.add_argument("--core", type=int, help="the core every ngspice process is pinned to")
 
-    study = commands.add_parser("crossings", help="run the closed, supply and loop benches at the corners and crossings")
+    study = commands.add_parser("crossings", help="run the closed, supply, loop and startup benches at the corners and crossings")
     study.add_argument("sizes", help="sizes file whose netlists are run")
     study.add_argument("--limits", default=LIMITS, help="limits file whose corners and rows are used")
     study.add_argument("--setting", action="append", help="a setting of the study by name; repeatable, default every one")
     study.add_argument("--runs", default=str(crossings.RUNS), help="folder of the ngspice run folders")
     study.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
     study.add_argument("--report", help="write the report fragment here")
+
+    change = commands.add_parser("gain-change", help="run the gain_change bench at tt, sf_cold and fs_hot against its target")
+    change.add_argument("sizes", help="sizes file whose netlists are run")
+    change.add_argument("--limits", default=LIMITS, help="limits file whose corners are used")
+    change.add_argument("--runs", default=str(gain_change.RUNS), help="folder of the ngspice run folders")
+    change.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
+    change.add_argument("--report", help="write the table here")
 
     estimate = commands.add_parser("evaluate", help="the yield estimate at 1.08 V, the corner figures and the constraints")
     estimate.add_argument("sizes", help="sizes file whose netlists are run")
@@ -160,6 +167,8 @@ def main(argv=None):
             return tables(arguments)
         elif arguments.command == "crossings":
             return crossings.main(arguments)
+        elif arguments.command == "gain-change":
+            return gain_change.main(arguments)
         elif arguments.command == "evaluate":
             return evaluate.main(arguments)
         elif arguments.command == "fixture":

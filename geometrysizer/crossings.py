@@ -1,4 +1,4 @@
-"""The crossing study: the closed, supply and loop benches at the corners and at the supply and temperature crossings."""
+"""The crossing study: the closed, supply and loop benches at the corners and at the supply and temperature crossings, and the startup bench at the corners and the slowest start-up settings."""
 
 import datetime
 import math
@@ -15,6 +15,9 @@ RUNS = Path("build/runs/crossings")
 COMMAND = "geometrysizer crossings"
 BENCHES = ("closed", "supply", "loop")
 ROWS = ("gain_g4", "gain_g13", "bw_g4", "bw_g13", "idd", "pm_g4", "pm_g13", "pm_cm")
+# the startup bench runs at the corners and at the settings where the bias starts slowest
+STARTUP = "startup"
+STARTUP_SETTINGS = ("tt", "ss_hot", "ff_cold", "sf_cold", "fs_hot", "ss_cold_1v08", "sf_cold_1v08")
 
 # name, source and supply in V. The source is a corner of the limits file, whose process,
 # temperature and passives the setting takes, or those fields as kit.parse_corner reads them.
@@ -47,7 +50,8 @@ COMMON_MODE_BENCH = "closed"
 COMMON_MODE_WINDOW_V = 0.05
 
 GAINS = ("gain 4", "gain 13.04")
-DECIMALS = {"dB": 3, "MHz": 2, "mA": 3, "V": 3, "deg": 1}
+DECIMALS = {"dB": 3, "MHz": 2, "mA": 3, "V": 3, "deg": 1, "us": 2}
+NOT_RUN = "not run"
 MISS = " (miss)"
 
 
@@ -96,6 +100,7 @@ class Entry:
     values: tuple = ()
     margins: tuple = ()
     error: str | None = None
+    run: bool = True
 
     @property
     def failed(self):
@@ -103,7 +108,7 @@ class Entry:
 
     @property
     def missed(self):
-        return not self.failed and any(margin < 0 for margin in self.margins)
+        return self.run and not self.failed and any(margin < 0 for margin in self.margins)
 
     @property
     def worst(self):
@@ -122,6 +127,7 @@ class Result:
     outcomes: dict
     entries: dict
     common_mode: Entry
+    startup: Entry = Entry(run=False)
 
 
 # limits
@@ -148,7 +154,7 @@ def read_rows(path=LIMITS, names=ROWS):
     return rows
 
 
-def row_of(path, spec):
+def row_of(path, spec, benches_known=BENCHES):
     name = spec["name"]
     figure = spec.get("figure")
     if not isinstance(figure, str) or not figure:
@@ -156,9 +162,9 @@ def row_of(path, spec):
     bench, dot, figure_name = figure.partition(".")
     if not dot or not bench or not figure_name:
         raise CrossingsError(f"{path}: row {name}: figure {figure!r} is not of the form bench.figure")
-    if bench not in BENCHES:
+    if bench not in benches_known:
         raise CrossingsError(
-            f"{path}: row {name}: unknown bench {bench!r}; the crossing study runs {', '.join(BENCHES)}"
+            f"{path}: row {name}: unknown bench {bench!r}; the crossing study runs {', '.join(benches_known)}"
         )
     # a row held at named corners or over samples is not judged at every setting
     for key in ("corners", "at", "samples"):
@@ -179,6 +185,22 @@ def row_of(path, spec):
         raise CrossingsError(f"{path}: row {name}: min {limits['min']:g} is above max {limits['max']:g}")
     unit = spec.get("unit", "")
     return Row(name, bench, figure_name, limits.get("min"), limits.get("max"), unit if isinstance(unit, str) else "")
+
+
+def startup_row(path=LIMITS):
+    """The startup row of the limits file, judged only where the startup bench ran."""
+    path = Path(path)
+    try:
+        data = kit.read_limits(path)
+    except kit.KitError as error:
+        raise CrossingsError(str(error)) from None
+    found = [spec for spec in data.get("spec") or [] if isinstance(spec, dict) and spec.get("name") == STARTUP]
+    if len(found) != 1:
+        raise CrossingsError(f"{path}: the limits file gives the row {STARTUP} {len(found)} times, expected once")
+    row = row_of(path, found[0], (STARTUP,))
+    if row.bench != STARTUP:
+        raise CrossingsError(f"{path}: row {STARTUP} is judged on bench {row.bench}, expected {STARTUP}")
+    return row
 
 
 def common_mode_row(vdd):
@@ -228,7 +250,7 @@ def settings(limits=LIMITS, names=None):
 # runs
 
 def check_decks():
-    for bench in BENCHES:
+    for bench in (*BENCHES, STARTUP):
         deck = benches.BENCHES / f"{bench}.sp"
         if not deck.is_file():
             raise CrossingsError(f"unknown bench {bench}: there is no deck {deck}")
@@ -259,6 +281,7 @@ def run_bench(bench, setting, folder, cells, sky130):
 def run(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, names=None, progress=None):
     """The judged results of every chosen setting, and the rows they were judged on."""
     rows = read_rows(limits)
+    startup = startup_row(limits)
     chosen = settings(limits, names)
     check_decks()
     runs = Path(runs)
@@ -270,15 +293,21 @@ def run(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, names=None, progress=None)
         sky130.header(setting)
 
     tasks = [
-        (bench, setting, runs / setting.name / bench, cells, sky130) for setting, _ in chosen for bench in BENCHES
+        (bench, setting, runs / setting.name / bench, cells, sky130)
+        for setting, _ in chosen
+        for bench in benches_at(setting)
     ]
-    outcomes = spice.pool_map(run_bench, tasks, jobs=jobs, progress=progress)
+    outcomes = iter(spice.pool_map(run_bench, tasks, jobs=jobs, progress=progress))
 
     results = []
-    for index, (setting, corner) in enumerate(chosen):
-        own = outcomes[index * len(BENCHES):(index + 1) * len(BENCHES)]
-        results.append(assess(setting, corner, dict(zip(BENCHES, own)), rows))
+    for setting, corner in chosen:
+        own = {bench: next(outcomes) for bench in benches_at(setting)}
+        results.append(assess(setting, corner, own, rows, startup))
     return results, rows
+
+
+def benches_at(setting):
+    return (*BENCHES, STARTUP) if setting.name in STARTUP_SETTINGS else BENCHES
 
 
 # judging
@@ -295,20 +324,22 @@ def judge(row, outcomes):
     return Entry(tuple(values), tuple(row.margin(value) for value in values))
 
 
-def assess(setting, corner, outcomes, rows):
+def assess(setting, corner, outcomes, rows, startup=None):
     entries = {row.name: judge(row, outcomes) for row in rows}
-    return Result(setting, corner, outcomes, entries, judge(common_mode_row(setting.vdd), outcomes))
+    # the startup bench runs at a few settings only, so elsewhere its row is not run, not failed
+    started = judge(startup, outcomes) if startup is not None and STARTUP in outcomes else Entry(run=False)
+    return Result(setting, corner, outcomes, entries, judge(common_mode_row(setting.vdd), outcomes), started)
 
 
 def verdict(result):
     failures = []
-    for entry in [*result.entries.values(), result.common_mode]:
+    for entry in [*result.entries.values(), result.startup, result.common_mode]:
         if entry.failed and entry.error not in failures:
             failures.append(entry.error)
     if failures:
         text = "failed: " + "; ".join(failures)
     else:
-        missed = [name for name, entry in result.entries.items() if entry.missed]
+        missed = [name for name, entry in [*result.entries.items(), (STARTUP, result.startup)] if entry.missed]
         text = f"miss: {', '.join(missed)}" if missed else "pass"
         if result.common_mode.missed:
             text += ", output common mode off target"
@@ -316,14 +347,17 @@ def verdict(result):
 
 
 def worst(results, row_name):
-    """The result and entry with the least margin over the corners, the first of equal ones."""
+    """The result and entry with the least margin over the corners where the row ran, the first of equal ones."""
     pairs = [(result, entry_of(result, row_name)) for result in results if result.corner]
+    pairs = [(result, entry) for result, entry in pairs if entry.run]
     if not pairs:
         return None
     return min(pairs, key=lambda pair: pair[1].margin)
 
 
 def entry_of(result, row_name):
+    if row_name == STARTUP:
+        return result.startup
     return result.common_mode if row_name == COMMON_MODE else result.entries[row_name]
 
 
@@ -341,6 +375,8 @@ def cell(text):
 
 
 def values_text(entry, unit):
+    if not entry.run:
+        return NOT_RUN
     if entry.failed:
         return "failed"
     return " / ".join(
@@ -348,15 +384,17 @@ def values_text(entry, unit):
     )
 
 
-def setting_table(results, rows):
+def setting_table(results, rows, startup=None):
     target = common_mode_row(1.2)
-    heads = [f"{row.name}, {row.limit_text()}" for row in rows] + [f"{COMMON_MODE}, {target.limit_text()}"]
+    extra = [startup] if startup is not None else []
+    heads = [f"{row.name}, {row.limit_text()}" for row in [*rows, *extra]] + [f"{COMMON_MODE}, {target.limit_text()}"]
     lines = [
         "| Setting | Process, supply, temperature, passives | " + " | ".join(heads) + " | Verdict |",
         "|---" * (len(heads) + 3) + "|",
     ]
     for result in results:
         cells = [values_text(result.entries[row.name], row.unit) for row in rows]
+        cells += [values_text(result.startup, row.unit) for row in extra]
         cells.append(values_text(result.common_mode, "V"))
         lines.append(
             f"| {result.setting.name} | {result.setting.describe()} | "
@@ -366,9 +404,10 @@ def setting_table(results, rows):
     return lines
 
 
-def worst_table(results, rows):
+def worst_table(results, rows, startup=None):
     lines = ["| Row | Limit | Worst corner | Value | Margin |", "|---|---|---|---|---|"]
-    for row in [*rows, common_mode_row(1.2)]:
+    extra = [startup] if startup is not None else []
+    for row in [*rows, *extra, common_mode_row(1.2)]:
         pair = worst(results, row.name)
         if pair is None:
             lines.append(f"| {row.name} | {row.limit_text()} | not run | not run | not run |")
@@ -387,25 +426,26 @@ def worst_table(results, rows):
     return lines
 
 
-def tables(results, rows):
-    return "\n".join([*setting_table(results, rows), "", *worst_table(results, rows)]) + "\n"
+def tables(results, rows, startup=None):
+    return "\n".join([*setting_table(results, rows, startup), "", *worst_table(results, rows, startup)]) + "\n"
 
 
-def report(results, rows, command, date):
+def report(results, rows, command, date, startup=None):
     lines = [
         f"This section is written by `{COMMAND}` and was made by `{command}` on {date}.",
         "",
         "Each figure is judged against its row of the limits file, and the output common mode",
         f"against the design target of VDD/2 within {1000 * COMMON_MODE_WINDOW_V:g} mV. A value marked (miss) is past",
         "its limit or target. Where a gain gives its own value, gain 4 comes first. A bench that did",
-        "not give its figures is shown as failed, with its message in the verdict.",
+        "not give its figures is shown as failed, with its message in the verdict. The startup bench",
+        f"runs only at {', '.join(STARTUP_SETTINGS)}.",
         "",
-        *setting_table(results, rows),
+        *setting_table(results, rows, startup),
         "",
         "The worst of the five corners in each row is the one with the least margin to the nearer limit.",
         "A failed bench is the worst of all.",
         "",
-        *worst_table(results, rows),
+        *worst_table(results, rows, startup),
     ]
     return "\n".join(lines) + "\n"
 
@@ -425,16 +465,17 @@ def main(arguments):
             arguments.setting,
             spice.print_progress("crossings"),
         )
+        startup = startup_row(arguments.limits)
     except (CrossingsError, sizes.SizesError, kit.KitError) as error:
         print(f"geometrysizer: {error}", file=sys.stderr)
         return 2
 
-    print(tables(results, rows), end="")
+    print(tables(results, rows, startup), end="")
     if arguments.report:
         path = Path(arguments.report)
         try:
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(report(results, rows, command, datetime.date.today().isoformat()))
+            path.write_text(report(results, rows, command, datetime.date.today().isoformat(), startup))
         except OSError as error:
             print(f"geometrysizer: {path}: cannot write the report ({error.strerror})", file=sys.stderr)
             return 2

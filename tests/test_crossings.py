@@ -356,6 +356,90 @@ def test_report_names_command_and_date(rows):
     assert "| tt | tt, 1.2 V, 27 C, nominal passives |" in page
 
 
+# the startup row, run at a few settings only
+
+def startup(settle=(2.0, 3.0)):
+    return crossings.Outcome(figures={"settle_us": list(settle), "vcm_out_v": [0.6, 0.6]})
+
+
+@pytest.fixture(scope="module")
+def startup_row():
+    return crossings.startup_row(LIMITS)
+
+
+def started(rows, startup_row, outcome, name="tt", corner=True):
+    setting = kit.Corner(name, "tt", 27.0, 1.2)
+    outcomes = {"closed": closed(), "supply": supply(), "loop": loop(), "startup": outcome}
+    return crossings.assess(setting, corner, outcomes, rows, startup_row)
+
+
+def test_startup_row_from_limits_file(startup_row):
+    assert (startup_row.bench, startup_row.figure, startup_row.minimum, startup_row.maximum) == ("startup", "settle_us", None, 10.0)
+    assert startup_row.limit_text() == "at most 10 us"
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("crossings_limits_no_startup.toml", "gives the row startup 0 times, expected once"),
+        ("crossings_limits_startup_twice.toml", "gives the row startup 2 times, expected once"),
+        ("crossings_limits_startup_other_bench.toml", "row startup: unknown bench 'supply'"),
+    ],
+)
+def test_bad_startup_row_fails(cases, case, message):
+    with pytest.raises(crossings.CrossingsError, match=re.escape(message)):
+        crossings.startup_row(cases / case)
+
+
+def test_startup_settings_are_settings():
+    names = [name for name, _, _ in crossings.SETTINGS]
+    assert set(crossings.STARTUP_SETTINGS) <= set(names)
+    assert {"ss_cold_1v08", "sf_cold_1v08", "tt", "ss_hot", "ff_cold", "sf_cold", "fs_hot"} == set(crossings.STARTUP_SETTINGS)
+
+
+@pytest.mark.parametrize("settle, misses", [((9.9, 2.0), False), ((2.0, 10.1), True), ((10.0, 10.0), False)], ids=["inside", "past", "at"])
+def test_startup_limit(rows, startup_row, settle, misses):
+    judged = started(rows, startup_row, startup(settle))
+    assert judged.startup.missed is misses
+    assert crossings.verdict(judged) == ("miss: startup" if misses else "pass")
+    line = table_line(crossings.setting_table([judged], rows, startup_row), "tt")
+    assert crossings.values_text(judged.startup, "us") in line
+
+
+def test_startup_not_run_is_neither_pass_nor_fail(rows, startup_row):
+    judged = result(rows, name="tt_1v08", corner=False)
+    judged_with_row = crossings.assess(judged.setting, False, judged.outcomes, rows, startup_row)
+    assert not judged_with_row.startup.run and not judged_with_row.startup.failed
+    assert crossings.verdict(judged_with_row) == "pass"
+    line = table_line(crossings.setting_table([judged_with_row], rows, startup_row), "tt_1v08")
+    assert "| not run |" in line
+
+
+def test_startup_failure_fails_setting(rows, startup_row):
+    message = "bench startup, corner sf_cold_1v08: startup_post.py exited with 1: gain 4: the driver never settles"
+    judged = started(rows, startup_row, crossings.Outcome(error=message), name="sf_cold_1v08", corner=False)
+    assert judged.startup.failed
+    assert crossings.verdict(judged) == f"failed: {message}"
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["first", "second"])
+def test_worst_startup_over_corners_where_it_ran(rows, startup_row, order):
+    outcomes = [startup((2.0, 6.5)), startup((7.0, 1.0))]
+    outcomes = outcomes[::-1] if order else outcomes
+    results = [started(rows, startup_row, outcome, name=name) for name, outcome in zip(("ss_hot", "sf_cold"), outcomes)]
+    results.append(result(rows, name="fs_hot"))
+    picked, entry = crossings.worst(results, "startup")
+    assert entry.values[entry.worst] == 7.0
+    assert picked.setting.name == ("sf_cold", "ss_hot")[order]
+    line = table_line(crossings.worst_table(results, rows, startup_row), "startup")
+    assert f"| {picked.setting.name} | 7.00 (gain 4) | 3.00 us |" in line
+
+
+def test_startup_without_runs_is_not_run_in_worst_table(rows, startup_row):
+    line = table_line(crossings.worst_table([result(rows)], rows, startup_row), "startup")
+    assert line.endswith("| not run | not run | not run |")
+
+
 # the command's own errors
 
 def run_command(arguments, capsys):
@@ -433,17 +517,17 @@ def test_command_runs_tt(tmp_path):
     )
     print(process.stdout, process.stderr)
     assert process.returncode == 0, process.stderr
-    assert "crossings: 3/3" in process.stderr
+    assert "crossings: 4/4" in process.stderr
 
     line = table_line(process.stdout.splitlines(), "tt")
     cells = [cell.strip() for cell in line.split("|")[1:-1]]
-    assert len(cells) == 12
+    assert len(cells) == 13
     number = r"-?\d+\.\d+(?: \(miss\))?"
     for text in cells[2:6] + cells[7:9]:
         assert re.fullmatch(number, text), line
-    for text in (cells[6], cells[9], cells[10]):
+    for text in (cells[6], cells[9], cells[10], cells[11]):
         assert re.fullmatch(rf"{number} / {number}", text), line
-    assert cells[11] == "pass" or cells[11].startswith("miss: ") or cells[11] == "pass, output common mode off target", line
+    assert cells[12] == "pass" or cells[12].startswith("miss: ") or cells[12] == "pass, output common mode off target", line
 
     page = report.read_text()
     command = "geometrysizer crossings " + " ".join(arguments[1:])
