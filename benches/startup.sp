@@ -22,7 +22,7 @@ let idd_a = -i(vvdd)
 let vdiff_v = v(outp) - v(outn)
 print vcm_out_v
 wrdata startup_g4_op.txt vcm_out_v supply_v idd_a vdiff_v
-tran 20n 11u 0 20n uic
+tran 10n 11u 0 10n uic
 let vcm_v = (v(outp) + v(outn)) / 2
 let vdiff_v = v(outp) - v(outn)
 let idd_a = -i(vvdd)
@@ -37,7 +37,7 @@ let idd_a = -i(vvdd)
 let vdiff_v = v(outp) - v(outn)
 print vcm_out_v
 wrdata startup_g13_op.txt vcm_out_v supply_v idd_a vdiff_v
-tran 20n 11u 0 20n uic
+tran 10n 11u 0 10n uic
 let vcm_v = (v(outp) + v(outn)) / 2
 let vdiff_v = v(outp) - v(outn)
 let idd_a = -i(vvdd)
