@@ -43,7 +43,8 @@ The sizing tool composes each corner of the limits file from the kit's `libs.tec
 | `make design-check` | the same sizing into `build/design/`, which sign-off compares with the committed file |
 | `make netlists` | every cell netlist from the sizes file, under `build/cells/` (`make cells` copies them into `cells/`) |
 | `make check-layout` | the layout check of the drawn cells (guard ring and its contact gaps, dummies at every row end, drawn sizes, centroids, metal over resistor bodies) on the GDS of `make layout`, with the report `doc/layout_check.md` |
-| `make crossings` | the closed, supply and loop benches at the five corners and at the range crossings, with their table |
+| `make crossings` | the closed, supply and loop benches at the five corners and at the range crossings, and the startup bench at the five corners and at ss and sf, -40 C, 1.08 V, with their table |
+| `make gain-change` | the gain_change bench at tt, sf_cold and fs_hot against the design's gain-change target, with its table in `build/gain_change.md`; outside CI |
 | `make evaluate` | the yield estimate at 1.08 V from 40 mismatch samples on the tool's own seeds (seeds 1001 to 1040), the corner figures at 1.2 V and the offset-rule and pm_cm constraints, as `geometrysizer evaluate design/sizes.json` prints them |
 
 `JOBS` sets the number of ngspice processes (default: the number of cores).
