@@ -21,6 +21,10 @@ AMP_DEVICES = {
     "select13_pb": ("select13", "select4", "vdd", "vdd", PFET),
     "select13_na": ("select13", "gain_lo", "select13_stack", "vss", NFET),
     "select13_nb": ("select13_stack", "select4", "vss", "vss", NFET),
+    # The tail's gate takes vb_tail through an always-on device. Without it ngspice's gmin
+    # stepping stalled at ss and sf, -40 C, 1.08 V, and source stepping then found a point with
+    # beta_source runaway in the loop deck.
+    "tail_filter": ("vb_tail", "vdd", "tail_gate", "vss", NFET),
     # folded cascode; the p side folds at dn and drives outp, so a rise of ap lowers outp
     "fold_p": ("dn", "vb_fold", "vdd", "vdd", PFET),
     "pcas_p": ("o1p", "vb_pcas", "dn", "vdd", PFET),
@@ -85,15 +89,15 @@ AMP_DEVICES = {
 # also biases the class-AB reference and the common-mode amplifier, and both outputs fell to
 # ground for about 110 ns at each gain change.
 SPLIT_TAILS = {
-    "tail_p": ("tail_drain_p", "vb_tail", "vss", "vss", NFET),
-    "tail_n": ("tail_drain_n", "vb_tail", "vss", "vss", NFET),
+    "tail_p": ("tail_drain_p", "tail_gate", "vss", "vss", NFET),
+    "tail_n": ("tail_drain_n", "tail_gate", "vss", "vss", NFET),
     "pass4_p": ("s4p", "select4", "tail_drain_p", "vss", NATIVE),
     "pass4_n": ("s4n", "select4", "tail_drain_n", "vss", NATIVE),
     "pass13_p": ("s13p", "select13", "tail_drain_p", "vss", NATIVE),
     "pass13_n": ("s13n", "select13", "tail_drain_n", "vss", NATIVE),
 }
 COMMON_TAILS = {
-    "tail": ("tail_drain", "vb_tail", "vss", "vss", NFET),
+    "tail": ("tail_drain", "tail_gate", "vss", "vss", NFET),
     "pass4": ("t4", "select4", "tail_drain", "vss", NATIVE),
     "pass13": ("t13", "select13", "tail_drain", "vss", NATIVE),
 }

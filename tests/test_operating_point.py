@@ -28,11 +28,6 @@ STEPPING = re.compile(r"singular matrix|gmin stepping failed|source stepping", r
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(
-    strict=True,
-    reason="with the steered tail, dynamic gmin stepping fails at ss and sf, -40 C, 1.08 V and source stepping "
-    "finds the same working point; the old tail select gates on vb_tail had let gmin stepping through",
-)
 @pytest.mark.parametrize("gain_hi", ["0", "{vdd}"], ids=["gain4", "gain13"])
 @pytest.mark.parametrize("process", COLD_LOW_SUPPLY)
 def test_operating_point_without_source_stepping(tmp_path, process, gain_hi):
