@@ -3,8 +3,9 @@ Benches
 
 The driver is judged by plain ngspice decks in ``benches/``, which signoff
 runs on the extracted cells at its corners and mismatch samples, and which the
-tool runs with its own corner header. The closed, supply, loop and yield
-benches are built. The others are not yet, and their sections give the plan
+tool runs with its own corner header. The closed, supply, loop, yield and
+startup benches are built, and so is the gain_change bench, which the tool
+runs outside signoff. The others are not yet, and their sections give the plan
 they will be built to.
 
 Every deck has a title line, instantiates the cells by name, feeds them from
@@ -65,6 +66,9 @@ same name.
    * - startup
      - startup.settle_us
      - five corners
+   * - gain_change
+     - gain_change.cm_excursion_mv, gain_change.settle_us, with vout_vpp
+     - tt, sf_cold and fs_hot, by ``make gain-change``, not by signoff
    * - yield
      - yield.rows_pass
      - 40 mismatch samples at tt and 1.08 V
@@ -308,45 +312,216 @@ a small number.
 Start-up
 --------
 
-vdd rises from 0 V to the corner's supply in 1 us. Every node starts at 0 V
-(``uic``), the input sources follow VDD/2 along the ramp, and gain_hi follows
-vdd in gain 13.04. The transient runs to 11 us with a maximum step of 20 ns,
-that is 10 us after the end of the ramp. Before the transient the deck takes
-an operating point at the full supply as the working point.
+vdd rises from 0 V to the corner's supply in 1 us with every node at 0 V
+(``uic``). The input sources follow VDD/2 along the ramp, and gain_hi follows
+vdd in gain 13.04. Before each ramp the deck takes an operating point at the
+full supply, which is the working point that the ramp must reach. The ramp is
+integrated with Gear to 11 us, 10 us after its end, with a maximum step of
+10 ns. The deck writes the operating point and the output common mode,
+differential output and supply current of the ramp, and ``startup_post.py``
+reads them.
 
-The driver has settled when all three of the following hold, and settle_us is
-the time from the end of the ramp after which they hold to the end of the
-run:
+settle_us is the time from the end of the ramp to the first point after which
+all three quantities below stay in their bands to the end of the run. Each
+band is taken about the operating point at full supply, not about VDD/2,
+because the distance of the output common mode from VDD/2 is judged by the
+row vcm_out.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 16 60
+   :widths: 24 20 56
 
    * - Quantity
      - Band
      - Reason
-   * - output common mode
-     - VDD/2 within 20 mV
-     - The HD3 rows swing each output by 0.15 V peak about its common mode.
-       20 mV is about 13 percent of that swing, so a part inside the band
-       has the headroom those rows are judged with.
-   * - differential output
-     - working point within 5 mV
-     - 5 mV is half the 10 mV limit of the offset row, so start-up leaves
-       no static error that the offset row would register.
    * - supply current
-     - working point within 2 percent
-     - 2 percent is 50 uA at the 2.5 mA limit of the idd row and about 22 uA
-       at tt. That is below the 40 uA of the smallest bias branch (the
-       common-mode amplifier, the geometrysizer architecture, section Current
-       budget), so a start-up that leaves a branch off does not settle.
+     - 2 percent
+     - 2 percent is about 20 uA at tt, half the 40 uA of the smallest bias
+       branch (the common-mode amplifier, geometrysizer architecture, section
+       Current budget), so a start-up that leaves a branch off does not
+       settle.
+   * - output common mode
+     - 20 mV
+     - The HD3 rows swing each output by 0.15 V peak about its common mode.
+       20 mV is about 13 percent of that swing.
+   * - differential output
+     - 5 mV
+     - Half the 10 mV limit of the offset row, so that start-up leaves no
+       static error that the offset row would register. This band is kept
+       from the plan of the bench, although the row names only the first two.
 
-A run that is outside any band at 11 us prints no settle_us. The working point
-is refused when its supply current is below 0.5 mA, because an operating point
-caught in the zero-current state would otherwise pass a dead start-up. The
-current budget gives about 1.1 mA at tt (section Current budget), and with the
-bias factor of 0.69 at sf_cold (section Amplifier) that is about 0.75 mA by
-hand.
+The time is read at the first point inside the bands and is not
+interpolated, so it errs late by at most one step. A figure above 9 us has
+held for less than 1 us before the end of the run.
+
+A gain gets no settle_us, and the post script exits non-zero, in the
+following cases:
+
+- The operating point is not at the working point of the closed bench
+  (section Closed loop).
+- A quantity is outside its band at the last point of the run. A bias
+  generator that stays off draws about 10 uA, so it never settles.
+- A file is missing or garbled, or the ramp's record does not run from its
+  first step to 11 us. With ``uic`` ngspice writes no point at zero time.
+
+The step was first 20 ns. At ff_cold in gain 13.04 the outputs swung from
+vdd to ground about 0.4 us after the end of the ramp, beta_source ran up to
+1e5 V on the branch of the xhigh_po model whose resistance turns negative
+(First sizing, section Operating point), and the bias generator never
+recovered. At 10 ns and at 5 ns the same ramp settles in 3.25 us. The
+trapezoidal rule left the supply current ringing by about 2.5 percent after
+the ramp (First sizing, section Start-up), so the deck uses Gear.
+
+The figures below come from ``signoff run signoff/line_driver.toml --only
+spec,faults -v -j 2`` at commit 8d047d4, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - settle_us, gain 4
+     - settle_us, gain 13.04
+   * - tt
+     - 3.93
+     - 3.92
+   * - ss_hot
+     - 4.43
+     - 4.43
+   * - ff_cold
+     - 3.26
+     - 3.25
+   * - sf_cold
+     - 6.37
+     - 6.34
+   * - fs_hot
+     - 2.47
+     - 2.47
+
+The crossing study runs the bench at the five corners and at ss and sf,
+-40 C, 1.08 V, the slowest start-up settings of the range (First sizing,
+section Corners and crossings).
+
+The bench took 45.7 s of CPU time for the five corners and both gains on the
+schematic, each run on one core (``taskset -c 3``, through the tool's runner).
+At the plan's factor of eight for extracted netlists that is 6.1 minutes,
+within the 8 minutes that the CI budget gives start-up (geometrysizer
+architecture, section Verification and CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Check
+     - Test
+   * - A copy of the tool with the gate of start_kick tied to vss
+       (``tests/faults/start_kick_off.patch``) writes cells whose bias
+       generator stays off at sf_cold, and the bench fails them
+     - ``tests/test_startup_post.py -k held_off``
+   * - Synthetic records: a record that settles, with the last quantity in
+       each of the three places; one that never settles; one that settles,
+       leaves and settles again; one that leaves for good; each band just
+       inside and just past; a working point off; and missing, short and
+       garbled files
+     - ``tests/test_startup_post.py``
+
+The held-off copy is a pytest case and not a ``[[fault]]`` entry, because the
+bench gives a driver that never settles no figure, and signoff counts a run
+without a figure as an error, not as a catch. At commit 8d047d4 an entry
+start_kick_off was refused for that reason (``signoff run ... --only
+spec,faults``). With the start-up device held off, the bias stayed off at
+tt, ff_cold and sf_cold, reached only 0.37 mA at ss_hot, and started from
+leakage at fs_hot, where the driver settled in 3.57 us.
+
+Gain change
+-----------
+
+A change of gain_hi under signal must not disturb the output common mode or
+the bias (geometrysizer architecture, sections Targets and Benches). The deck
+drives a 1 MHz sine of 0.3/13.04 V peak differential, so that the output is
+0.6 Vpp in gain 13.04 and 0.18 Vpp in gain 4, and runs three transients of
+9 us from the operating point with a maximum step of 2 ns:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Run
+     - gain_hi
+   * - changed
+     - at vss, raised to vdd at 3 us and lowered again at 6 us, with 10 ns
+       edges
+   * - held in gain 4
+     - at vss throughout
+   * - held in gain 13.04
+     - at vdd throughout
+
+``gain_change_post.py`` compares the changed run with the run held in the new
+gain, from each change to the next change or the end of the run. The held
+runs start from the same operating point as a driver that has run in that
+gain for long, so their common mode and sine are the steady ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Meaning
+   * - cm_excursion_mv
+     - the largest distance between the output common modes of the changed
+       and the held run, once per change, the change to gain 13.04 first
+   * - settle_us
+     - the time from the start of the change's edge to the first point after
+       which v(outp) - v(outn) of the changed run stays within 2 percent of
+       the held sine's peak of the held run, once per change
+   * - vout_vpp
+     - twice the peak of the held gain-13.04 output over the last period
+
+The post script gives no figure and exits non-zero when a gain is not at the
+working point of the closed bench, when the held gain-13.04 output is more
+than 0.5 dB from 0.3 V peak, and when a file is missing or garbled. A change
+after which the output never settles within its window gives no settle_us.
+
+The target is a design target, not a row of the specification: at most
+100 mV of excursion and settling within 1 us, at tt, sf_cold and fs_hot.
+``make gain-change`` runs the bench at those three corners through the tool,
+writes the table to ``build/gain_change.md`` and exits non-zero on a miss or a
+failed run. signoff does not run it, because one setting took GAIN_CPU s of CPU
+time on the schematic, about GAIN_EXTRACTED minutes for the three settings at the plan's
+factor of eight, and the CI budget (geometrysizer architecture, section
+Verification and CI) has 3 of its 100 minutes left.
+
+On the netlists of commit 20d2673, before the mend of the first sizing (First
+sizing, section Gain change), the bench at tt read 612 and 610 mV and
+settled in 134 and 140 ns: vb_tail fell from 0.55 to 0.34 V, the supply
+current to 0.23 mA and both outputs to ground. The figures of the mended
+driver come from ``make gain-change JOBS=2`` at commit 8d047d4, on the
+schematic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Corner
+     - Change
+     - cm_excursion_mv
+     - settle_us
+GAIN_FIGURES
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Check
+     - Test
+   * - Synthetic records: each change with its own dip and settling time in
+       both orders, an error held just inside and just past 2 percent in
+       each gain, a record that never settles, a common mode that moves with
+       the signal in both runs, the drive 0.45 and 0.55 dB off, a working
+       point off, and missing and garbled files
+     - ``tests/test_gain_change_post.py``
+   * - The target's edges and the table of ``make gain-change``
+     - ``tests/test_gain_change_command.py``
 
 Yield
 -----
@@ -468,6 +643,11 @@ figure with the setting and the run that made it. The required benches are
 those of the binding rows other than yield: closed, loop, hd3_g4, hd3_g13,
 supply and startup.
 
+Today ``geometrysizer crossings`` runs the closed, supply and loop benches at
+every setting of the table below, on the schematic, and the startup bench at
+the five corners and at ss and sf, -40 C, 1.08 V, where the bias starts
+slowest. Elsewhere its startup column reads "not run".
+
 .. list-table::
    :header-rows: 1
    :widths: 50 12 38
@@ -516,8 +696,8 @@ Each bench is checked before its figures are used:
   schematic netlists. The joined cells are not yet compared with an
   extracted block, because amp_core, gain_network and line_driver have no
   layout.
-- The startup bench on a copy whose start-up circuit is disabled, which must
-  fail.
+- The startup bench on a copy whose start-up device is held off, which must
+  fail (section Start-up).
 - The MTPR post script on a record at half the stated level, which it must
   refuse.
 - The psrr bench on the schematic at tt without mismatch, which reads above

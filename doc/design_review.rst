@@ -431,9 +431,11 @@ the work that builds it.
        feedback switches reach 109 to 135 Ohm at 125 C.
      - minor
      - The source stepping came from the tail gate g4, fed through a select
-       gate below threshold at the cold corners. The select devices are 80
-       and 160 um wide (First sizing, section Operating point). The rest has
-       no fix in this sizing.
+       gate below threshold at the cold corners. The select devices were
+       made 80 and 160 um wide. The steered tail of row G1 removed them, and
+       its gate takes vb_tail through an always-on device of the same width
+       (First sizing, section Operating point). The rest has no fix in this
+       sizing.
      - ``tests/test_operating_point.py`` fails on a singular matrix, a
        failed gmin stepping or a source stepping at ss and sf, -40 C,
        1.08 V in both gains. Open: the HD3 benches, and the crossing study's
@@ -492,7 +494,9 @@ the work that builds it.
      - The drive gives 0.6 Vpp in gain 13.04. The excursion is read against
        the same run without the change, and the settling against the steady
        sine of the new gain.
-     - open: the gain_change bench at tt, sf_cold and fs_hot.
+     - The gain_change bench (Benches, section Gain change) drives 0.3/13.04 V
+       peak and refuses a gain-13.04 output more than 0.5 dB from 0.6 Vpp.
+       ``make gain-change`` runs it at tt, sf_cold and fs_hot (row G1).
    * - 32
      - The schematic had no junction capacitance
      - The kit's device subcircuits take ad, as, pd and ps as zero, so the
@@ -586,6 +590,41 @@ area on one side. Row P1 holds the two that nothing caught.
        list as ``line_driver:faults:rab_one_side``. ``tests/test_benches.py
        -k common_mode_error`` checks the printed figure by hand in both
        signs and at 1.08 V.
+
+Gain change of the first sizing
+-------------------------------
+
+A run outside the project at tt found that a change of gain_hi under signal
+drops both outputs to ground. The project's gain_change bench reproduced it on
+the netlists of commit 20d2673, before the mend.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 8 26 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - G1
+     - A gain change drops both outputs to ground
+     - The selected tail's gate charged from vb_tail, which also biases the
+       class-AB bias devices and the common-mode amplifier. On the
+       gain_change bench at tt, vb_tail fell from 0.55 to 0.34 V, the supply
+       current from 1.02 to 0.23 mA, and the output common mode moved
+       G1_OLD from the run held in the new gain.
+     - serious
+     - One tail serves both pairs with its gate on vb_tail at all times, and
+       native pass devices, turned on by a make-before-break pair of NAND
+       gates, steer it to the selected pair's sources (First sizing, section
+       Gain change).
+     - The gain_change bench by ``make gain-change`` at commit 8d047d4:
+       G1_NEW. ``tests/test_gain_change_post.py`` and
+       ``tests/test_gain_change_command.py`` check the post script and the
+       target. Open: signoff does not run the bench, because it does not fit
+       the CI budget.
 
 Finding 4
 ---------

@@ -77,7 +77,8 @@ Each change below was found on a run of the tool's netlist, and the run showed i
 | Rin is four units of 0.5 kOhm and Rf13 54 units | The finer unit lets the trim centre gain 13.04 between the open-loop gains of 55 and 50 dB. |
 | Rz is 3.2 kOhm, the Miller zero at six times the gain-4 crossover | With the shortest body (0.4 kOhm) the Tian probe read 44.8 deg in gain 4 at fs_hot, under the 45 deg row. |
 | Rab is 250 kOhm | With 500 kOhm the supply current took 11 to 12 us after the ramp to settle within 2 percent at sf_cold. |
-| The tail select devices are 80 um (NMOS) and 160 um (PMOS) wide | At 1 and 2 um the gate passed vb_tail to the tail below threshold at -40 C and 1.08 V, and the operating point needed source stepping there (section Operating point). |
+| The tail select devices were made 80 um (NMOS) and 160 um (PMOS) wide, before the steered tail replaced them | At 1 and 2 um the gate passed vb_tail to the tail below threshold at -40 C and 1.08 V, and the operating point needed source stepping there (section Operating point). |
+| One tail serves both pairs, with its gate on vb_tail at all times, and a native pass device steers it to the selected pair's sources (section Gain change) | The tail select gates charged the new tail's gate from vb_tail at a gain change, and both outputs fell to ground for about 130 ns. |
 | Every kit transistor carries the kit symbols' junction areas and perimeters, and `mult` beside `m` | The kit's subcircuits take zero junction area unless told, and draw one mismatch value per instance scaled by `mult`, so an `m=N` without `mult` varied as one finger. |
 
 ## Operating point
@@ -86,15 +87,61 @@ ngspice (version 45, SPARSE 1.3, with the runner's one thread and `ngbehavior=hs
 
 With the first select devices (1 um NMOS and 2 um PMOS) gmin stepping stalled in gain 4 at ss, sf and ff at -40 C and 1.08 V and at ss, 27 C, 1.08 V, and source stepping found the point. The stall is on g4, the gate of the active tail. g4 carries no DC current and takes vb_tail through the transmission gate select4_n and select4_p. At the cold corners and 1.08 V vb_tail (0.53 to 0.58 V) lies below the threshold of both devices, so the gate conducts only 2.1 uS at ss and 3.1 uS at sf, -40 C, 1.08 V, against 48 uS at tt. Under the gmin load g4 sagged about 33 mV below vb_tail, the gain-4 tail current fell and the common-mode loop ran out of steering range, with o1 at 0.91 V and the outputs near 13 mV. No node lacked a DC path, gate_n had its path through Rab to ref_n and sat at its working value, and the start-up ramps reached the same working point, so the circuit has one state. "singular matrix" did not appear in ngspice 45 at either corner, on these netlists or on those before the junction areas were written. These figures come from scratch decks of the netlists in `cells/`, with a 10 MOhm probe on each internal node of amp_core and `.option rshunt` only as diagnosis.
 
-The select devices are now 16 fingers of 5 um (NMOS) and 32 fingers of 5 um (PMOS) at L 0.35 um in both gains. On the netlists of this sizing, the deck of `tests/test_operating_point.py` (line_driver with its load and the inputs at VDD/2) reaches the operating point by gmin stepping alone in both gains at tt at 1.2 V, at tt, ss, sf, ff and fs at -40 C and 1.08 V, at ss and tt at 27 C and 1.08 V, at ss and sf at -40 C and 1.2 V, at ff, 125 C, 1.32 V and at fs, 125 C, 1.08 V. On 20 mismatch samples (seeds 1 to 20, one process) at tt, 1.08 V and at ss, -40 C, 1.08 V none needed source stepping, where the first select devices needed it on 8 and 17 of 20. `tests/test_operating_point.py` fails on a singular matrix, a failed gmin stepping or a source stepping at ss and sf, -40 C, 1.08 V in both gains, and it fails both gain-4 cases on the first select devices.
+The select devices were then made 16 fingers of 5 um (NMOS) and 32 fingers of 5 um (PMOS) at L 0.35 um in both gains. On those netlists the deck of `tests/test_operating_point.py` (line_driver with its load and the inputs at VDD/2) reaches the operating point by gmin stepping alone in both gains at tt at 1.2 V, at tt, ss, sf, ff and fs at -40 C and 1.08 V, at ss and tt at 27 C and 1.08 V, at ss and sf at -40 C and 1.2 V, at ff, 125 C, 1.32 V and at fs, 125 C, 1.08 V. On 20 mismatch samples (seeds 1 to 20, one process) at tt, 1.08 V and at ss, -40 C, 1.08 V none needed source stepping, where the first select devices needed it on 8 and 17 of 20. `tests/test_operating_point.py` fails on a singular matrix, a failed gmin stepping or a source stepping at ss and sf, -40 C, 1.08 V in both gains, and it fails both gain-4 cases on the first select devices.
+
+The steered tail (section Gain change) removed the select devices, and with the tail's gate tied straight to vb_tail dynamic gmin stepping failed again at ss and sf, -40 C, 1.08 V in both gains. Source stepping found the working point in the operating-point deck, but in the loop deck at ss, -40 C, 1.08 V it found a point with beta_source run away and the outputs 195 mV above VDD/2, and the crossing study failed there. Scratch decks with an ideal 100 Ohm pass device, with a 10 MOhm pull-up on the idle pair's sources or with a gate-capacitor device on vb_tail still failed, and the same netlists with the old select devices added back, driving nothing, passed. The tail's gate therefore takes vb_tail through an always-on NMOS (tail_filter, 16 fingers of 5 um at L 0.35 um, as wide as the old select gate), and `tests/test_operating_point.py` passes again in all four cases.
 
 A false operating point is possible where a bench changes gain between two operating points. With the first select devices the closed bench at ss, -40 C, 1.08 V converged in gain 13.04 to a point with beta_source at 4.1e5 V, 22 uA of supply current and the outputs at 0.735 V. The kit's xhigh_po body resistance turns negative above about 31 V across beta_res, and at that voltage the node's relative tolerance is about 400 V, so ngspice accepts the point. The post scripts refuse any output common mode more than 100 mV from VDD/2, so such a point fails the bench instead of giving figures.
 
 ## Start-up
 
+The startup bench (Benches, section Start-up) judges the row startup at the five corners, and the crossing study runs it at ss and sf, -40 C, 1.08 V as well. Its figures are given there and in the section Corners and crossings below. The rest of this section comes from runs on the netlists before the steered tail.
+
 `tests/test_first_sizing.py` ramps vdd from 0 V to 1.08 V in 1 us with every node at 0 V, at ss, sf and fs at -40 C in both gains. At 11 us vb_n lies within 1 mV of its operating point, the output common mode within 27 mV of VDD/2 and the supply current within 0.13 percent of its operating point in each of the six runs (the test's bound is 2 percent). A copy whose start-up device is held off stays at 5 uA, so the ramp does catch a dead start-up. The ramp is integrated with Gear and a maximum step of 20 ns. With the trapezoidal rule the supply current rang by about 2.5 percent around its working point after the end of the ramp while the outputs stayed within 5 uV, so a single point of it missed the 2 percent bound at ss and sf on these netlists. A run to 30 us with Gear at ss, -40 C, 1.08 V ends on the operating point's current to 0.01 percent.
 
 The design review's settling script, run again on the netlists before the junction areas and the wider select devices, puts the supply current within 2 percent of its working point 2.4 to 6.4 us after the end of the ramp at the five corners (the longest at sf_cold), 6.5 us at ss, -40 C, 1.08 V and 9.3 us at sf, -40 C, 1.08 V. The output common mode settles within 10 mV in 1.1 us at the corners and 2.6 us at -40 C and 1.08 V.
+
+## Gain change
+
+The first sizing selected a pair by switching the gate of its tail. A transmission gate joined the selected tail's gate (g4 or g13) to vb_tail, and an NMOS held the other gate at ground. vb_tail is fed by one 10 uA branch and also biases the class-AB bias devices of both output halves and the common-mode amplifier's tail. At a gain change the new tail's gate, about 1.7 pF, took its charge from vb_tail. On the gain_change bench at tt (Benches, section Gain change), on the netlists of commit 20d2673, vb_tail fell from 0.55 to 0.34 V and the supply current from 1.02 to 0.23 mA, and both outputs fell to ground, GC_OLD_EXCURSION from the run held in the new gain.
+
+The mend keeps one tail biased at all times and makes the selection at the pairs' sources:
+
+| Device | Size | Connections |
+|---|---|---|
+| tail | 10 fingers of 10.6 um, L 2 um | drain tail_drain, gate tail_gate, source vss |
+| pass4, pass13 | native, 2 fingers of 20 um, L 0.5 um | from tail_drain to t4 and t13, gates select4 and select13 |
+| select4_pa to select13_nb | 2 um, L 0.35 um | select4 = NAND(gain_hi, select13), select13 = NAND(gain_lo, select4) |
+| tail_filter | 16 fingers of 5 um, L 0.35 um, gate at vdd | from vb_tail to tail_gate, the tail's gate (section Operating point) |
+
+With split tails each side has its own tail and pass devices. `geometrysizer/topology.py` and `geometrysizer/design.py` write the change, and `make design` and `make cells` the sizes file and the netlists.
+
+One tail carries both pairs, so the current that the old pair gives up at a change is taken by the new pair. The only shortfall is the charge that moves the new pair's sources from where the idle pair rests (0.80 V at tt) to the working point (0.49 V), about 0.3 pC. The tail's gate and source never move, so vb_tail held to within 1 mV at a change at tt, where it had fallen by 210 mV (a scratch run of the bench's drive, before tail_filter was added). The two NAND gates turn the new pass device on before the old one turns off. With both off, the tail's drain would fall to ground and kick vb_tail through the tail's gate-drain capacitance. The pass devices are native because an LVT device with its source near 0.45 V would be left little gate drive at sf, -40 C, 1.08 V.
+
+Two other mends were simulated at tt on netlists edited by hand, with the drive and timing of the gain_change bench, and dropped:
+
+- each pair's tail with its gate on vb_tail and an NMOS switch in its source gave 224 and 276 mV. The idle tail's source floats to about 0.43 V, and pulling it to ground kicked vb_tail down by 75 mV through the tail's gate-source capacitance.
+- both tails always on, each steered between its pair and vdd, gave 87 and 105 mV and costs 100 uA. Overlapping the two tails' steering made it worse, because while both dumps conduct both pairs are off.
+
+A tail bias line of its own for each pair was not simulated. Its new tail would start on the charge of its own 10 uA line, about 100 ns for 1.7 pF, and for that time the fold nodes would lose the pair current of 50 uA a side, more than the common-mode loop steers (20 uA a side at balance).
+
+| Cost | Switched tail gates | Steered tail |
+|---|---|---|
+| supply current in gain 13.04, tt and fs_hot (supply bench) | 1.020 and 1.960 mA | 1.021 and 1.965 mA |
+| gate area of the tails, pass, select and filter devices | 593 um2 | 286 um2 |
+| drop across the pass device, sf_cold, tt and fs_hot | none | 2.5, 5.4 and 12.6 mV of the tail's VDS |
+| pm_g4 at fs_hot (loop bench) | 48.16 deg | 47.41 deg |
+| operating point at ss and sf, -40 C, 1.08 V | gmin stepping | gmin stepping, with tail_filter (section Operating point) |
+
+The gate area counts the two tails (106 by 2 um each), the select transmission gates (80 and 160 um by 0.35 um in each gain) and the two off devices, against the one tail, the two pass devices (40 by 0.5 um each), the eight NAND devices and tail_filter (80 by 0.35 um). The gain-select inverter stays. The idle pass device leaks 0.35 uA at fs_hot, so the idle pair's sources rest at 0.74 V there and its input capacitance costs pm_g4 0.75 deg. With the pass devices 0.9 um long (three fingers) the idle pair rested at 0.92 V and pm_g4 read 48.23 deg at fs_hot, but the slower select edges gave 91 and 94 mV of excursion there, and one operating point at sf_cold logged a singular matrix, so the length stays at 0.5 um.
+
+`make gain-change JOBS=2` at commit 8d047d4 gives, on the schematic:
+
+| Corner | cm_excursion_mv, to gain 13.04 and back to gain 4 | settle_us, to gain 13.04 and back to gain 4 |
+|---|---|---|
+GC_TABLE
+
+`signoff run signoff/line_driver.toml --only spec,faults -v -j 2` at the same commit judges every row at the five corners on the schematic with the steered tail. The least values are in the section Corners and crossings below, which the crossing study gives again on these netlists.
 
 ## Corners and crossings
 
