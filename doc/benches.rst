@@ -364,8 +364,9 @@ following cases:
 - A file is missing or garbled, or the ramp's record does not run from its
   first step to 11 us. With ``uic`` ngspice writes no point at zero time.
 
-The step was first 20 ns. At ff_cold in gain 13.04 the outputs swung from
-vdd to ground about 0.4 us after the end of the ramp, beta_source ran up to
+The step was first 20 ns. On the netlists of commit 8d047d4, at ff_cold in
+gain 13.04, the outputs swung from vdd to ground about 0.4 us after the end
+of the ramp, beta_source ran up to
 1e5 V on the branch of the xhigh_po model whose resistance turns negative
 (First sizing, section Operating point), and the bias generator never
 recovered. At 10 ns and at 5 ns the same ramp settles in 3.25 us. The
@@ -373,7 +374,7 @@ trapezoidal rule left the supply current ringing by about 2.5 percent after
 the ramp (First sizing, section Start-up), so the deck uses Gear.
 
 The figures below come from ``signoff run signoff/line_driver.toml --only
-spec,faults -v -j 2`` at commit 8d047d4, on the schematic:
+spec,faults -v -j 2`` at commit fb5d151, on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -386,11 +387,11 @@ spec,faults -v -j 2`` at commit 8d047d4, on the schematic:
      - 3.93
      - 3.92
    * - ss_hot
-     - 4.43
-     - 4.43
+     - 4.42
+     - 4.42
    * - ff_cold
-     - 3.26
      - 3.25
+     - 3.24
    * - sf_cold
      - 6.37
      - 6.34
@@ -402,9 +403,10 @@ The crossing study runs the bench at the five corners and at ss and sf,
 -40 C, 1.08 V, the slowest start-up settings of the range (First sizing,
 section Corners and crossings).
 
-The bench took 45.7 s of CPU time for the five corners and both gains on the
-schematic, each run on one core (``taskset -c 3``, through the tool's runner).
-At the plan's factor of eight for extracted netlists that is 6.1 minutes,
+The bench took 46.7 s of CPU time for the five corners and both gains on the
+schematic, each run on one core (``taskset -c 3``, through the tool's runner,
+commit fb5d151). At the plan's factor of eight for extracted netlists that is
+6.2 minutes,
 within the 8 minutes that the CI budget gives start-up (geometrysizer
 architecture, section Verification and CI).
 
@@ -457,9 +459,9 @@ drives a 1 MHz sine of 0.3/13.04 V peak differential, so that the output is
      - at vdd throughout
 
 ``gain_change_post.py`` compares the changed run with the run held in the new
-gain, from each change to the next change or the end of the run. The held
-runs start from the same operating point as a driver that has run in that
-gain for long, so their common mode and sine are the steady ones.
+gain, from each change to the next change or the end of the run. Each held
+run starts from the operating point of its gain, so its common mode and sine
+are those of a driver that has stayed in that gain.
 
 .. list-table::
    :header-rows: 1
@@ -486,16 +488,18 @@ The target is a design target, not a row of the specification: at most
 100 mV of excursion and settling within 1 us, at tt, sf_cold and fs_hot.
 ``make gain-change`` runs the bench at those three corners through the tool,
 writes the table to ``build/gain_change.md`` and exits non-zero on a miss or a
-failed run. signoff does not run it, because one setting took GAIN_CPU s of CPU
-time on the schematic, about GAIN_EXTRACTED minutes for the three settings at the plan's
-factor of eight, and the CI budget (geometrysizer architecture, section
-Verification and CI) has 3 of its 100 minutes left.
+failed run. signoff does not run it. At tt it took 52.8 s of CPU time on
+the schematic on one core (``taskset -c 4``, through the tool's runner, commit
+fb5d151), so the three settings come to about 21 minutes at the plan's factor
+of eight for extracted netlists, and the CI budget (geometrysizer
+architecture, section Verification and CI) has 3 of its 100 minutes left.
 
 On the netlists of commit 20d2673, before the mend of the first sizing (First
-sizing, section Gain change), the bench at tt read 612 and 610 mV and
-settled in 134 and 140 ns: vb_tail fell from 0.55 to 0.34 V, the supply
-current to 0.23 mA and both outputs to ground. The figures of the mended
-driver come from ``make gain-change JOBS=2`` at commit 8d047d4, on the
+sizing, section Gain change), the bench at tt read 612.2 and 610.2 mV and
+settled in 136 and 142 ns (``geometrysizer.benches.run`` on those netlists).
+A scratch run with the same drive showed vb_tail falling from 0.55 to 0.34 V,
+the supply current to 0.23 mA and both outputs to ground. The figures of the
+mended driver come from ``make gain-change JOBS=1`` at commit fb5d151, on the
 schematic:
 
 .. list-table::
@@ -506,7 +510,30 @@ schematic:
      - Change
      - cm_excursion_mv
      - settle_us
-GAIN_FIGURES
+   * - tt
+     - to gain 13.04
+     - 51.6
+     - 0.009
+   * - tt
+     - to gain 4
+     - 62.9
+     - 0.013
+   * - sf_cold
+     - to gain 13.04
+     - 44.8
+     - 0.019
+   * - sf_cold
+     - to gain 4
+     - 31.5
+     - 0.021
+   * - fs_hot
+     - to gain 13.04
+     - 54.0
+     - 0.007
+   * - fs_hot
+     - to gain 4
+     - 68.0
+     - 0.016
 
 .. list-table::
    :header-rows: 1

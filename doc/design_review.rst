@@ -612,16 +612,18 @@ the netlists of commit 20d2673, before the mend.
      - A gain change drops both outputs to ground
      - The selected tail's gate charged from vb_tail, which also biases the
        class-AB bias devices and the common-mode amplifier. On the
-       gain_change bench at tt, vb_tail fell from 0.55 to 0.34 V, the supply
-       current from 1.02 to 0.23 mA, and the output common mode moved
-       G1_OLD from the run held in the new gain.
+       gain_change bench at tt the output common mode moved 612.2 and
+       610.2 mV from the run held in the new gain, the outputs at ground. A
+       scratch run with the same drive showed vb_tail falling from 0.55 to
+       0.34 V and the supply current from 1.02 to 0.23 mA.
      - serious
      - One tail serves both pairs with its gate on vb_tail at all times, and
        native pass devices, turned on by a make-before-break pair of NAND
        gates, steer it to the selected pair's sources (First sizing, section
        Gain change).
-     - The gain_change bench by ``make gain-change`` at commit 8d047d4:
-       G1_NEW. ``tests/test_gain_change_post.py`` and
+     - The gain_change bench by ``make gain-change`` at commit fb5d151:
+       at most 68.0 mV of excursion (fs_hot, back to gain 4) and 21 ns of
+       settling (sf_cold), against the target of 100 mV and 1 us. ``tests/test_gain_change_post.py`` and
        ``tests/test_gain_change_command.py`` check the post script and the
        target. Open: signoff does not run the bench, because it does not fit
        the CI budget.

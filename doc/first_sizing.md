@@ -52,7 +52,7 @@ Where the first sizing departs from the targets of the geometrysizer architectur
 
 | Target | Architecture | First sizing | Reason |
 |---|---|---|---|
-| GBW, gain 4 | 250 MHz | 180 MHz | With 180 MHz the gain-4 loop keeps 45.9 deg at fs, 125 C, 1.32 V, and the bandwidth at sf, -40 C, 1.08 V is 29.76 MHz, under its row. Without junction areas they were 47.6 deg and 30.8 MHz. A higher GBW loses the margin, a lower one the bandwidth, so the spread between these two settings has to shrink. |
+| GBW, gain 4 | 250 MHz | 180 MHz | With 180 MHz the gain-4 loop keeps 45.4 deg at fs, 125 C, 1.32 V, and the bandwidth at sf, -40 C, 1.08 V is 29.79 MHz, under its row. Before the steered tail they were 45.9 deg and 29.76 MHz, and without junction areas 47.6 deg and 30.8 MHz. A higher GBW loses the margin, a lower one the bandwidth, so the spread between these two settings has to shrink. |
 | GBW, gain 13.04 | 600 MHz | 279 MHz by the equation | At 50 uA the native pair reaches about 1 mS, and 600 MHz would need 2 mS. bw_g13 keeps 2.06 MHz to spare at every setting. |
 | common-mode crossover | 4.4 dB below the first cut's | 60 MHz, 2.4 dB below the first cut's 79 MHz | The short steering mirror (L 0.5 um) puts the common-mode loop's second pole far above the first cut's. |
 | Cc | set by the differential loop | set by the common-mode loop | Once the capacitance at o1 beside Cc is counted, the common-mode loop has the least margin. |
@@ -103,7 +103,7 @@ The design review's settling script, run again on the netlists before the juncti
 
 ## Gain change
 
-The first sizing selected a pair by switching the gate of its tail. A transmission gate joined the selected tail's gate (g4 or g13) to vb_tail, and an NMOS held the other gate at ground. vb_tail is fed by one 10 uA branch and also biases the class-AB bias devices of both output halves and the common-mode amplifier's tail. At a gain change the new tail's gate, about 1.7 pF, took its charge from vb_tail. On the gain_change bench at tt (Benches, section Gain change), on the netlists of commit 20d2673, vb_tail fell from 0.55 to 0.34 V and the supply current from 1.02 to 0.23 mA, and both outputs fell to ground, GC_OLD_EXCURSION from the run held in the new gain.
+The first sizing selected a pair by switching the gate of its tail. A transmission gate joined the selected tail's gate (g4 or g13) to vb_tail, and an NMOS held the other gate at ground. vb_tail is fed by one 10 uA branch and also biases the class-AB bias devices of both output halves and the common-mode amplifier's tail. At a gain change the new tail's gate, about 1.7 pF, took its charge from vb_tail. On the gain_change bench at tt (Benches, section Gain change), on the netlists of commit 20d2673, both outputs fell to ground, 612.2 and 610.2 mV from the run held in the new gain, and the output settled within 2 percent of the new sine after 136 and 142 ns. A scratch run with the same drive showed vb_tail falling from 0.55 to 0.34 V and the supply current from 1.02 to 0.23 mA.
 
 The mend keeps one tail biased at all times and makes the selection at the pairs' sources:
 
@@ -135,44 +135,47 @@ A tail bias line of its own for each pair was not simulated. Its new tail would 
 
 The gate area counts the two tails (106 by 2 um each), the select transmission gates (80 and 160 um by 0.35 um in each gain) and the two off devices, against the one tail, the two pass devices (40 by 0.5 um each), the eight NAND devices and tail_filter (80 by 0.35 um). The gain-select inverter stays. The idle pass device leaks 0.35 uA at fs_hot, so the idle pair's sources rest at 0.74 V there and its input capacitance costs pm_g4 0.75 deg. With the pass devices 0.9 um long (three fingers) the idle pair rested at 0.92 V and pm_g4 read 48.23 deg at fs_hot, but the slower select edges gave 91 and 94 mV of excursion there, and one operating point at sf_cold logged a singular matrix, so the length stays at 0.5 um.
 
-`make gain-change JOBS=2` at commit 8d047d4 gives, on the schematic:
+`make gain-change JOBS=1` at commit fb5d151 gives, on the schematic:
 
 | Corner | cm_excursion_mv, to gain 13.04 and back to gain 4 | settle_us, to gain 13.04 and back to gain 4 |
 |---|---|---|
-GC_TABLE
+| tt | 51.6 and 62.9 | 0.009 and 0.013 |
+| sf_cold | 44.8 and 31.5 | 0.019 and 0.021 |
+| fs_hot | 54.0 and 68.0 | 0.007 and 0.016 |
 
 `signoff run signoff/line_driver.toml --only spec,faults -v -j 2` at the same commit judges every row at the five corners on the schematic with the steered tail. The least values are in the section Corners and crossings below, which the crossing study gives again on these netlists.
 
 ## Corners and crossings
 
-This section is written by `geometrysizer crossings` and was made by `geometrysizer crossings design/sizes.json --jobs 3 --runs build/runs/crossings --report build/crossings.md` on 2026-12-22.
+The run below is at commit fb5d151, with the steered tail. The rest of this section is written by `geometrysizer crossings` and was made by `geometrysizer crossings design/sizes.json --jobs 2 --runs build/runs/crossings --report build/crossings.md` on 2026-12-22.
 
 Each figure is judged against its row of the limits file, and the output common mode
 against the design target of VDD/2 within 50 mV. A value marked (miss) is past
 its limit or target. Where a gain gives its own value, gain 4 comes first. A bench that did
-not give its figures is shown as failed, with its message in the verdict.
+not give its figures is shown as failed, with its message in the verdict. The startup bench
+runs only at tt, ss_hot, ff_cold, sf_cold, fs_hot, ss_cold_1v08, sf_cold_1v08.
 
-| Setting | Process, supply, temperature, passives | gain_g4, 11.54 to 12.54 dB | gain_g13, 21.81 to 22.81 dB | bw_g4, at least 30 MHz | bw_g13, at least 10 MHz | idd, at most 2.5 mA | pm_g4, at least 45 deg | pm_g13, at least 45 deg | pm_cm, at least 45 deg | vcm_out_v, VDD/2 within 50 mV (target) | Verdict |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt, 1.2 V, 27 C, nominal passives | 12.074 | 22.515 | 63.73 | 24.87 | 1.021 / 1.020 | 60.9 | 69.5 | 61.8 / 60.6 | 0.612 / 0.613 | pass |
-| ss_hot | ss, 1.2 V, 125 C, res high, cap high | 12.071 | 22.486 | 51.47 | 19.95 | 1.143 / 1.143 | 64.6 | 69.9 | 67.4 / 66.4 | 0.599 / 0.600 | pass |
-| ff_cold | ff, 1.2 V, -40 C, res low, cap low | 12.073 | 22.537 | 84.04 | 34.54 | 1.021 / 1.021 | 56.9 | 67.3 | 56.4 / 54.9 | 0.622 / 0.623 | pass |
-| sf_cold | sf, 1.2 V, -40 C, res high, cap high | 12.006 | 22.441 | 37.35 | 14.47 | 0.586 / 0.586 | 73.1 | 77.6 | 62.8 / 61.6 | 0.619 / 0.620 | pass |
-| fs_hot | fs, 1.2 V, 125 C, res low, cap low | 12.103 | 22.482 | 82.20 | 39.27 | 1.958 / 1.960 | 48.2 | 60.6 | 61.2 / 59.8 | 0.577 / 0.579 | pass |
-| tt_1v08 | tt, 1.08 V, 27 C, nominal passives | 12.064 | 22.478 | 57.40 | 21.96 | 0.937 / 0.936 | 62.6 | 71.2 | 61.4 / 60.2 | 0.554 / 0.555 | pass |
-| ss_cold_1v08 | ss, 1.08 V, -40 C, res high, cap high | 12.007 | 22.396 | 30.64 | 12.16 | 0.535 / 0.534 | 73.8 | 79.2 | 62.7 / 61.6 | 0.564 / 0.565 | pass |
-| sf_cold_1v08 | sf, 1.08 V, -40 C, res high, cap high | 11.986 | 22.388 | 29.76 (miss) | 12.06 | 0.518 / 0.518 | 74.7 | 79.6 | 62.2 / 61.0 | 0.562 / 0.562 | miss: bw_g4 |
-| fs_cold_1v08 | fs, 1.08 V, -40 C, res low, cap low | 12.088 | 22.495 | 73.57 | 29.68 | 0.948 / 0.948 | 57.8 | 69.0 | 56.1 / 54.7 | 0.566 / 0.567 | pass |
-| sf_hot_1v08 | sf, 1.08 V, 125 C, res high, cap high | 12.035 | 22.436 | 46.89 | 18.62 | 1.047 / 1.046 | 65.0 | 70.6 | 67.6 / 66.2 | 0.541 / 0.542 | pass |
-| ff_hot_1v08 | ff, 1.08 V, 125 C, res low, cap low | 12.053 | 22.408 | 76.61 | 34.67 | 1.739 / 1.740 | 51.1 | 64.5 | 60.4 / 59.0 | 0.536 / 0.537 | pass |
-| fs_hot_1v08 | fs, 1.08 V, 125 C, res low, cap low | 11.893 | 22.045 | 73.08 | 33.18 | 1.847 / 1.849 | 55.5 | 67.5 | 63.0 / 61.3 | 0.518 / 0.520 | pass |
-| ff_cold_high | ff, 1.2 V, -40 C, res high, cap high | 12.035 | 22.494 | 52.08 | 18.60 | 0.764 / 0.764 | 68.7 | 73.8 | 66.7 / 65.8 | 0.622 / 0.623 | pass |
-| ss_hot_low | ss, 1.2 V, 125 C, res low, cap low | 12.114 | 22.512 | 76.66 | 34.07 | 1.533 / 1.532 | 52.6 | 64.8 | 57.3 / 55.7 | 0.597 / 0.598 | pass |
-| tt_1v32 | tt, 1.32 V, 27 C, nominal passives | 12.076 | 22.533 | 69.43 | 27.68 | 1.107 / 1.106 | 59.4 | 68.0 | 62.1 / 61.0 | 0.670 / 0.671 | pass |
-| ff_cold_1v32 | ff, 1.32 V, -40 C, res low, cap low | 12.074 | 22.552 | 91.64 | 38.96 | 1.122 / 1.122 | 55.0 | 65.4 | 56.6 / 55.2 | 0.680 / 0.681 | pass |
-| fs_hot_1v32 | fs, 1.32 V, 125 C, res low, cap low | 12.127 | 22.547 | 86.89 | 42.34 | 2.064 / 2.067 | 45.9 | 58.4 | 61.2 / 59.9 | 0.636 / 0.638 | pass |
-| sf_cold_1v32 | sf, 1.32 V, -40 C, res high, cap high | 12.018 | 22.475 | 45.62 | 16.96 | 0.656 / 0.656 | 71.7 | 75.8 | 63.5 / 62.4 | 0.676 / 0.677 | pass |
-| ss_hot_1v32 | ss, 1.32 V, 125 C, res high, cap high | 12.076 | 22.509 | 55.90 | 20.84 | 1.219 / 1.219 | 63.3 | 70.1 | 67.8 / 67.0 | 0.658 / 0.659 | pass |
+| Setting | Process, supply, temperature, passives | gain_g4, 11.54 to 12.54 dB | gain_g13, 21.81 to 22.81 dB | bw_g4, at least 30 MHz | bw_g13, at least 10 MHz | idd, at most 2.5 mA | pm_g4, at least 45 deg | pm_g13, at least 45 deg | pm_cm, at least 45 deg | startup, at most 10 us | vcm_out_v, VDD/2 within 50 mV (target) | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | tt, 1.2 V, 27 C, nominal passives | 12.074 | 22.515 | 63.66 | 24.89 | 1.021 / 1.021 | 60.7 | 69.4 | 61.6 / 60.6 | 3.93 / 3.92 | 0.612 / 0.613 | pass |
+| ss_hot | ss, 1.2 V, 125 C, res high, cap high | 12.071 | 22.486 | 51.54 | 20.01 | 1.144 / 1.143 | 64.2 | 69.8 | 67.3 / 66.4 | 4.42 / 4.42 | 0.599 / 0.600 | pass |
+| ff_cold | ff, 1.2 V, -40 C, res low, cap low | 12.073 | 22.537 | 83.99 | 34.53 | 1.022 / 1.021 | 56.9 | 67.3 | 56.2 / 55.0 | 3.25 / 3.24 | 0.622 / 0.622 | pass |
+| sf_cold | sf, 1.2 V, -40 C, res high, cap high | 12.006 | 22.441 | 37.34 | 14.46 | 0.586 / 0.586 | 73.1 | 77.6 | 62.1 / 61.4 | 6.37 / 6.34 | 0.619 / 0.620 | pass |
+| fs_hot | fs, 1.2 V, 125 C, res low, cap low | 12.103 | 22.482 | 81.84 | 39.36 | 1.962 / 1.965 | 47.4 | 60.4 | 61.7 / 60.0 | 2.47 / 2.47 | 0.577 / 0.578 | pass |
+| tt_1v08 | tt, 1.08 V, 27 C, nominal passives | 12.064 | 22.478 | 57.39 | 22.02 | 0.937 / 0.936 | 62.3 | 71.1 | 61.4 / 60.2 | not run | 0.554 / 0.555 | pass |
+| ss_cold_1v08 | ss, 1.08 V, -40 C, res high, cap high | 12.007 | 22.395 | 30.65 | 12.16 | 0.535 / 0.534 | 73.8 | 79.2 | 62.2 / 61.3 | 7.37 / 7.24 | 0.564 / 0.564 | pass |
+| sf_cold_1v08 | sf, 1.08 V, -40 C, res high, cap high | 11.986 | 22.388 | 29.79 (miss) | 12.06 | 0.518 / 0.518 | 74.7 | 79.6 | 61.6 / 60.8 | 6.73 / 6.68 | 0.562 / 0.562 | miss: bw_g4 |
+| fs_cold_1v08 | fs, 1.08 V, -40 C, res low, cap low | 12.088 | 22.495 | 73.51 | 29.68 | 0.949 / 0.948 | 57.8 | 69.0 | 56.2 / 54.6 | not run | 0.566 / 0.566 | pass |
+| sf_hot_1v08 | sf, 1.08 V, 125 C, res high, cap high | 12.036 | 22.436 | 48.08 | 18.65 | 1.048 / 1.047 | 64.9 | 70.9 | 67.6 / 66.2 | not run | 0.541 / 0.542 | pass |
+| ff_hot_1v08 | ff, 1.08 V, 125 C, res low, cap low | 12.055 | 22.409 | 78.50 | 35.16 | 1.742 / 1.743 | 50.0 | 64.5 | 61.3 / 59.2 | not run | 0.536 / 0.537 | pass |
+| fs_hot_1v08 | fs, 1.08 V, 125 C, res low, cap low | 11.896 | 22.045 | 73.50 | 33.46 | 1.852 / 1.854 | 54.3 | 67.3 | 64.0 / 61.6 | not run | 0.518 / 0.520 | pass |
+| ff_cold_high | ff, 1.2 V, -40 C, res high, cap high | 12.035 | 22.494 | 52.07 | 18.60 | 0.765 / 0.764 | 68.7 | 73.8 | 66.3 / 65.7 | not run | 0.622 / 0.623 | pass |
+| ss_hot_low | ss, 1.2 V, 125 C, res low, cap low | 12.114 | 22.512 | 76.50 | 34.18 | 1.533 / 1.533 | 52.1 | 64.7 | 57.5 / 55.9 | not run | 0.596 / 0.598 | pass |
+| tt_1v32 | tt, 1.32 V, 27 C, nominal passives | 12.076 | 22.533 | 69.36 | 27.69 | 1.107 / 1.106 | 59.4 | 67.9 | 62.0 / 61.1 | not run | 0.670 / 0.671 | pass |
+| ff_cold_1v32 | ff, 1.32 V, -40 C, res low, cap low | 12.074 | 22.552 | 91.62 | 38.95 | 1.122 / 1.122 | 55.0 | 65.4 | 56.5 / 55.3 | not run | 0.680 / 0.681 | pass |
+| fs_hot_1v32 | fs, 1.32 V, 125 C, res low, cap low | 12.127 | 22.547 | 86.46 | 42.35 | 2.069 / 2.071 | 45.4 | 58.3 | 61.6 / 60.1 | not run | 0.636 / 0.637 | pass |
+| sf_cold_1v32 | sf, 1.32 V, -40 C, res high, cap high | 12.018 | 22.475 | 45.60 | 16.96 | 0.656 / 0.656 | 71.7 | 75.9 | 62.9 / 62.2 | not run | 0.676 / 0.677 | pass |
+| ss_hot_1v32 | ss, 1.32 V, 125 C, res high, cap high | 12.076 | 22.509 | 55.86 | 20.88 | 1.220 / 1.219 | 63.1 | 70.1 | 67.8 / 67.0 | not run | 0.657 / 0.659 | pass |
 
 The worst of the five corners in each row is the one with the least margin to the nearer limit.
 A failed bench is the worst of all.
@@ -181,22 +184,23 @@ A failed bench is the worst of all.
 |---|---|---|---|---|
 | gain_g4 | 11.54 to 12.54 dB | fs_hot | 12.103 | 0.437 dB |
 | gain_g13 | 21.81 to 22.81 dB | ff_cold | 22.537 | 0.273 dB |
-| bw_g4 | at least 30 MHz | sf_cold | 37.35 | 7.35 MHz |
-| bw_g13 | at least 10 MHz | sf_cold | 14.47 | 4.47 MHz |
-| idd | at most 2.5 mA | fs_hot | 1.960 (gain 13.04) | 0.540 mA |
-| pm_g4 | at least 45 deg | fs_hot | 48.2 | 3.2 deg |
-| pm_g13 | at least 45 deg | fs_hot | 60.6 | 15.6 deg |
-| pm_cm | at least 45 deg | ff_cold | 54.9 (gain 13.04) | 9.9 deg |
+| bw_g4 | at least 30 MHz | sf_cold | 37.34 | 7.34 MHz |
+| bw_g13 | at least 10 MHz | sf_cold | 14.46 | 4.46 MHz |
+| idd | at most 2.5 mA | fs_hot | 1.965 (gain 13.04) | 0.535 mA |
+| pm_g4 | at least 45 deg | fs_hot | 47.4 | 2.4 deg |
+| pm_g13 | at least 45 deg | fs_hot | 60.4 | 15.4 deg |
+| pm_cm | at least 45 deg | ff_cold | 55.0 (gain 13.04) | 10.0 deg |
+| startup | at most 10 us | sf_cold | 6.37 (gain 4) | 3.63 us |
 | vcm_out_v | VDD/2 within 50 mV (target) | fs_hot | 0.577 (gain 4) | 0.027 V |
 
-`signoff run signoff/line_driver.toml` on the same netlists gives the same worst corners and values for the gain, bw, idd and pm rows on the schematic, to the printed digits.
+`signoff run signoff/line_driver.toml --only spec,faults -v -j 2` on the same netlists (commit fb5d151) gives the same worst corners and values for the gain, bw, idd, pm and startup rows on the schematic, to the printed digits.
 
 ## Misses and open points
 
 The design review of this sizing ran mismatch samples and a Tian probe outside the project's benches, on netlists without `mult` and junction areas. Its findings that this sizing does not fix are open, and doc/design_review.rst lists each with its cover. Where the project has its own figure it is given here, and a figure from the review's runs says so.
 
 - The offset rule of the geometrysizer architecture (section Headroom) fails. `geometrysizer evaluate design/sizes.json` (seeds 1001 to 1040, tt, 1.08 V) reads a 3-sigma output offset of 90.8 mV in gain 13.04 and 34.0 mV in gain 4, so the output stage needs 240.8 uA a side at sf_cold and has 192.3 uA. The tool's own rule in the table above counts only the pair and reads a spare of 54 uA. The project has no HD3 bench yet. In the review's runs, on the netlists before `mult` and junction areas, HD3 in gain 13.04 on 40 mismatch samples at sf_cold read -46.0 dBc at worst, and the same seeds on later netlists, still without `mult`, read -44.6 dBc on one sample, past the -45 dBc row.
-- At sf, -40 C, 1.08 V the bandwidth of gain 4 is 29.76 MHz without mismatch (crossing study above), under the 30 MHz row. The junction areas took it from 30.82 MHz, because their capacitance now loads the amplifier's nodes. In the review's runs on netlists without junction areas, 16 of 40 mismatch samples lay under 30 MHz there. The yield row is judged at tt only, but the range requirement is not met at this setting.
+- At sf, -40 C, 1.08 V the bandwidth of gain 4 is 29.79 MHz without mismatch (crossing study above), under the 30 MHz row. The junction areas took it from 30.82 MHz, because their capacitance now loads the amplifier's nodes. In the review's runs on netlists without junction areas, 16 of 40 mismatch samples lay under 30 MHz there. The yield row is judged at tt only, but the range requirement is not met at this setting.
 - The output common mode strays under mismatch. On signoff's 40 samples of the yield bench (seeds 1 to 40, tt, 1.08 V, `signoff sim ... yield`) it lies 11 and 13 mV above VDD/2 on average with a sigma of 23 and 22 mV in the two gains, and 4 and 3 samples lie more than 50 mV from VDD/2.
 - gain_g13 has a sigma of 0.073 dB on the tool's seeds (1001 to 1040) and 0.103 dB on signoff's seeds (1 to 40) from the small Rin units. Its upper limit gives the yield row's least normalised margin, 4.64 and 3.30 (Yield estimate).
 - At fs, 125 C, 1.08 V gain 13.04 reads 22.045 dB nominal, 0.24 dB above its limit. In the review's runs one of 40 mismatch samples of an earlier sizing fell under it. Several first-stage devices there have less than 45 mV of saturation margin.
