@@ -47,8 +47,8 @@ def outside(point, row):
 def settle_time(point, rows):
     """Time from the end of the ramp to the first point after which every quantity stays in its band.
 
-    Returns None with the reason when the record ends outside a band. The time is read at the first
-    point inside, not interpolated, so it errs late by at most one step.
+    Gives the time and None, or None and the reason when the record ends outside a band. The time
+    is read at the first point inside, not interpolated, so it errs late by at most one step.
     """
     after = [row for row in rows if row[0] >= RAMP_END_S]
     last = None

@@ -617,13 +617,14 @@ the netlists of commit 20d2673, before the mend.
        scratch run with the same drive showed vb_tail falling from 0.55 to
        0.34 V and the supply current from 1.02 to 0.23 mA.
      - serious
-     - One tail serves both pairs with its gate on vb_tail at all times, and
-       native pass devices, turned on by a make-before-break pair of NAND
-       gates, steer it to the selected pair's sources (First sizing, section
-       Gain change).
-     - The gain_change bench by ``make gain-change`` at commit fb5d151:
-       at most 68.0 mV of excursion (fs_hot, back to gain 4) and 21 ns of
-       settling (sf_cold), against the target of 100 mV and 1 us. ``tests/test_gain_change_post.py`` and
+     - One tail serves both pairs, its gate held at vb_tail through an
+       always-on device, and native pass devices, turned on by a
+       make-before-break pair of NAND gates, steer it to the selected pair's
+       sources (First sizing, section Gain change).
+     - The gain_change bench by ``make gain-change`` at commit fb5d151: at
+       most 68.0 mV of excursion (fs_hot, back to gain 4) and 21 ns of
+       settling (sf_cold), against the target of 100 mV and 1 us.
+       ``tests/test_gain_change_post.py`` and
        ``tests/test_gain_change_command.py`` check the post script and the
        target. Open: signoff does not run the bench, because it does not fit
        the CI budget.

@@ -78,7 +78,7 @@ Each change below was found on a run of the tool's netlist, and the run showed i
 | Rz is 3.2 kOhm, the Miller zero at six times the gain-4 crossover | With the shortest body (0.4 kOhm) the Tian probe read 44.8 deg in gain 4 at fs_hot, under the 45 deg row. |
 | Rab is 250 kOhm | With 500 kOhm the supply current took 11 to 12 us after the ramp to settle within 2 percent at sf_cold. |
 | The tail select devices were made 80 um (NMOS) and 160 um (PMOS) wide, before the steered tail replaced them | At 1 and 2 um the gate passed vb_tail to the tail below threshold at -40 C and 1.08 V, and the operating point needed source stepping there (section Operating point). |
-| One tail serves both pairs, with its gate on vb_tail at all times, and a native pass device steers it to the selected pair's sources (section Gain change) | The tail select gates charged the new tail's gate from vb_tail at a gain change, and both outputs fell to ground for about 130 ns. |
+| One tail serves both pairs, its gate held at vb_tail through an always-on device, and a native pass device steers it to the selected pair's sources (section Gain change) | The tail select gates charged the new tail's gate from vb_tail at a gain change, and both outputs fell to ground for about 130 ns. |
 | Every kit transistor carries the kit symbols' junction areas and perimeters, and `mult` beside `m` | The kit's subcircuits take zero junction area unless told, and draw one mismatch value per instance scaled by `mult`, so an `m=N` without `mult` varied as one finger. |
 
 ## Operating point
