@@ -356,7 +356,8 @@ def test_common_tail(tmp_path):
     data = sizes.load(case("driver_common_tail"))
     text = written(netlist.write(case("driver_common_tail"), tmp_path))["amp_core"]
     found = {instance.name: instance for instance in instances(text)}
-    assert found["tail"].nodes[:3] == ["tail_drain", "vb_tail", "vss"]
+    assert found["tail"].nodes[:3] == ["tail_drain", "tail_gate", "vss"]
+    assert found["tail_filter"].nodes == ["vb_tail", "vdd", "tail_gate", "vss"]
     for gain in ("4", "13"):
         passes = drawn(found.values(), f"pass{gain}")
         assert len(passes) == data["amp"]["devices"][f"pass{gain}"]["m"]
