@@ -439,7 +439,7 @@ class Designer:
             for half in "ab":
                 devices[f"select{gain}_p{half}"] = device(2.0, 0.35)
                 devices[f"select{gain}_n{half}"] = device(2.0, 0.35)
-        # as wide as the old select gate, about 0.4 MOhm below threshold at sf, -40 C, 1.08 V
+        # as wide as the NMOS of the old select gate
         devices["tail_filter"] = device(5.0, 0.35, 16)
 
         # vdd/2 reference
