@@ -51,7 +51,7 @@ DEGENERATION_ZERO_RATIO = 1.4
 # The pass devices steer the tail between the pairs. They are native, because an LVT device with
 # its source near 0.45 V would be left little gate drive at sf, -40 C and 1.08 V. Two fingers of
 # 20 um drop 3 to 13 mV at the tail current. At L 0.9 um the idle pair sat further off and kept
-# 0.8 deg more of pm_g4 at fs_hot, but the slower select edges moved the output common mode 30 mV
+# 0.8 deg more of pm_g4 at fs_hot, but the slower select edges moved the output common mode 25 to 37 mV
 # more at a gain change.
 PASS_FINGER_W_UM = 20.0
 PASS_L_UM = 0.5

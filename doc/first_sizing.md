@@ -133,7 +133,7 @@ A tail bias line of its own for each pair was not simulated. Its new tail would 
 | pm_g4 at fs_hot (loop bench) | 48.16 deg | 47.41 deg |
 | operating point at ss and sf, -40 C, 1.08 V | gmin stepping | gmin stepping, with tail_filter (section Operating point) |
 
-The gate area counts the two tails (106 by 2 um each), the select transmission gates (80 and 160 um by 0.35 um in each gain) and the two off devices, against the one tail, the two pass devices (40 by 0.5 um each), the eight NAND devices and tail_filter (80 by 0.35 um). The gain-select inverter stays. The idle pass device leaks 0.35 uA at fs_hot, so the idle pair's sources rest at 0.74 V there and its input capacitance costs pm_g4 0.75 deg. With the pass devices 0.9 um long (three fingers) the idle pair rested at 0.92 V and pm_g4 read 48.23 deg at fs_hot, but the slower select edges gave 91 and 94 mV of excursion there, and one operating point at sf_cold logged a singular matrix, so the length stays at 0.5 um.
+The gate area counts the two tails (106 by 2 um each), the select transmission gates (80 and 160 um by 0.35 um in each gain) and the two off devices, against the one tail, the two pass devices (40 by 0.5 um each), the eight NAND devices and tail_filter (80 by 0.35 um). The gain-select inverter stays. The idle pass device leaks 0.35 uA at fs_hot, so the idle pair's sources rest at 0.74 V there and its input capacitance costs pm_g4 0.75 deg. On the netlists before tail_filter, with the pass devices 0.9 um long (three fingers), the idle pair rested at 0.92 V and pm_g4 read 48.23 deg at fs_hot, but the slower select edges gave 91 and 94 mV of excursion there, and one operating point at sf_cold logged a singular matrix, so the length stays at 0.5 um.
 
 `make gain-change JOBS=1` at commit fb5d151 gives, on the schematic:
 
