@@ -143,6 +143,8 @@ The gate area counts the two tails (106 by 2 um each), the select transmission g
 | sf_cold | 44.8 and 31.5 | 0.019 and 0.021 |
 | fs_hot | 54.0 and 68.0 | 0.007 and 0.016 |
 
+The same bench at four settings of the range that the target does not name, run through `geometrysizer.benches.run` on the same netlists, stays inside it as well: 47.5 and 37.5 mV with 27 and 26 ns at sf, -40 C, 1.08 V, 50.3 and 46.3 mV with 25 and 26 ns at ss, -40 C, 1.08 V, 40.6 and 47.5 mV with 7 and 17 ns at ff, 125 C, 1.08 V, and 62.4 and 74.3 mV with 5 and 17 ns at fs, 125 C, 1.32 V (passives as in the crossing study).
+
 `signoff run signoff/line_driver.toml --only spec,faults -v -j 2` at the same commit judges every row at the five corners on the schematic with the steered tail. The least values are in the section Corners and crossings below, which the crossing study gives again on these netlists.
 
 ## Corners and crossings
