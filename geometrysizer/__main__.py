@@ -4,7 +4,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import crossings, design, evaluate, gmid, hd3_samples, kit, netlist, offset_split, performance, sizes, spice
+from . import crossings, design, evaluate, gain_change, gmid, hd3_samples, kit, netlist, offset_split, performance, sizes, spice
 from .studies import degeneration
 
 LIMITS = "signoff/line_driver.limits.toml"
@@ -133,7 +133,7 @@ def main(argv=None):
     timing.add_argument("--cell", default=str(performance.CELL))
     timing.add_argument("--core", type=int, help="the core every ngspice process is pinned to")
 
-    study = commands.add_parser("crossings", help="run the closed, supply and loop benches at the corners and crossings")
+    study = commands.add_parser("crossings", help="run the closed, supply, loop and startup benches at the corners and crossings")
     study.add_argument("sizes", help="sizes file whose netlists are run")
     study.add_argument("--limits", default=LIMITS, help="limits file whose corners and rows are used")
     study.add_argument("--setting", action="append", help="a setting of the study by name; repeatable, default every one")
@@ -142,6 +142,14 @@ def main(argv=None):
     study.add_argument("--report", help="write the report fragment here")
     study.add_argument("--mismatch", action="store_true", help="the loop bench on 40 mismatch samples at fs, 125 C, 1.32 V instead")
     add_leaf_options(study)
+
+    change = commands.add_parser("gain-change", help="run the gain_change bench at tt, sf_cold and fs_hot against its target")
+    change.add_argument("sizes", help="sizes file whose netlists are run")
+    change.add_argument("--limits", default=LIMITS, help="limits file whose corners are used")
+    change.add_argument("--runs", default=str(gain_change.RUNS), help="folder of the ngspice run folders")
+    change.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
+    change.add_argument("--report", help="write the table here")
+    add_leaf_options(change)
 
     estimate = commands.add_parser("evaluate", help="the yield estimate at 1.08 V, the corner figures and the constraints")
     estimate.add_argument("sizes", help="sizes file whose netlists are run")
@@ -193,6 +201,8 @@ def main(argv=None):
             return tables(arguments)
         elif arguments.command == "crossings":
             return crossings.main(arguments)
+        elif arguments.command == "gain-change":
+            return gain_change.main(arguments)
         elif arguments.command == "evaluate":
             return evaluate.main(arguments)
         elif arguments.command == "degeneration":

@@ -46,6 +46,8 @@ FIGURES = {
     "hd3_g4": {"hd3_dbc": 1, "vout_vpp": 1, "gain_5mhz": 1, "vcm_out_v": 1},
     "hd3_g13": {"hd3_dbc": 1, "vout_vpp": 1, "gain_5mhz": 1, "vcm_out_v": 1},
     "mtpr": {"mtpr_db": 2, "crest_factor": 2, "vout_vpk_mv": 2, "vout_vrms_mv": 2, "worst_notch_mhz": 2, "vcm_out_v": 2},
+    "startup": {"settle_us": 2, "vcm_out_v": 2},
+    "gain_change": {"cm_excursion_mv": 2, "settle_us": 2, "vout_vpp": 1, "vcm_out_v": 2},
 }
 
 # benches whose post script is not named after the deck

@@ -52,7 +52,7 @@ Where the first sizing departs from the targets of the geometrysizer architectur
 
 | Target | Architecture | First sizing | Reason |
 |---|---|---|---|
-| GBW, gain 4 | 250 MHz | 180 MHz | With 180 MHz the gain-4 loop keeps 45.9 deg at fs, 125 C, 1.32 V, and the bandwidth at sf, -40 C, 1.08 V is 29.76 MHz, under its row. Without junction areas they were 47.6 deg and 30.8 MHz. A higher GBW loses the margin, a lower one the bandwidth, so the spread between these two settings has to shrink. |
+| GBW, gain 4 | 250 MHz | 180 MHz | With 180 MHz the gain-4 loop keeps 45.4 deg at fs, 125 C, 1.32 V, and the bandwidth at sf, -40 C, 1.08 V is 29.79 MHz, under its row. Before the steered tail they were 45.9 deg and 29.76 MHz, and without junction areas 47.6 deg and 30.8 MHz. A higher GBW loses the margin, a lower one the bandwidth, so the spread between these two settings has to shrink. |
 | GBW, gain 13.04 | 600 MHz | 279 MHz by the equation | At 50 uA the native pair reaches about 1 mS, and 600 MHz would need 2 mS. bw_g13 keeps 2.06 MHz to spare at every setting. |
 | common-mode crossover | 4.4 dB below the first cut's | 60 MHz, 2.4 dB below the first cut's 79 MHz | The short steering mirror (L 0.5 um) puts the common-mode loop's second pole far above the first cut's. |
 | Cc | set by the differential loop | set by the common-mode loop | Once the capacitance at o1 beside Cc is counted, the common-mode loop has the least margin. |
@@ -77,7 +77,8 @@ Each change below was found on a run of the tool's netlist, and the run showed i
 | Rin is four units of 0.5 kOhm and Rf13 54 units | The finer unit lets the trim centre gain 13.04 between the open-loop gains of 55 and 50 dB. |
 | Rz is 3.2 kOhm, the Miller zero at six times the gain-4 crossover | With the shortest body (0.4 kOhm) the Tian probe read 44.8 deg in gain 4 at fs_hot, under the 45 deg row. |
 | Rab is 250 kOhm | With 500 kOhm the supply current took 11 to 12 us after the ramp to settle within 2 percent at sf_cold. |
-| The tail select devices are 80 um (NMOS) and 160 um (PMOS) wide | At 1 and 2 um the gate passed vb_tail to the tail below threshold at -40 C and 1.08 V, and the operating point needed source stepping there (section Operating point). |
+| The tail select devices were made 80 um (NMOS) and 160 um (PMOS) wide, before the steered tail replaced them | At 1 and 2 um the gate passed vb_tail to the tail below threshold at -40 C and 1.08 V, and the operating point needed source stepping there (section Operating point). |
+| One tail serves both pairs, its gate held at vb_tail through an always-on device, and a native pass device steers it to the selected pair's sources (section Gain change) | The tail select gates charged the new tail's gate from vb_tail at a gain change, and both outputs fell to ground for about 130 ns. |
 | Every kit transistor carries the kit symbols' junction areas and perimeters, and `mult` beside `m` | The kit's subcircuits take zero junction area unless told, and draw one mismatch value per instance scaled by `mult`, so an `m=N` without `mult` varied as one finger. |
 
 ## Operating point
@@ -86,46 +87,97 @@ ngspice (version 45, SPARSE 1.3, with the runner's one thread and `ngbehavior=hs
 
 With the first select devices (1 um NMOS and 2 um PMOS) gmin stepping stalled in gain 4 at ss, sf and ff at -40 C and 1.08 V and at ss, 27 C, 1.08 V, and source stepping found the point. The stall is on g4, the gate of the active tail. g4 carries no DC current and takes vb_tail through the transmission gate select4_n and select4_p. At the cold corners and 1.08 V vb_tail (0.53 to 0.58 V) lies below the threshold of both devices, so the gate conducts only 2.1 uS at ss and 3.1 uS at sf, -40 C, 1.08 V, against 48 uS at tt. Under the gmin load g4 sagged about 33 mV below vb_tail, the gain-4 tail current fell and the common-mode loop ran out of steering range, with o1 at 0.91 V and the outputs near 13 mV. No node lacked a DC path, gate_n had its path through Rab to ref_n and sat at its working value, and the start-up ramps reached the same working point, so the circuit has one state. "singular matrix" did not appear in ngspice 45 at either corner, on these netlists or on those before the junction areas were written. These figures come from scratch decks of the netlists in `cells/`, with a 10 MOhm probe on each internal node of amp_core and `.option rshunt` only as diagnosis.
 
-The select devices are now 16 fingers of 5 um (NMOS) and 32 fingers of 5 um (PMOS) at L 0.35 um in both gains. On the netlists of this sizing, the deck of `tests/test_operating_point.py` (line_driver with its load and the inputs at VDD/2) reaches the operating point by gmin stepping alone in both gains at tt at 1.2 V, at tt, ss, sf, ff and fs at -40 C and 1.08 V, at ss and tt at 27 C and 1.08 V, at ss and sf at -40 C and 1.2 V, at ff, 125 C, 1.32 V and at fs, 125 C, 1.08 V. On 20 mismatch samples (seeds 1 to 20, one process) at tt, 1.08 V and at ss, -40 C, 1.08 V none needed source stepping, where the first select devices needed it on 8 and 17 of 20. `tests/test_operating_point.py` fails on a singular matrix, a failed gmin stepping or a source stepping at ss and sf, -40 C, 1.08 V in both gains, and it fails both gain-4 cases on the first select devices.
+The select devices were then made 16 fingers of 5 um (NMOS) and 32 fingers of 5 um (PMOS) at L 0.35 um in both gains. On those netlists the deck of `tests/test_operating_point.py` (line_driver with its load and the inputs at VDD/2) reaches the operating point by gmin stepping alone in both gains at tt at 1.2 V, at tt, ss, sf, ff and fs at -40 C and 1.08 V, at ss and tt at 27 C and 1.08 V, at ss and sf at -40 C and 1.2 V, at ff, 125 C, 1.32 V and at fs, 125 C, 1.08 V. On 20 mismatch samples (seeds 1 to 20, one process) at tt, 1.08 V and at ss, -40 C, 1.08 V none needed source stepping, where the first select devices needed it on 8 and 17 of 20. `tests/test_operating_point.py` fails on a singular matrix, a failed gmin stepping or a source stepping at ss and sf, -40 C, 1.08 V in both gains, and it fails both gain-4 cases on the first select devices.
+
+The steered tail (section Gain change) removed the select devices, and with the tail's gate tied straight to vb_tail dynamic gmin stepping failed again at ss and sf, -40 C, 1.08 V in both gains. Source stepping found the working point in the operating-point deck, but in the loop deck at ss, -40 C, 1.08 V it found a point with beta_source run away and the outputs 195 mV above VDD/2, and the crossing study failed there. Scratch decks with an ideal 100 Ohm pass device, with a 10 MOhm pull-up on the idle pair's sources or with a gate-capacitor device on vb_tail still failed, and the same netlists with the old select devices added back, driving nothing, passed. The tail's gate therefore takes vb_tail through an always-on NMOS (tail_filter, 16 fingers of 5 um at L 0.35 um, as wide as the old select gate), and `tests/test_operating_point.py` passes again in all four cases.
 
 A false operating point is possible where a bench changes gain between two operating points. With the first select devices the closed bench at ss, -40 C, 1.08 V converged in gain 13.04 to a point with beta_source at 4.1e5 V, 22 uA of supply current and the outputs at 0.735 V. The kit's xhigh_po body resistance turns negative above about 31 V across beta_res, and at that voltage the node's relative tolerance is about 400 V, so ngspice accepts the point. The post scripts refuse any output common mode more than 100 mV from VDD/2, so such a point fails the bench instead of giving figures.
 
 ## Start-up
 
+The startup bench (Benches, section Start-up) judges the row startup at the five corners, and the crossing study runs it at ss and sf, -40 C, 1.08 V as well. Its figures are given there and in the section Corners and crossings below. The rest of this section comes from runs on the netlists before the steered tail.
+
 `tests/test_first_sizing.py` ramps vdd from 0 V to 1.08 V in 1 us with every node at 0 V, at ss, sf and fs at -40 C in both gains. At 11 us vb_n lies within 1 mV of its operating point, the output common mode within 27 mV of VDD/2 and the supply current within 0.13 percent of its operating point in each of the six runs (the test's bound is 2 percent). A copy whose start-up device is held off stays at 5 uA, so the ramp does catch a dead start-up. The ramp is integrated with Gear and a maximum step of 20 ns. With the trapezoidal rule the supply current rang by about 2.5 percent around its working point after the end of the ramp while the outputs stayed within 5 uV, so a single point of it missed the 2 percent bound at ss and sf on these netlists. A run to 30 us with Gear at ss, -40 C, 1.08 V ends on the operating point's current to 0.01 percent.
 
 The design review's settling script, run again on the netlists before the junction areas and the wider select devices, puts the supply current within 2 percent of its working point 2.4 to 6.4 us after the end of the ramp at the five corners (the longest at sf_cold), 6.5 us at ss, -40 C, 1.08 V and 9.3 us at sf, -40 C, 1.08 V. The output common mode settles within 10 mV in 1.1 us at the corners and 2.6 us at -40 C and 1.08 V.
 
+## Gain change
+
+The first sizing selected a pair by switching the gate of its tail. A transmission gate joined the selected tail's gate (g4 or g13) to vb_tail, and an NMOS held the other gate at ground. vb_tail is fed by one 10 uA branch and also biases the class-AB bias devices of both output halves and the common-mode amplifier's tail. At a gain change the new tail's gate, about 1.7 pF, took its charge from vb_tail. On the gain_change bench at tt (Benches, section Gain change), on the netlists of commit 20d2673, both outputs fell to ground, 612.2 and 610.2 mV from the run held in the new gain, and the output settled within 2 percent of the new sine after 136 and 142 ns. A scratch run with the same drive showed vb_tail falling from 0.55 to 0.34 V and the supply current from 1.02 to 0.23 mA.
+
+The mend keeps one tail biased at all times and makes the selection at the pairs' sources:
+
+| Device | Size | Connections |
+|---|---|---|
+| tail | 10 fingers of 10.6 um, L 2 um | drain tail_drain, gate tail_gate, source vss |
+| pass4, pass13 | native, 2 fingers of 20 um, L 0.5 um | from tail_drain to t4 and t13, gates select4 and select13 |
+| select4_pa to select13_nb | 2 um, L 0.35 um | select4 = NAND(gain_hi, select13), select13 = NAND(gain_lo, select4) |
+| tail_filter | 16 fingers of 5 um, L 0.35 um, gate at vdd | from vb_tail to tail_gate, the tail's gate (section Operating point) |
+
+With split tails each side has its own tail and pass devices. `geometrysizer/topology.py` and `geometrysizer/design.py` write the change, and `make design` and `make cells` the sizes file and the netlists.
+
+One tail carries both pairs, so the current that the old pair gives up at a change is taken by the new pair. The only shortfall is the charge that moves the new pair's sources from where the idle pair rests (0.80 V at tt) to the working point (0.49 V), about 0.3 pC. The tail's gate and source never move, so vb_tail held to within 1 mV at a change at tt, where it had fallen by 210 mV (a scratch run of the bench's drive, before tail_filter was added). The two NAND gates turn the new pass device on before the old one turns off. With both off, the tail's drain would fall to ground and kick vb_tail through the tail's gate-drain capacitance. The pass devices are native because an LVT device with its source near 0.45 V would be left little gate drive at sf, -40 C, 1.08 V.
+
+Two other mends were simulated at tt on netlists edited by hand, with the drive and timing of the gain_change bench, and dropped:
+
+- each pair's tail with its gate on vb_tail and an NMOS switch in its source gave 224 and 276 mV. The idle tail's source floats to about 0.43 V, and pulling it to ground kicked vb_tail down by 75 mV through the tail's gate-source capacitance.
+- both tails always on, each steered between its pair and vdd, gave 87 and 105 mV and costs 100 uA. Overlapping the two tails' steering made it worse, because while both dumps conduct both pairs are off.
+
+A tail bias line of its own for each pair was not simulated. Its new tail would start on the charge of its own 10 uA line, about 100 ns for 1.7 pF, and for that time the fold nodes would lose the pair current of 50 uA a side, more than the common-mode loop steers (20 uA a side at balance).
+
+| Cost | Switched tail gates | Steered tail |
+|---|---|---|
+| supply current in gain 13.04, tt and fs_hot (supply bench) | 1.020 and 1.960 mA | 1.021 and 1.965 mA |
+| gate area of the tails, pass, select and filter devices | 593 um2 | 286 um2 |
+| drop across the pass device, sf_cold, tt and fs_hot | none | 2.5, 5.4 and 12.6 mV of the tail's VDS |
+| pm_g4 at fs_hot (loop bench) | 48.16 deg | 47.41 deg |
+| operating point at ss and sf, -40 C, 1.08 V | gmin stepping | gmin stepping, with tail_filter (section Operating point) |
+
+The gate area counts the two tails (106 by 2 um each), the select transmission gates (80 and 160 um by 0.35 um in each gain) and the two off devices, against the one tail, the two pass devices (40 by 0.5 um each), the eight NAND devices and tail_filter (80 by 0.35 um). The gain-select inverter stays. The idle pass device leaks 0.35 uA at fs_hot, so the idle pair's sources rest at 0.74 V there and its input capacitance costs pm_g4 0.75 deg. On the netlists before tail_filter, with the pass devices 0.9 um long (three fingers), the idle pair rested at 0.92 V and pm_g4 read 48.23 deg at fs_hot, but the slower select edges gave 91 and 94 mV of excursion there, and one operating point at sf_cold logged a singular matrix, so the length stays at 0.5 um.
+
+`make gain-change JOBS=1` at commit fb5d151 gives, on the schematic:
+
+| Corner | cm_excursion_mv, to gain 13.04 and back to gain 4 | settle_us, to gain 13.04 and back to gain 4 |
+|---|---|---|
+| tt | 51.6 and 62.9 | 0.009 and 0.013 |
+| sf_cold | 44.8 and 31.5 | 0.019 and 0.021 |
+| fs_hot | 54.0 and 68.0 | 0.007 and 0.016 |
+
+The same bench at four settings of the range that the target does not name, run through `geometrysizer.benches.run` on the same netlists, stays inside it as well: 47.5 and 37.5 mV with 27 and 26 ns at sf, -40 C, 1.08 V, 50.3 and 46.3 mV with 25 and 26 ns at ss, -40 C, 1.08 V, 40.6 and 47.5 mV with 7 and 17 ns at ff, 125 C, 1.08 V, and 62.4 and 74.3 mV with 5 and 17 ns at fs, 125 C, 1.32 V (passives as in the crossing study).
+
+`signoff run signoff/line_driver.toml --only spec,faults -v -j 2` at the same commit judges every row at the five corners on the schematic with the steered tail. The least values are in the section Corners and crossings below, which the crossing study gives again on these netlists.
+
 ## Corners and crossings
 
-This section is written by `geometrysizer crossings` and was made by `geometrysizer crossings design/sizes.json --jobs 3 --runs build/runs/crossings --report build/crossings.md` on 2026-12-22.
+The run below is at commit fb5d151, with the steered tail. The rest of this section is written by `geometrysizer crossings` and was made by `geometrysizer crossings design/sizes.json --jobs 2 --runs build/runs/crossings --report build/crossings.md` on 2026-12-22.
 
 Each figure is judged against its row of the limits file, and the output common mode
 against the design target of VDD/2 within 50 mV. A value marked (miss) is past
 its limit or target. Where a gain gives its own value, gain 4 comes first. A bench that did
-not give its figures is shown as failed, with its message in the verdict.
+not give its figures is shown as failed, with its message in the verdict. The startup bench
+runs only at tt, ss_hot, ff_cold, sf_cold, fs_hot, ss_cold_1v08, sf_cold_1v08.
 
-| Setting | Process, supply, temperature, passives | gain_g4, 11.54 to 12.54 dB | gain_g13, 21.81 to 22.81 dB | bw_g4, at least 30 MHz | bw_g13, at least 10 MHz | idd, at most 2.5 mA | pm_g4, at least 45 deg | pm_g13, at least 45 deg | pm_cm, at least 45 deg | vcm_out_v, VDD/2 within 50 mV (target) | Verdict |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt, 1.2 V, 27 C, nominal passives | 12.074 | 22.515 | 63.73 | 24.87 | 1.021 / 1.020 | 60.9 | 69.5 | 61.8 / 60.6 | 0.612 / 0.613 | pass |
-| ss_hot | ss, 1.2 V, 125 C, res high, cap high | 12.071 | 22.486 | 51.47 | 19.95 | 1.143 / 1.143 | 64.6 | 69.9 | 67.4 / 66.4 | 0.599 / 0.600 | pass |
-| ff_cold | ff, 1.2 V, -40 C, res low, cap low | 12.073 | 22.537 | 84.04 | 34.54 | 1.021 / 1.021 | 56.9 | 67.3 | 56.4 / 54.9 | 0.622 / 0.623 | pass |
-| sf_cold | sf, 1.2 V, -40 C, res high, cap high | 12.006 | 22.441 | 37.35 | 14.47 | 0.586 / 0.586 | 73.1 | 77.6 | 62.8 / 61.6 | 0.619 / 0.620 | pass |
-| fs_hot | fs, 1.2 V, 125 C, res low, cap low | 12.103 | 22.482 | 82.20 | 39.27 | 1.958 / 1.960 | 48.2 | 60.6 | 61.2 / 59.8 | 0.577 / 0.579 | pass |
-| tt_1v08 | tt, 1.08 V, 27 C, nominal passives | 12.064 | 22.478 | 57.40 | 21.96 | 0.937 / 0.936 | 62.6 | 71.2 | 61.4 / 60.2 | 0.554 / 0.555 | pass |
-| ss_cold_1v08 | ss, 1.08 V, -40 C, res high, cap high | 12.007 | 22.396 | 30.64 | 12.16 | 0.535 / 0.534 | 73.8 | 79.2 | 62.7 / 61.6 | 0.564 / 0.565 | pass |
-| sf_cold_1v08 | sf, 1.08 V, -40 C, res high, cap high | 11.986 | 22.388 | 29.76 (miss) | 12.06 | 0.518 / 0.518 | 74.7 | 79.6 | 62.2 / 61.0 | 0.562 / 0.562 | miss: bw_g4 |
-| fs_cold_1v08 | fs, 1.08 V, -40 C, res low, cap low | 12.088 | 22.495 | 73.57 | 29.68 | 0.948 / 0.948 | 57.8 | 69.0 | 56.1 / 54.7 | 0.566 / 0.567 | pass |
-| sf_hot_1v08 | sf, 1.08 V, 125 C, res high, cap high | 12.035 | 22.436 | 46.89 | 18.62 | 1.047 / 1.046 | 65.0 | 70.6 | 67.6 / 66.2 | 0.541 / 0.542 | pass |
-| ff_hot_1v08 | ff, 1.08 V, 125 C, res low, cap low | 12.053 | 22.408 | 76.61 | 34.67 | 1.739 / 1.740 | 51.1 | 64.5 | 60.4 / 59.0 | 0.536 / 0.537 | pass |
-| fs_hot_1v08 | fs, 1.08 V, 125 C, res low, cap low | 11.893 | 22.045 | 73.08 | 33.18 | 1.847 / 1.849 | 55.5 | 67.5 | 63.0 / 61.3 | 0.518 / 0.520 | pass |
-| ff_cold_high | ff, 1.2 V, -40 C, res high, cap high | 12.035 | 22.494 | 52.08 | 18.60 | 0.764 / 0.764 | 68.7 | 73.8 | 66.7 / 65.8 | 0.622 / 0.623 | pass |
-| ss_hot_low | ss, 1.2 V, 125 C, res low, cap low | 12.114 | 22.512 | 76.66 | 34.07 | 1.533 / 1.532 | 52.6 | 64.8 | 57.3 / 55.7 | 0.597 / 0.598 | pass |
-| tt_1v32 | tt, 1.32 V, 27 C, nominal passives | 12.076 | 22.533 | 69.43 | 27.68 | 1.107 / 1.106 | 59.4 | 68.0 | 62.1 / 61.0 | 0.670 / 0.671 | pass |
-| ff_cold_1v32 | ff, 1.32 V, -40 C, res low, cap low | 12.074 | 22.552 | 91.64 | 38.96 | 1.122 / 1.122 | 55.0 | 65.4 | 56.6 / 55.2 | 0.680 / 0.681 | pass |
-| fs_hot_1v32 | fs, 1.32 V, 125 C, res low, cap low | 12.127 | 22.547 | 86.89 | 42.34 | 2.064 / 2.067 | 45.9 | 58.4 | 61.2 / 59.9 | 0.636 / 0.638 | pass |
-| sf_cold_1v32 | sf, 1.32 V, -40 C, res high, cap high | 12.018 | 22.475 | 45.62 | 16.96 | 0.656 / 0.656 | 71.7 | 75.8 | 63.5 / 62.4 | 0.676 / 0.677 | pass |
-| ss_hot_1v32 | ss, 1.32 V, 125 C, res high, cap high | 12.076 | 22.509 | 55.90 | 20.84 | 1.219 / 1.219 | 63.3 | 70.1 | 67.8 / 67.0 | 0.658 / 0.659 | pass |
+| Setting | Process, supply, temperature, passives | gain_g4, 11.54 to 12.54 dB | gain_g13, 21.81 to 22.81 dB | bw_g4, at least 30 MHz | bw_g13, at least 10 MHz | idd, at most 2.5 mA | pm_g4, at least 45 deg | pm_g13, at least 45 deg | pm_cm, at least 45 deg | startup, at most 10 us | vcm_out_v, VDD/2 within 50 mV (target) | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | tt, 1.2 V, 27 C, nominal passives | 12.074 | 22.515 | 63.66 | 24.89 | 1.021 / 1.021 | 60.7 | 69.4 | 61.6 / 60.6 | 3.93 / 3.92 | 0.612 / 0.613 | pass |
+| ss_hot | ss, 1.2 V, 125 C, res high, cap high | 12.071 | 22.486 | 51.54 | 20.01 | 1.144 / 1.143 | 64.2 | 69.8 | 67.3 / 66.4 | 4.42 / 4.42 | 0.599 / 0.600 | pass |
+| ff_cold | ff, 1.2 V, -40 C, res low, cap low | 12.073 | 22.537 | 83.99 | 34.53 | 1.022 / 1.021 | 56.9 | 67.3 | 56.2 / 55.0 | 3.25 / 3.24 | 0.622 / 0.622 | pass |
+| sf_cold | sf, 1.2 V, -40 C, res high, cap high | 12.006 | 22.441 | 37.34 | 14.46 | 0.586 / 0.586 | 73.1 | 77.6 | 62.1 / 61.4 | 6.37 / 6.34 | 0.619 / 0.620 | pass |
+| fs_hot | fs, 1.2 V, 125 C, res low, cap low | 12.103 | 22.482 | 81.84 | 39.36 | 1.962 / 1.965 | 47.4 | 60.4 | 61.7 / 60.0 | 2.47 / 2.47 | 0.577 / 0.578 | pass |
+| tt_1v08 | tt, 1.08 V, 27 C, nominal passives | 12.064 | 22.478 | 57.39 | 22.02 | 0.937 / 0.936 | 62.3 | 71.1 | 61.4 / 60.2 | not run | 0.554 / 0.555 | pass |
+| ss_cold_1v08 | ss, 1.08 V, -40 C, res high, cap high | 12.007 | 22.395 | 30.65 | 12.16 | 0.535 / 0.534 | 73.8 | 79.2 | 62.2 / 61.3 | 7.37 / 7.24 | 0.564 / 0.564 | pass |
+| sf_cold_1v08 | sf, 1.08 V, -40 C, res high, cap high | 11.986 | 22.388 | 29.79 (miss) | 12.06 | 0.518 / 0.518 | 74.7 | 79.6 | 61.6 / 60.8 | 6.73 / 6.68 | 0.562 / 0.562 | miss: bw_g4 |
+| fs_cold_1v08 | fs, 1.08 V, -40 C, res low, cap low | 12.088 | 22.495 | 73.51 | 29.68 | 0.949 / 0.948 | 57.8 | 69.0 | 56.2 / 54.6 | not run | 0.566 / 0.566 | pass |
+| sf_hot_1v08 | sf, 1.08 V, 125 C, res high, cap high | 12.036 | 22.436 | 48.08 | 18.65 | 1.048 / 1.047 | 64.9 | 70.9 | 67.6 / 66.2 | not run | 0.541 / 0.542 | pass |
+| ff_hot_1v08 | ff, 1.08 V, 125 C, res low, cap low | 12.055 | 22.409 | 78.50 | 35.16 | 1.742 / 1.743 | 50.0 | 64.5 | 61.3 / 59.2 | not run | 0.536 / 0.537 | pass |
+| fs_hot_1v08 | fs, 1.08 V, 125 C, res low, cap low | 11.896 | 22.045 | 73.50 | 33.46 | 1.852 / 1.854 | 54.3 | 67.3 | 64.0 / 61.6 | not run | 0.518 / 0.520 | pass |
+| ff_cold_high | ff, 1.2 V, -40 C, res high, cap high | 12.035 | 22.494 | 52.07 | 18.60 | 0.765 / 0.764 | 68.7 | 73.8 | 66.3 / 65.7 | not run | 0.622 / 0.623 | pass |
+| ss_hot_low | ss, 1.2 V, 125 C, res low, cap low | 12.114 | 22.512 | 76.50 | 34.18 | 1.533 / 1.533 | 52.1 | 64.7 | 57.5 / 55.9 | not run | 0.596 / 0.598 | pass |
+| tt_1v32 | tt, 1.32 V, 27 C, nominal passives | 12.076 | 22.533 | 69.36 | 27.69 | 1.107 / 1.106 | 59.4 | 67.9 | 62.0 / 61.1 | not run | 0.670 / 0.671 | pass |
+| ff_cold_1v32 | ff, 1.32 V, -40 C, res low, cap low | 12.074 | 22.552 | 91.62 | 38.95 | 1.122 / 1.122 | 55.0 | 65.4 | 56.5 / 55.3 | not run | 0.680 / 0.681 | pass |
+| fs_hot_1v32 | fs, 1.32 V, 125 C, res low, cap low | 12.127 | 22.547 | 86.46 | 42.35 | 2.069 / 2.071 | 45.4 | 58.3 | 61.6 / 60.1 | not run | 0.636 / 0.637 | pass |
+| sf_cold_1v32 | sf, 1.32 V, -40 C, res high, cap high | 12.018 | 22.475 | 45.60 | 16.96 | 0.656 / 0.656 | 71.7 | 75.9 | 62.9 / 62.2 | not run | 0.676 / 0.677 | pass |
+| ss_hot_1v32 | ss, 1.32 V, 125 C, res high, cap high | 12.076 | 22.509 | 55.86 | 20.88 | 1.220 / 1.219 | 63.1 | 70.1 | 67.8 / 67.0 | not run | 0.657 / 0.659 | pass |
 
 The worst of the five corners in each row is the one with the least margin to the nearer limit.
 A failed bench is the worst of all.
@@ -134,15 +186,16 @@ A failed bench is the worst of all.
 |---|---|---|---|---|
 | gain_g4 | 11.54 to 12.54 dB | fs_hot | 12.103 | 0.437 dB |
 | gain_g13 | 21.81 to 22.81 dB | ff_cold | 22.537 | 0.273 dB |
-| bw_g4 | at least 30 MHz | sf_cold | 37.35 | 7.35 MHz |
-| bw_g13 | at least 10 MHz | sf_cold | 14.47 | 4.47 MHz |
-| idd | at most 2.5 mA | fs_hot | 1.960 (gain 13.04) | 0.540 mA |
-| pm_g4 | at least 45 deg | fs_hot | 48.2 | 3.2 deg |
-| pm_g13 | at least 45 deg | fs_hot | 60.6 | 15.6 deg |
-| pm_cm | at least 45 deg | ff_cold | 54.9 (gain 13.04) | 9.9 deg |
+| bw_g4 | at least 30 MHz | sf_cold | 37.34 | 7.34 MHz |
+| bw_g13 | at least 10 MHz | sf_cold | 14.46 | 4.46 MHz |
+| idd | at most 2.5 mA | fs_hot | 1.965 (gain 13.04) | 0.535 mA |
+| pm_g4 | at least 45 deg | fs_hot | 47.4 | 2.4 deg |
+| pm_g13 | at least 45 deg | fs_hot | 60.4 | 15.4 deg |
+| pm_cm | at least 45 deg | ff_cold | 55.0 (gain 13.04) | 10.0 deg |
+| startup | at most 10 us | sf_cold | 6.37 (gain 4) | 3.63 us |
 | vcm_out_v | VDD/2 within 50 mV (target) | fs_hot | 0.577 (gain 4) | 0.027 V |
 
-`signoff run signoff/line_driver.toml` on the same netlists gives the same worst corners and values for the gain, bw, idd and pm rows on the schematic, to the printed digits.
+`signoff run signoff/line_driver.toml --only spec,faults -v -j 2` on the same netlists (commit fb5d151) gives the same worst corners and values for the gain, bw, idd, pm and startup rows on the schematic, to the printed digits.
 
 ## Corners and crossings with the drawn leaves
 
@@ -244,8 +297,8 @@ The extracted netlist lists the pair's fingers in another order than the schemat
 The design review of this sizing ran mismatch samples and a Tian probe outside the project's benches, on netlists without `mult` and junction areas. Its findings that this sizing does not fix are open, and doc/design_review.rst lists each with its cover. Where the project has its own figure it is given here, and a figure from the review's runs says so.
 
 - The offset rule of the geometrysizer architecture (section Headroom) fails. `geometrysizer evaluate design/sizes.json` (seeds 1001 to 1040, tt, 1.08 V) reads a 3-sigma output offset of 90.8 mV in gain 13.04 and 34.0 mV in gain 4, so the output stage needs 240.8 uA a side at sf_cold and has 192.3 uA. The tool's own rule in the table above counts only the pair and reads a spare of 54 uA. The project has no HD3 bench yet. In the review's runs, on the netlists before `mult` and junction areas, HD3 in gain 13.04 on 40 mismatch samples at sf_cold read -46.0 dBc at worst, and the same seeds on later netlists, still without `mult`, read -44.6 dBc on one sample, past the -45 dBc row.
-- With the drawn leaves extracted, pm_g4 misses at fs_hot (44.63 deg) and at fs, 125 C, 1.32 V (42.21 deg), where all 40 mismatch samples miss (section Corners and crossings with the drawn leaves).
-- At sf, -40 C, 1.08 V the bandwidth of gain 4 is 29.76 MHz on the schematic without mismatch (crossing study above), under the 30 MHz row, and 31.45 MHz with the drawn leaves extracted. The junction areas took it from 30.82 MHz, because their capacitance now loads the amplifier's nodes. In the review's runs on netlists without junction areas, 16 of 40 mismatch samples lay under 30 MHz there. The yield row is judged at tt only, but the range requirement is not met at this setting.
+- With the drawn leaves extracted, on the circuit before the steered tail, pm_g4 misses at fs_hot (44.63 deg) and at fs, 125 C, 1.32 V (42.21 deg), where all 40 mismatch samples miss (section Corners and crossings with the drawn leaves).
+- At sf, -40 C, 1.08 V the bandwidth of gain 4 is 29.79 MHz on the schematic without mismatch after the steered tail (29.76 MHz before it, crossing study above), under the 30 MHz row, and 31.45 MHz with the drawn leaves extracted. The junction areas took it from 30.82 MHz, because their capacitance now loads the amplifier's nodes. In the review's runs on netlists without junction areas, 16 of 40 mismatch samples lay under 30 MHz there. The yield row is judged at tt only, but the range requirement is not met at this setting.
 - The output common mode strays under mismatch. On signoff's 40 samples of the yield bench (seeds 1 to 40, tt, 1.08 V, `signoff sim ... yield`) it lies 11 and 13 mV above VDD/2 on average with a sigma of 23 and 22 mV in the two gains, and 4 and 3 samples lie more than 50 mV from VDD/2.
 - gain_g13 has a sigma of 0.073 dB on the tool's seeds (1001 to 1040) and 0.103 dB on signoff's seeds (1 to 40) from the small Rin units. Its upper limit gives the yield row's least normalised margin, 4.64 and 3.30 (Yield estimate).
 - At fs, 125 C, 1.08 V gain 13.04 reads 22.045 dB nominal, 0.24 dB above its limit. In the review's runs one of 40 mismatch samples of an earlier sizing fell under it. Several first-stage devices there have less than 45 mV of saturation margin.
