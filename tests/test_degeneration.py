@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from geometrysizer import crossings, kit, sizes
+from geometrysizer import benches, crossings, kit, sizes
 from geometrysizer.__main__ import main as command
 from geometrysizer.studies import degeneration as study
 
@@ -407,7 +407,7 @@ def fake_study(levels):
     for form in ("rc", "r"):
         figures = {f"loop_gain_100mhz_{gain}_db": [levels[form, gain]] for gain in study.GAINS}
         figures.update({f"loop_gain_5mhz_{gain}_db": [10.0] for gain in study.GAINS})
-        forms[form] = study.Form(form, [], SIZES, {(study.HAND_SETTING, "loop"): crossings.Outcome(figures=figures)})
+        forms[form] = study.Form(form, [], SIZES, {(study.HAND_SETTING, "loop"): benches.Outcome(figures=figures)})
     # 1 mS, 2 kOhm and 1 pF in both gains: the lift at 100 MHz
     point = {(gain, name): value for gain in study.GAINS for name, value in {"gm": 1e-3, "gmb": 0.0, "r": 2000.0, "c": 1e-12}.items()}
     return study.Study([], forms, None, point, {}, {}, {})
@@ -479,7 +479,7 @@ def test_capacitor_lift_against_loop_bench(tmp_path):
     levels = {}
     for form, leave_out in (("rc", ()), ("r", study.CAPACITORS)):
         cells = study.write_cells(SIZES, tmp_path / form / "cells", leave_out)
-        outcome = crossings.run_bench("loop", tt, tmp_path / form / "loop", cells, sky130)
+        outcome = benches.attempt("loop", tt, tmp_path / form / "loop", cells, sky130)
         assert outcome.error is None, outcome.error
         levels[form] = outcome.figures["loop_gain_100mhz_g4_db"][0]
     point = study.run_operating_point(tt, tmp_path / "pairs", study.write_cells(SIZES, tmp_path / "cells"), SIZES)
@@ -493,14 +493,14 @@ def test_capacitor_lift_against_loop_bench(tmp_path):
 
 def outcome_study(values):
     """A study of one setting whose loop and closed benches gave these figures for every form."""
-    loop = crossings.Outcome(
+    loop = benches.Outcome(
         figures={
             "pm_g4_deg": [values["pm_g4"]],
             "pm_g13_deg": [values["pm_g13"]],
             "pm_cm_deg": [values["pm_cm_g4"], values["pm_cm_g13"]],
         }
     )
-    closed = crossings.Outcome(figures={"bw_g4_mhz": [values["bw_g4"]], "bw_g13_mhz": [values["bw_g13"]]})
+    closed = benches.Outcome(figures={"bw_g4_mhz": [values["bw_g4"]], "bw_g13_mhz": [values["bw_g13"]]})
     setting = kit.find_corner(kit.corners_from_limits(LIMITS), "fs_hot")
     forms = {form: study.Form(form, [], SIZES, {("fs_hot", "loop"): loop, ("fs_hot", "closed"): closed}) for form in study.FORMS}
     return study.Study([setting], forms, None, {}, {}, {}, {})
@@ -524,7 +524,7 @@ def test_common_mode_spread_is_the_largest(order):
     setting = kit.find_corner(kit.corners_from_limits(LIMITS), "tt")
     forms = {}
     for index, form in enumerate(study.FORMS):
-        loop = crossings.Outcome(figures={"pm_cm_deg": [spreads["g4"][index], spreads["g13"][index]]})
-        forms[form] = study.Form(form, [], SIZES, {("tt", "loop"): loop, ("tt", "closed"): crossings.Outcome(figures={})})
+        loop = benches.Outcome(figures={"pm_cm_deg": [spreads["g4"][index], spreads["g13"][index]]})
+        forms[form] = study.Form(form, [], SIZES, {("tt", "loop"): loop, ("tt", "closed"): benches.Outcome(figures={})})
     text = study.common_mode_text(study.Study([setting], forms, None, {}, {}, {}, {}))
     assert "by 0.40 deg at most" in text[0]

@@ -11,7 +11,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import benches, crossings, kit, netlist, sizes, spice, topology
+from .. import benches, crossings, kit, leaves, netlist, sizes, spice, topology
 
 LIMITS = Path("signoff/line_driver.limits.toml")
 RUNS = Path("build/runs/degeneration")
@@ -94,6 +94,21 @@ def write_cells(sizes_path, folder, leave_out=()):
         path.write_text(text)
         paths.append(path)
     return paths
+
+
+def drawn_cells(sizes_path, folder, leave_out=()):
+    """The cells of a form as the benches see them: the drawn leaves extracted, with the allowance
+    for the leaves not drawn yet, and amp_core written again with the named capacitors left out."""
+    try:
+        prepared = leaves.prepare(sizes_path, folder)
+    except leaves.LeavesError as error:
+        raise StudyError(str(error)) from None
+    if leave_out:
+        schematic = {path.stem: path for path in write_cells(sizes_path, Path(folder) / "without", leave_out)}
+        for cell in prepared.cells:
+            if cell.stem == "amp_core":
+                cell.write_text(schematic["amp_core"].read_text())
+    return prepared
 
 
 def resized(data, length_um, names):
@@ -398,7 +413,7 @@ def matched_form(base_path, runs, targets, setting, sky130):
             path = trial / "sizes.json"
             trial.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(resized(current, length, resistors), indent=1) + "\n")
-            cells = write_cells(path, trial / "cells", CAPACITORS)
+            cells = drawn_cells(path, trial / "leaves", CAPACITORS)
             outcome = benches.attempt("loop", setting, trial / "loop", cells, sky130)
             value = figure(outcome, name)
             if value is None:
@@ -412,7 +427,7 @@ def matched_form(base_path, runs, targets, setting, sky130):
 
     path = folder / "sizes.json"
     path.write_text(json.dumps(current, indent=1) + "\n")
-    return Form("r_matched", write_cells(path, folder / "cells", CAPACITORS), path), found
+    return Form("r_matched", drawn_cells(path, folder / "leaves", CAPACITORS), path), found
 
 
 @dataclass
@@ -438,11 +453,11 @@ def run(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, progress=None):
     by_name = {setting.name: setting for setting in settings}
 
     forms = {
-        "rc": Form("rc", write_cells(sizes_path, runs / "rc" / "cells"), sizes_path),
-        "r": Form("r", write_cells(sizes_path, runs / "r" / "cells", CAPACITORS), sizes_path),
+        "rc": Form("rc", drawn_cells(sizes_path, runs / "rc" / "leaves"), sizes_path),
+        "r": Form("r", drawn_cells(sizes_path, runs / "r" / "leaves", CAPACITORS), sizes_path),
     }
     run_forms(list(forms.values()), settings, runs, sky130, jobs, progress)
-    point = run_operating_point(by_name[HAND_SETTING], runs / "pairs", forms["rc"].cells, sizes_path)
+    point = run_operating_point(by_name[HAND_SETTING], runs / "pairs", write_cells(sizes_path, runs / "pairs_cells"), sizes_path)
 
     targets = {}
     for gain, (name, _) in MATCHES.items():
@@ -452,7 +467,10 @@ def run(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, progress=None):
     forms["r_matched"], found = matched_form(sizes_path, runs, targets, by_name[MATCH_SETTING], sky130)
     run_forms([forms["r_matched"]], settings, runs, sky130, jobs, progress)
     matched = forms["r_matched"]
-    matched_point = run_operating_point(by_name[HAND_SETTING], runs / "pairs_matched", matched.cells, matched.sizes_path, False)
+    matched_point = run_operating_point(
+        by_name[HAND_SETTING], runs / "pairs_matched", write_cells(matched.sizes_path, runs / "pairs_matched_cells", CAPACITORS),
+        matched.sizes_path, False,
+    )
 
     peaking = {}
     bode = {}
@@ -859,7 +877,10 @@ def page(study, rows, command, date, revision):
         "",
         f"This page is written by `{COMMAND}` and was made by `{command}` on {date} at commit {revision}. Every "
         "figure comes from the loop and closed benches, run by the tool's runner on the cells that the study writes for "
-        f"each form, without mismatch and with the runner's seed ({spice.SEED}). The settings are "
+        f"each form, without mismatch and with the runner's seed ({spice.SEED}). The drawn leaves of each form are "
+        f"{study.forms['rc'].cells.describe() if isinstance(study.forms['rc'].cells, leaves.Leaves) else 'none'}, drawn and "
+        "extracted from that form's sizes, and the leaves not drawn yet carry the allowance of the evaluation "
+        "(First sizing, section Corners and crossings with the drawn leaves). The settings are "
         + ", ".join(setting_text(setting) for setting in study.settings)
         + f". The operating point of the pairs is a deck of the study's own at {HAND_SETTING}. The plots are drawn by "
         "`doc/degeneration/plot_bode.py` from `doc/degeneration/bode_tt.csv`, which the study writes.",
