@@ -8,20 +8,20 @@ The study compares three forms of the input stage at the same currents. R is the
 |---|---|---|---|---|---|---|
 | rc | resistor with the capacitor, as sized | l 9.85 um | 1261 | l 0.51 um | 203 | cdeg4 and cdeg13, as sized |
 | r | resistor alone, the same sizes | l 9.85 um | 1261 | l 0.51 um | 203 | none |
-| r_matched | resistor alone, resized to the same margins at fs_hot | l 15.68 um | 1922 | l 0.76 um | 232 | none |
+| r_matched | resistor alone, resized to the same margins at fs_hot | l 15.28 um | 1876 | l 0.76 um | 232 | none |
 
 The tool resizes each gain's resistor of the form without the capacitor (both halves, res_high_po_5p73) until the loop bench at fs_hot reads the phase margin of the form with the capacitor in that gain, within 0.1 deg. The length grows or shrinks by a factor of 1.5 until the target is bracketed, and false position (Illinois) closes on it on a grid of 0.01 um. Gain 4 is resized first, and gain 13.04 on its result:
 
 | Gain | Target, deg | Runs, length and margin | Result |
 |---|---|---|---|
-| 4 | 48.16 | 9.85 um 40.31 deg, 14.77 um 47.08 deg, 22.16 um 54.64 deg, 15.83 um 48.34 deg, 15.68 um 48.17 deg | 15.68 um, 48.17 deg |
-| 13.04 | 60.60 | 0.51 um 60.16 deg, 0.76 um 60.60 deg | 0.76 um, 60.60 deg |
+| 4 | 43.91 | 9.85 um 36.39 deg, 14.77 um 43.30 deg, 22.16 um 50.83 deg, 15.38 um 44.03 deg, 15.28 um 43.92 deg | 15.28 um, 43.92 deg |
+| 13.04 | 56.96 | 0.51 um 56.53 deg, 0.76 um 57.00 deg | 0.76 um, 57.00 deg |
 
 The operating point of the input pairs at tt is read on the form with the capacitor, which carries no DC, so the form without it has the same one. The resistor between the sources is read from the drop of its two halves and the capacitor from the kit's MIM model:
 
 | Gain | gm, mS | gmb, mS | R, Ohm | C, pF | Zero, MHz | Pole, MHz |
 |---|---|---|---|---|---|---|
-| 4 | 0.905 | 0.140 | 1261.4 | 2.504 | 50.4 | 83.6 |
+| 4 | 0.905 | 0.139 | 1261.4 | 2.504 | 50.4 | 83.6 |
 | 13.04 | 0.907 | 0.140 | 203.3 | 3.999 | 195.8 | 216.6 |
 
 ## Loop gain at tt
@@ -38,75 +38,75 @@ The loop bench (Tian probe) gives the loop gain T, its crossover and its phase a
 
 | Form | Setting | Gain | T at 5 MHz, dB | T at 100 MHz, dB | Crossover, MHz | Phase margin, deg | Gain margin, dB | Bandwidth, MHz | Peaking, dB |
 |---|---|---|---|---|---|---|---|---|---|
-| rc | tt | 4 | 14.95 | -12.30 | 28.57 | 60.9 | 10.34 | 63.73 | 0.00 |
-| rc | tt | 13.04 | 9.36 | -21.25 | 14.49 | 69.5 | 15.77 | 24.87 | 0.00 |
-| rc | fs_hot | 4 | 17.21 | -9.84 | 36.35 | 48.2 | 7.46 | 82.20 | 2.45 |
-| rc | fs_hot | 13.04 | 11.99 | -18.17 | 19.42 | 60.6 | 12.19 | 39.27 | 0.13 |
-| rc | sf_cold | 4 | 12.21 | -15.02 | 21.14 | 73.1 | 13.95 | 37.35 | 0.00 |
-| rc | sf_cold | 13.04 | 6.37 | -24.36 | 10.36 | 77.6 | 20.05 | 14.47 | 0.00 |
-| rc | sf_cold_1v08 | 4 | 11.06 | -16.50 | 18.34 | 74.7 | 14.81 | 29.76 (miss) | 0.00 |
-| rc | sf_cold_1v08 | 13.04 | 5.08 | -25.83 | 8.96 | 79.6 | 20.92 | 12.06 | 0.00 |
-| r | tt | 4 | 14.93 | -15.10 | 26.56 | 53.1 | 10.52 | 54.25 | 1.11 |
-| r | tt | 13.04 | 9.36 | -21.38 | 14.48 | 69.1 | 15.56 | 25.12 | 0.00 |
-| r | fs_hot | 4 | 17.20 | -12.45 | 33.71 | 40.3 (miss) | 7.16 | 68.57 | 4.01 |
-| r | fs_hot | 13.04 | 11.99 | -18.27 | 19.41 | 60.2 | 12.01 | 39.44 | 0.17 |
-| r | sf_cold | 4 | 12.17 | -17.91 | 19.82 | 65.3 | 14.63 | 36.50 | 0.00 |
-| r | sf_cold | 13.04 | 6.37 | -24.53 | 10.36 | 77.3 | 19.82 | 14.60 | 0.00 |
-| r | sf_cold_1v08 | 4 | 11.02 | -19.24 | 17.46 | 67.7 | 15.36 | 31.04 | 0.00 |
-| r | sf_cold_1v08 | 13.04 | 5.08 | -25.99 | 8.96 | 79.4 | 20.70 | 12.14 | 0.00 |
-| r_matched | tt | 4 | 13.29 | -16.67 | 22.35 | 58.9 | 12.04 | 45.00 | 0.25 |
-| r_matched | tt | 13.04 | 9.24 | -21.49 | 14.30 | 69.4 | 15.67 | 24.62 | 0.00 |
-| r_matched | fs_hot | 4 | 15.45 | -14.14 | 28.20 | 48.2 | 8.82 | 59.05 | 2.17 |
-| r_matched | fs_hot | 13.04 | 11.86 | -18.40 | 19.14 | 60.6 | 12.14 | 38.77 | 0.13 |
-| r_matched | sf_cold | 4 | 10.62 | -19.37 | 16.72 | 69.4 | 16.00 | 28.55 (miss) | 0.00 |
-| r_matched | sf_cold | 13.04 | 6.26 | -24.63 | 10.23 | 77.5 | 19.92 | 14.35 | 0.00 |
-| r_matched | sf_cold_1v08 | 4 | 9.52 | -20.65 | 14.79 | 71.4 | 16.69 | 24.26 (miss) | 0.00 |
-| r_matched | sf_cold_1v08 | 13.04 | 4.98 | -26.09 | 8.85 | 79.5 | 20.80 | 11.96 | 0.00 |
+| rc | tt | 4 | 14.81 | -13.58 | 27.62 | 56.9 | 9.81 | 59.76 | 0.47 |
+| rc | tt | 13.04 | 9.21 | -22.97 | 14.14 | 66.2 | 14.67 | 25.87 | 0.00 |
+| rc | fs_hot | 4 | 17.12 | -10.92 | 35.19 | 43.9 (miss) | 6.94 | 75.32 | 3.30 |
+| rc | fs_hot | 13.04 | 11.85 | -19.63 | 18.91 | 57.0 | 11.23 | 38.65 | 0.58 |
+| rc | sf_cold | 4 | 12.06 | -16.47 | 20.52 | 69.4 | 13.30 | 38.88 | 0.00 |
+| rc | sf_cold | 13.04 | 6.21 | -26.36 | 10.13 | 74.8 | 18.77 | 15.28 | 0.00 |
+| rc | sf_cold_1v08 | 4 | 10.90 | -17.99 | 17.83 | 71.4 | 14.14 | 31.47 | 0.00 |
+| rc | sf_cold_1v08 | 13.04 | 4.91 | -27.86 | 8.76 | 77.2 | 19.65 | 12.62 | 0.00 |
+| r | tt | 4 | 14.78 | -16.29 | 25.81 | 49.4 | 9.65 | 51.84 | 1.73 |
+| r | tt | 13.04 | 9.21 | -23.10 | 14.13 | 65.8 | 14.47 | 26.06 | 0.00 |
+| r | fs_hot | 4 | 17.10 | -13.43 | 32.84 | 36.4 (miss) | 6.37 | 64.48 | 5.00 |
+| r | fs_hot | 13.04 | 11.85 | -19.73 | 18.90 | 56.5 | 11.07 | 38.73 | 0.65 |
+| r | sf_cold | 4 | 12.02 | -19.27 | 19.32 | 62.0 | 13.57 | 36.69 | 0.00 |
+| r | sf_cold | 13.04 | 6.21 | -26.52 | 10.13 | 74.5 | 18.54 | 15.41 | 0.00 |
+| r | sf_cold_1v08 | 4 | 10.86 | -20.64 | 17.03 | 64.6 | 14.32 | 31.59 | 0.00 |
+| r | sf_cold_1v08 | 13.04 | 4.91 | -28.01 | 8.76 | 76.9 | 19.44 | 12.72 | 0.00 |
+| r_matched | tt | 4 | 13.25 | -17.74 | 22.04 | 55.3 | 11.08 | 44.44 | 0.70 |
+| r_matched | tt | 13.04 | 9.09 | -23.21 | 13.96 | 66.1 | 14.58 | 25.61 | 0.00 |
+| r_matched | fs_hot | 4 | 15.51 | -14.97 | 28.04 | 43.9 (miss) | 7.87 | 57.08 | 3.06 |
+| r_matched | fs_hot | 13.04 | 11.72 | -19.86 | 18.65 | 57.0 | 11.19 | 38.18 | 0.58 |
+| r_matched | sf_cold | 4 | 10.56 | -20.62 | 16.51 | 66.3 | 14.89 | 29.78 (miss) | 0.00 |
+| r_matched | sf_cold | 13.04 | 6.10 | -26.62 | 10.01 | 74.7 | 18.63 | 15.15 | 0.00 |
+| r_matched | sf_cold_1v08 | 4 | 9.45 | -21.94 | 14.61 | 68.6 | 15.58 | 25.45 (miss) | 0.00 |
+| r_matched | sf_cold_1v08 | 13.04 | 4.81 | -28.10 | 8.66 | 77.1 | 19.53 | 12.51 | 0.00 |
 
-The common-mode loop senses the outputs through its own pair, not through the input pairs, so the forms change its phase margin by 0.11 deg at most:
+The common-mode loop senses the outputs through its own pair, not through the input pairs, so the forms change its phase margin by 0.27 deg at most:
 
 | Form | Setting | Gain | T at 5 MHz, dB | T at 100 MHz, dB | Crossover, MHz | Phase margin, deg | Gain margin, dB |
 |---|---|---|---|---|---|---|---|
-| rc | tt | 4 | 22.46 | -4.73 | 60.61 | 61.8 | 12.16 |
-| rc | tt | 13.04 | 22.70 | -4.47 | 62.31 | 60.6 | 11.69 |
-| rc | fs_hot | 4 | 23.73 | -3.26 | 71.06 | 61.2 | 12.27 |
-| rc | fs_hot | 13.04 | 24.02 | -2.98 | 73.25 | 59.8 | 11.81 |
-| rc | sf_cold | 4 | 20.13 | -7.49 | 45.87 | 62.8 | 13.19 |
-| rc | sf_cold | 13.04 | 20.37 | -7.19 | 47.23 | 61.6 | 12.56 |
-| rc | sf_cold_1v08 | 4 | 19.28 | -8.70 | 41.41 | 62.2 | 13.72 |
-| rc | sf_cold_1v08 | 13.04 | 19.56 | -8.33 | 42.84 | 61.0 | 12.97 |
-| r | tt | 4 | 22.46 | -4.73 | 60.61 | 61.8 | 12.16 |
-| r | tt | 13.04 | 22.70 | -4.47 | 62.31 | 60.6 | 11.69 |
-| r | fs_hot | 4 | 23.73 | -3.26 | 71.06 | 61.2 | 12.27 |
-| r | fs_hot | 13.04 | 24.02 | -2.98 | 73.25 | 59.8 | 11.81 |
-| r | sf_cold | 4 | 20.13 | -7.49 | 45.87 | 62.8 | 13.19 |
-| r | sf_cold | 13.04 | 20.37 | -7.19 | 47.23 | 61.6 | 12.56 |
-| r | sf_cold_1v08 | 4 | 19.28 | -8.70 | 41.41 | 62.2 | 13.72 |
-| r | sf_cold_1v08 | 13.04 | 19.56 | -8.33 | 42.84 | 61.0 | 12.97 |
-| r_matched | tt | 4 | 22.46 | -4.74 | 60.55 | 61.8 | 12.19 |
-| r_matched | tt | 13.04 | 22.70 | -4.47 | 62.31 | 60.6 | 11.69 |
-| r_matched | fs_hot | 4 | 23.70 | -3.29 | 70.80 | 61.3 | 12.32 |
-| r_matched | fs_hot | 13.04 | 24.02 | -2.98 | 73.24 | 59.8 | 11.81 |
-| r_matched | sf_cold | 4 | 20.13 | -7.49 | 45.87 | 62.8 | 13.21 |
-| r_matched | sf_cold | 13.04 | 20.37 | -7.19 | 47.23 | 61.6 | 12.56 |
-| r_matched | sf_cold_1v08 | 4 | 19.29 | -8.70 | 41.43 | 62.2 | 13.74 |
-| r_matched | sf_cold_1v08 | 13.04 | 19.56 | -8.33 | 42.84 | 61.0 | 12.97 |
+| rc | tt | 4 | 22.44 | -6.73 | 55.19 | 53.8 | 14.71 |
+| rc | tt | 13.04 | 22.66 | -6.67 | 53.93 | 54.6 | 13.97 |
+| rc | fs_hot | 4 | 23.67 | -5.07 | 64.21 | 52.9 | 14.84 |
+| rc | fs_hot | 13.04 | 23.97 | -5.12 | 63.04 | 53.2 | 14.18 |
+| rc | sf_cold | 4 | 20.11 | -9.65 | 42.64 | 55.6 | 15.55 |
+| rc | sf_cold | 13.04 | 20.33 | -9.41 | 41.74 | 55.8 | 14.64 |
+| rc | sf_cold_1v08 | 4 | 19.26 | -10.91 | 38.91 | 55.2 | 15.86 |
+| rc | sf_cold_1v08 | 13.04 | 19.52 | -10.59 | 38.31 | 55.0 | 14.90 |
+| r | tt | 4 | 22.44 | -6.73 | 55.19 | 53.8 | 14.71 |
+| r | tt | 13.04 | 22.66 | -6.67 | 53.93 | 54.6 | 13.97 |
+| r | fs_hot | 4 | 23.67 | -5.07 | 64.21 | 52.9 | 14.84 |
+| r | fs_hot | 13.04 | 23.97 | -5.12 | 63.04 | 53.2 | 14.18 |
+| r | sf_cold | 4 | 20.11 | -9.65 | 42.64 | 55.6 | 15.55 |
+| r | sf_cold | 13.04 | 20.33 | -9.41 | 41.74 | 55.8 | 14.64 |
+| r | sf_cold_1v08 | 4 | 19.26 | -10.91 | 38.91 | 55.2 | 15.86 |
+| r | sf_cold_1v08 | 13.04 | 19.52 | -10.59 | 38.31 | 55.0 | 14.90 |
+| r_matched | tt | 4 | 22.44 | -6.74 | 55.14 | 53.9 | 14.74 |
+| r_matched | tt | 13.04 | 22.66 | -6.68 | 53.93 | 54.6 | 13.98 |
+| r_matched | fs_hot | 4 | 23.65 | -5.11 | 63.95 | 53.2 | 14.87 |
+| r_matched | fs_hot | 13.04 | 23.97 | -5.12 | 63.03 | 53.2 | 14.18 |
+| r_matched | sf_cold | 4 | 20.11 | -9.65 | 42.64 | 55.6 | 15.60 |
+| r_matched | sf_cold | 13.04 | 20.33 | -9.41 | 41.74 | 55.8 | 14.64 |
+| r_matched | sf_cold_1v08 | 4 | 19.27 | -10.91 | 38.92 | 55.3 | 15.91 |
+| r_matched | sf_cold_1v08 | 13.04 | 19.52 | -10.59 | 38.31 | 55.0 | 14.90 |
 
 The least margins and bandwidths and the greatest peaking of each form over the four settings:
 
 | Form | Least pm_g4, deg | Least pm_g13, deg | Least pm_cm, deg | Least bw_g4, MHz | Least bw_g13, MHz | Greatest peaking, dB |
 |---|---|---|---|---|---|---|
-| rc | 48.2 at fs_hot | 60.6 at fs_hot | 59.8 at fs_hot, gain 13.04 | 29.76 at sf_cold_1v08 (miss) | 12.06 at sf_cold_1v08 | 2.45 at fs_hot, gain 4 |
-| r | 40.3 at fs_hot (miss) | 60.2 at fs_hot | 59.8 at fs_hot, gain 13.04 | 31.04 at sf_cold_1v08 | 12.14 at sf_cold_1v08 | 4.01 at fs_hot, gain 4 |
-| r_matched | 48.2 at fs_hot | 60.6 at fs_hot | 59.8 at fs_hot, gain 13.04 | 24.26 at sf_cold_1v08 (miss) | 11.96 at sf_cold_1v08 | 2.17 at fs_hot, gain 4 |
+| rc | 43.9 at fs_hot (miss) | 57.0 at fs_hot | 52.9 at fs_hot, gain 4 | 31.47 at sf_cold_1v08 | 12.62 at sf_cold_1v08 | 3.30 at fs_hot, gain 4 |
+| r | 36.4 at fs_hot (miss) | 56.5 at fs_hot | 52.9 at fs_hot, gain 4 | 31.59 at sf_cold_1v08 | 12.72 at sf_cold_1v08 | 5.00 at fs_hot, gain 4 |
+| r_matched | 43.9 at fs_hot (miss) | 57.0 at fs_hot | 53.2 at fs_hot, gain 4 | 25.45 at sf_cold_1v08 (miss) | 12.51 at sf_cold_1v08 | 3.06 at fs_hot, gain 4 |
 
 The rows of the limits file that each form misses at these settings:
 
 | Form | Missed rows |
 |---|---|
-| rc | bw_g4 at sf_cold_1v08 (29.76 MHz) |
-| r | pm_g4 at fs_hot (40.31 deg) |
-| r_matched | bw_g4 at sf_cold (28.55 MHz), bw_g4 at sf_cold_1v08 (24.26 MHz) |
+| rc | pm_g4 at fs_hot (43.91 deg) |
+| r | pm_g4 at fs_hot (36.39 deg) |
+| r_matched | pm_g4 at fs_hot (43.92 deg), bw_g4 at sf_cold (29.78 MHz), bw_g4 at sf_cold_1v08 (25.45 MHz) |
 
 ## Comparison with the reference
 
@@ -114,26 +114,26 @@ The reference reports that the resistor alone raised the phase margin of its pre
 
 | Quantity | Reference | Gain 4 | Gain 13.04 |
 |---|---|---|---|
-| phase margin | 52 to 42 deg | 53.1 to 60.9 deg (+7.8) | 69.1 to 69.5 deg (+0.4) |
-| loop gain at 100 MHz | about +1 dB | -15.10 to -12.30 dB (+2.80) | -21.38 to -21.25 dB (+0.14) |
-| crossover | | 26.6 to 28.6 MHz (+2.0) | 14.5 to 14.5 MHz (+0.0) |
-| closed-loop bandwidth | about +150 MHz | 54.3 to 63.7 MHz (+9.5) | 25.1 to 24.9 MHz (-0.3) |
+| phase margin | 52 to 42 deg | 49.4 to 56.9 deg (+7.5) | 65.8 to 66.2 deg (+0.4) |
+| loop gain at 100 MHz | about +1 dB | -16.29 to -13.58 dB (+2.71) | -23.10 to -22.97 dB (+0.13) |
+| crossover | | 25.8 to 27.6 MHz (+1.8) | 14.1 to 14.1 MHz (+0.0) |
+| closed-loop bandwidth | about +150 MHz | 51.8 to 59.8 MHz (+7.9) | 26.1 to 25.9 MHz (-0.2) |
 
-The reason lies in the positions of the zero and the pole. In gain 4 at tt the zero is at 50.4 MHz and the pole at 83.6 MHz, 1.76 and 2.93 times the crossover. Below the crossover the capacitor adds little gain (0.03 dB at 5 MHz by hand), so the crossover moves only from 26.6 to 28.6 MHz, while the doublet adds 10.7 deg of phase lead there. The lead outweighs the lag of the higher poles at the higher crossover, so here the capacitor raises the margin, where in the reference it lowered it. Above the pole Gm approaches gm, at most 1 + (gm + gmb) R / 2 = 1.66 times (+4.4 dB) the degenerated value, and at 100 MHz the hand calculation gives 3.08 dB of it.
+The reason lies in the positions of the zero and the pole. In gain 4 at tt the zero is at 50.4 MHz and the pole at 83.6 MHz, 1.82 and 3.03 times the crossover. Below the crossover the capacitor adds little gain (0.03 dB at 5 MHz by hand), so the crossover moves only from 25.8 to 27.6 MHz, while the doublet adds 10.4 deg of phase lead there. The lead outweighs the lag of the higher poles at the higher crossover, so here the capacitor raises the margin, where in the reference it lowered it. Above the pole Gm approaches gm, at most 1 + (gm + gmb) R / 2 = 1.66 times (+4.4 dB) the degenerated value, and at 100 MHz the hand calculation gives 3.08 dB of it.
 
 The reference puts its zero at 111 MHz in its low gain and 211 MHz in its high gain (its table of the RC corner frequencies), for preamplifier crossovers aimed at 168 and 218 MHz, where its driver stage has turned 30 deg (sections 5.3.1 and 5.3.2). Its zero therefore lies below the crossover, so the capacitor raises the gain at and above the crossover, the bandwidth grows by about 150 MHz and less phase is left there. A bipolar pair also has gm = IC / UT, far above a MOS pair's at the same current, so the ratio 1 + gm R_E between its pole and zero is larger than the native pair's and its capacitor returns more of the gain that the resistor took.
 
 In gain 13.04 the resistor is short, so the zero (196 MHz) and the pole (217 MHz) lie far above the crossover and close together, and the capacitor moves the margin by +0.4 deg only.
 
-At equal margins at fs_hot (pm_g4 48.2 and 48.2 deg, pm_g13 60.6 and 60.6 deg with and without the capacitor), the resistor alone grows from 1261 to 1922 Ohm in gain 4 and from 203 to 232 Ohm in gain 13.04. At tt this costs:
+At equal margins at fs_hot (pm_g4 43.9 and 43.9 deg, pm_g13 57.0 and 57.0 deg with and without the capacitor), the resistor alone grows from 1261 to 1876 Ohm in gain 4 and from 203 to 232 Ohm in gain 13.04. At tt this costs:
 
 | Quantity | rc, gain 4 | r_matched, gain 4 | rc, gain 13.04 | r_matched, gain 13.04 |
 |---|---|---|---|---|
-| loop gain at 5 MHz, dB | 14.95 | 13.29 | 9.36 | 9.24 |
-| loop gain at 100 MHz, dB | -12.30 | -16.67 | -21.25 | -21.49 |
-| crossover, MHz | 28.57 | 22.35 | 14.49 | 14.30 |
-| phase margin, deg | 60.9 | 58.9 | 69.5 | 69.4 |
-| bandwidth, MHz | 63.73 | 45.00 | 24.87 | 24.62 |
+| loop gain at 5 MHz, dB | 14.81 | 13.25 | 9.21 | 9.09 |
+| loop gain at 100 MHz, dB | -13.58 | -17.74 | -22.97 | -23.21 |
+| crossover, MHz | 27.62 | 22.04 | 14.14 | 13.96 |
+| phase margin, deg | 56.9 | 55.3 | 66.2 | 66.1 |
+| bandwidth, MHz | 59.76 | 44.44 | 25.87 | 25.61 |
 
 ## Hand calculation
 
@@ -141,13 +141,13 @@ The rest of the loop is the same in the forms r and rc, so the capacitor multipl
 
 | Gain | Frequency | Lift by hand, dB | T without C, bench, dB | T with C by hand, dB | T with C, bench, dB | Difference, dB |
 |---|---|---|---|---|---|---|
-| 4 | 5 MHz | 0.03 | 14.93 | 14.95 | 14.95 | +0.00 |
-| 4 | 100 MHz | 3.08 | -15.10 | -12.02 | -12.30 | +0.28 |
-| 13.04 | 5 MHz | 0.00 | 9.36 | 9.36 | 9.36 | +0.00 |
-| 13.04 | 100 MHz | 0.17 | -21.38 | -21.22 | -21.25 | +0.03 |
+| 4 | 5 MHz | 0.03 | 14.78 | 14.81 | 14.81 | +0.00 |
+| 4 | 100 MHz | 3.08 | -16.29 | -13.21 | -13.58 | +0.37 |
+| 13.04 | 5 MHz | 0.00 | 9.21 | 9.21 | 9.21 | +0.00 |
+| 13.04 | 100 MHz | 0.17 | -23.10 | -22.93 | -22.97 | +0.04 |
 
-At 100 MHz the hand figure lies 0.28 dB from the bench at most, within the study's bound of 1 dB.
+At 100 MHz the hand figure lies 0.37 dB from the bench at most, within the study's bound of 1 dB.
 
 ## Run
 
-This page is written by `geometrysizer degeneration` and was made by `geometrysizer degeneration design/sizes.json --jobs 2 --runs build/runs/degeneration --report doc/degeneration.md --plot-data doc/degeneration/bode_tt.csv` on 2026-12-22 at commit bf818fb. Every figure comes from the loop and closed benches, run by the tool's runner on the cells that the study writes for each form, without mismatch and with the runner's seed (1). The settings are tt (tt, 1.2 V, 27 C, nominal passives), fs_hot (fs, 1.2 V, 125 C, res low, cap low), sf_cold (sf, 1.2 V, -40 C, res high, cap high), sf_cold_1v08 (sf, 1.08 V, -40 C, res high, cap high). The operating point of the pairs is a deck of the study's own at tt. The plots are drawn by `doc/degeneration/plot_bode.py` from `doc/degeneration/bode_tt.csv`, which the study writes.
+This page is written by `geometrysizer degeneration` and was made by `geometrysizer degeneration design/sizes.json --jobs 2 --runs build/runs/degeneration --report doc/degeneration.md --plot-data doc/degeneration/bode_tt.csv` on 2026-12-22 at commit 4cfa359. Every figure comes from the loop and closed benches, run by the tool's runner on the cells that the study writes for each form, without mismatch and with the runner's seed (1). The drawn leaves of each form are input_pairs, feedback_array (signoff extract), drawn and extracted from that form's sizes, and the leaves not drawn yet carry the allowance of the evaluation (First sizing, section Corners and crossings with the drawn leaves). The settings are tt (tt, 1.2 V, 27 C, nominal passives), fs_hot (fs, 1.2 V, 125 C, res low, cap low), sf_cold (sf, 1.2 V, -40 C, res high, cap high), sf_cold_1v08 (sf, 1.08 V, -40 C, res high, cap high). The operating point of the pairs is a deck of the study's own at tt. The plots are drawn by `doc/degeneration/plot_bode.py` from `doc/degeneration/bode_tt.csv`, which the study writes.
