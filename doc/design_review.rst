@@ -358,12 +358,14 @@ the work that builds it.
        tool's runner on 40 mismatch samples at fs_hot (fs_mm models, seeds 1
        to 40): pm_g4 read 48.55 deg at least, with a mean of 50.03 and a
        sigma of 0.94 deg, on 39 samples, while the nominal then read 49.85
-       deg. The degeneration study (``make degeneration`` at commit bf818fb,
-       doc/degeneration.md) reads pm_g4 at fs_hot as 48.16 deg with the
-       degeneration capacitor and 40.31 deg without it at the same sizes,
-       and a resistor alone needs 1922 instead of 1261 Ohm for the same
-       margin, which takes bw_g4 under its row at sf_cold. Open: the search,
-       which must win back the margin the junction areas took.
+       deg. The degeneration study (``make degeneration`` at commit
+       4cfa359, on the steered tail with the drawn leaves extracted; the
+       Degeneration study page) reads pm_g4 at fs_hot as 43.91 deg with
+       the degeneration capacitor and 36.39 deg without it at the same
+       sizes, and a resistor alone needs 1876 instead of 1261 Ohm for the
+       same margin, which takes bw_g4 under its row at sf_cold (29.78 MHz).
+       Open: the search, which must win back the margin the
+       junction areas and the drawn leaves took.
    * - 20
      - The offset rule fails
      - The 3-sigma output offset is 144 mV in gain 13.04 at tt and 136 mV at
