@@ -28,7 +28,7 @@ MULT = re.compile(r"(?<=\s)mult=\S+")
 # each group's kit instances by cell, as full matches of the instance name
 GROUPS = {
     "input pairs": {"input_pairs": r"xm(4|13)[pn]_\d+|xdummy_\d+"},
-    "tails": {"amp_core": r"xtail(4|13)"},
+    "tails": {"amp_core": r"xtail(4|13)?(_[pn])?|xtail_filter|xpass(4|13)_\d+"},
     "degeneration": {"amp_core": r"xc?deg(4|13)_[pn]"},
     "folding sources": {"amp_core": r"xfold_[pn]"},
     "PMOS cascodes": {"amp_core": r"xpcas_[pn]"},
