@@ -13,7 +13,7 @@ LAYOUT_REPORT ?= doc/layout_check.md
 PYTHON_EXE ?= python3
 TOOL := $(wildcard geometrysizer/*.py)
 
-.PHONY: signoff test venv netlists cells layout check-layout lock clean tables check-tables fixture performance design design-check crossings evaluate
+.PHONY: signoff test venv netlists cells layout check-layout lock clean tables check-tables fixture performance design design-check crossings evaluate yield300
 
 signoff: netlists layout design-check
 	signoff run signoff/line_driver.toml
@@ -50,6 +50,10 @@ crossings: venv
 # the yield estimate at 1.08 V on the tool's own seeds, the corner figures and the constraints
 evaluate: venv
 	$(PY) -m geometrysizer evaluate $(SIZES) --jobs $(JOBS) --runs build/runs/evaluate
+
+# the predicted yield against a plain ngspice Monte Carlo, 300 seeds a side, with doc/yield300.md; outside CI
+yield300: venv
+	$(PY) -m geometrysizer yield300 $(SIZES) --jobs $(JOBS) --runs build/runs/yield300 --page doc/yield300.md
 
 layout: venv
 	$(PY) -m geometrysizer check-sizes --sizes $(SIZES)

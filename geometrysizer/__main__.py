@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import crossings, design, evaluate, gmid, kit, netlist, performance, sizes, spice
+from .studies import yield_agreement
 
 LIMITS = "signoff/line_driver.limits.toml"
 
@@ -142,6 +143,15 @@ def main(argv=None):
     estimate.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
     estimate.add_argument("--first-seed", type=int, default=evaluate.FIRST_SEED, help="seed of the first sample")
     estimate.add_argument("--block", type=int, default=evaluate.BLOCK, help="samples to one ngspice process")
+    estimate.add_argument("--samples", type=int, help="samples in place of the yield row's count")
+
+    agreement = commands.add_parser("yield300", help="the predicted yield against a plain ngspice Monte Carlo, 300 seeds a side")
+    agreement.add_argument("sizes", help="sizes file whose netlists are run")
+    agreement.add_argument("--limits", default=LIMITS, help="limits file whose yield row and rows are used")
+    agreement.add_argument("--runs", default=str(yield_agreement.RUNS), help="folder of the ngspice run folders")
+    agreement.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
+    agreement.add_argument("--page", default=str(yield_agreement.PAGE), help="write the report page here")
+    agreement.add_argument("--sets-only", action="store_true", help="stop once the limit sets are written")
 
     arguments = parser.parse_args(argv)
     arguments.command_line = argv[1:]
@@ -162,6 +172,8 @@ def main(argv=None):
             return crossings.main(arguments)
         elif arguments.command == "evaluate":
             return evaluate.main(arguments)
+        elif arguments.command == "yield300":
+            return yield_agreement.main(arguments)
         elif arguments.command == "fixture":
             return fixture(arguments)
         elif arguments.command == "performance":

@@ -194,8 +194,11 @@ def binomial_interval(passed, count, z=1.96):
 
 # plan
 
-def plan(limits=LIMITS, first_seed=FIRST_SEED):
-    """The yield row's corner, supply and count from the limits file, with the tool's seeds."""
+def plan(limits=LIMITS, first_seed=FIRST_SEED, count=None):
+    """The yield row's corner, supply and count from the limits file, with the tool's seeds.
+
+    count replaces the row's sample count, for a run longer than the row's own.
+    """
     data = kit.read_limits(limits)
     specs = data.get("spec")
     found = [spec for spec in specs if isinstance(spec, dict) and spec.get("name") == YIELD_ROW] if isinstance(specs, list) else []
@@ -203,9 +206,9 @@ def plan(limits=LIMITS, first_seed=FIRST_SEED):
         raise EvaluateError(f"{limits}: row {YIELD_ROW} is given {len(found)} times, expected once")
     row = found[0]
 
-    count = row.get("samples")
-    if isinstance(count, bool) or not isinstance(count, int) or count < 2:
-        raise EvaluateError(f"{limits}: row {YIELD_ROW}: samples = {count!r}, expected a whole number of at least 2")
+    row_count = row.get("samples")
+    if isinstance(row_count, bool) or not isinstance(row_count, int) or row_count < 2:
+        raise EvaluateError(f"{limits}: row {YIELD_ROW}: samples = {row_count!r}, expected a whole number of at least 2")
     names = row.get("corners")
     if not isinstance(names, list) or len(names) != 1:
         raise EvaluateError(f"{limits}: row {YIELD_ROW}: corners = {names!r}, expected one corner")
@@ -221,6 +224,10 @@ def plan(limits=LIMITS, first_seed=FIRST_SEED):
     if isinstance(vdd, bool) or not isinstance(vdd, (int, float)):
         raise EvaluateError(f"{limits}: row {YIELD_ROW}: vdd = {vdd!r} is not a number")
     corner = kit.Corner(f"{corner.name}_{vdd:g}v", corner.process, corner.temp, float(vdd), corner.res, corner.cap)
+    if count is None:
+        count = row_count
+    elif isinstance(count, bool) or not isinstance(count, int) or count < 2:
+        raise EvaluateError(f"a run of {count!r} samples; give a whole number of at least 2")
     return Plan(corner, tuple(range(first_seed, first_seed + count)), float(minimum))
 
 
@@ -279,11 +286,13 @@ def run_block(seeds, corner, cells, folder):
         shutil.rmtree(folder / f"sample_{seed}", ignore_errors=True)
         (folder / f"sample_{seed}").mkdir(parents=True)
     header = kit.Kit().header(corner, mismatch=True)
+    # blocks that run at once share the folder, so each deck and log is named by its block
+    name = f"samples_{seeds[0]}_{seeds[-1]}"
     try:
-        result = spice.run(sample_deck(header, cells, seeds, corner), folder, name="samples")
+        result = spice.run(sample_deck(header, cells, seeds, corner), folder, name=name)
         done = result.per_sample("sample", seeds)
     except spice.SpiceError as error:
-        log = folder / "samples.log"
+        log = folder / f"{name}.log"
         seed = failing_seed(log.read_text(errors="replace"), seeds) if log.is_file() else None
         where = f"sample {seed}" if seed is not None else f"samples {seeds[0]} to {seeds[-1]}"
         raise EvaluateError(f"{where}: {error}") from None
@@ -397,8 +406,8 @@ def pm_cm_everywhere(results, row, spreads):
 
 # the whole evaluation
 
-def evaluate(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, first_seed=FIRST_SEED, block=BLOCK, progress=None):
-    sampling = plan(limits, first_seed)
+def evaluate(sizes_path, runs=RUNS, limits=LIMITS, jobs=1, first_seed=FIRST_SEED, block=BLOCK, progress=None, count=None):
+    sampling = plan(limits, first_seed, count)
     sample_rows = {row.name: row for row in crossings.read_rows(limits, tuple(dict.fromkeys(row for _, row in FIGURES)))}
     corner_rows = crossings.read_rows(limits, CORNER_ROWS)
     corners = [kit.find_corner(kit.corners_from_limits(limits), name) for name in CORNERS]
@@ -557,6 +566,7 @@ def main(arguments):
             arguments.first_seed,
             arguments.block,
             progress_line,
+            arguments.samples,
         )
     except (EvaluateError, crossings.CrossingsError, kit.KitError, spice.SpiceError) as error:
         print(f"geometrysizer: {error}", file=sys.stderr)

@@ -458,3 +458,19 @@ def test_sample_folder_emptied_first(sample_corner, tmp_path, monkeypatch):
     (stale / "loop_g4_offset.txt").write_text("left behind\n")
     found = evaluate.run_block((1001,), sample_corner, CELLS, tmp_path / "run")
     assert found[1001]["files"] == [0.0]
+
+
+@pytest.mark.ngspice
+def test_blocks_at_once_keep_their_own_decks(sample_corner, tmp_path, monkeypatch):
+    # two blocks that start together in one folder once shared samples.sp, and one block then ran
+    # the other's seeds
+    folder = tmp_path / "benches"
+    folder.mkdir()
+    (folder / "yield.sp").write_text(STAND_IN_DECK)
+    (folder / "yield_post.py").write_text('print("files = 0")\n')
+    monkeypatch.setattr(benches, "BENCHES", folder)
+    monkeypatch.setattr(benches, "ROOT", tmp_path)
+    tasks = [(f"block {seed}", evaluate.run_block, ((seed,), sample_corner, CELLS, tmp_path / "run")) for seed in (1001, 1002)]
+    found = evaluate.run_tasks(tasks, 2, None)
+    assert [list(block) for block in found] == [[1001], [1002]]
+    assert (tmp_path / "run" / "samples_1001_1001.sp").is_file() and (tmp_path / "run" / "samples_1002_1002.sp").is_file()
