@@ -378,6 +378,27 @@ not at its working point, or whose figure cannot be measured, prints no
 figure, and the post script exits non-zero. signoff then counts the run as
 failed, so a lost measurement never reads as a pass or as a zero.
 
+Independent Monte Carlo
+-----------------------
+
+``benches/independent/run.py`` checks the tool's yield prediction with plain
+ngspice and shares no code with the tool or the post scripts. Each sample
+runs ``closed.sp`` and ``loop.sp`` unchanged, each in an ngspice process of
+its own, under the header in ``header.sp``: ``.lib sky130.lib.spice tt_mm``,
+``.option seed`` set to the sample's seed, the temperature of the yield row's
+corner and its supply (tt, 27 C, 1.08 V). The gain and bandwidth therefore
+come from line_driver whole, and the phase margins from the joined cells.
+
+``reader.py`` reads the files the two decks write and takes the eight
+figures of the yield row by the definitions of the closed and loop benches.
+It refuses a file that is missing, cut short, garbled or out of frequency
+order, a block off its working point, and a pair of runs whose output common
+modes differ by more than 1 uV, because the closed and loop runs of one seed
+must draw the same mismatch. A sample that ngspice cannot run or whose files
+are refused is written down as failed with its reason and fails every set of
+limits. The runner reads the specification's limits itself and takes
+tightened sets from a TOML file.
+
 Offset
 ------
 

@@ -14,7 +14,7 @@ A true yield of 95 percent passes 38 of 40 samples only about two times in three
 | corners | the five corners of the limits file at 1.2 V without mismatch | the closed, supply and loop benches, judged against every row they print |
 | output current | sf_cold without mismatch | the quiescent current of each output NMOS in each gain, read from the device on the schematic |
 
-Ten samples share one ngspice process (`--block` sets the count). Each sample calls `setseed` and `reset`, works in a folder of its own and ends with `destroy all`, and the post script then reads each folder as signoff's would. The row's corner, supply, count and limits are read from the limits file. The tool's seeds differ from signoff's (1 to 40), so a search cannot tune its design on the samples that judge it. `--first-seed` moves them.
+Ten samples share one ngspice process (`--block` sets the count), and each block's deck and log are named by its first and last seed, because blocks that run at once share the samples folder. Each sample calls `setseed` and `reset`, works in a folder of its own and ends with `destroy all`, and the post script then reads each folder as signoff's would. The row's corner, supply, count and limits are read from the limits file. The tool's seeds differ from signoff's (1 to 40), so a search cannot tune its design on the samples that judge it. `--first-seed` moves them, and `--samples` runs another count than the row's 40.
 
 An ngspice error in a sample names that sample and stops the evaluation, and so does a post script that exits non-zero, a figure that is missing, printed twice or not a number, and a `rows_pass` that disagrees with the eight figures against the limits. None of them reads as a pass or a zero.
 
@@ -36,7 +36,7 @@ Both runs used the committed netlists of the first sizing, as the schematic, at 
 | `geometrysizer evaluate design/sizes.json --jobs 3 --runs build/runs/evaluate` (`make evaluate JOBS=3`), finished 2026-12-22 03:16 UTC | 1001 to 1040 | 40 of 40 | 0.912 to 1.000 |
 | `signoff run signoff/line_driver.toml -v -j 4`, item yield/schematic, finished 2026-12-22 03:20 UTC | 1 to 40 | 40 of 40 (mean 1) | 0.912 to 1.000 |
 
-The two counts are the same, so the difference lies inside the binomial interval and there is no miss. At the specification's limits every sample passes on both sides, so the agreement shows only that neither side counts a failure the other does not see. The agreement at tightened limits, where the yield lies between 30 and 80 percent, needs 300 samples a side and is not part of this page.
+The two counts are the same, so the difference lies inside the binomial interval and there is no miss. At the specification's limits every sample passes on both sides, so the agreement shows only that neither side counts a failure the other does not see. The agreement at tightened limits, where the yield lies between 30 and 80 percent, needs 300 samples a side and is the subject of the page Yield agreement at 300 samples (`make yield300`).
 
 The tool's figures on its own seeds:
 
