@@ -152,6 +152,7 @@ def main(argv=None):
     agreement.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
     agreement.add_argument("--page", default=str(yield_agreement.PAGE), help="write the report page here")
     agreement.add_argument("--sets-only", action="store_true", help="stop once the limit sets are written")
+    agreement.add_argument("--page-only", action="store_true", help="write the page again from the figures saved in --runs")
 
     arguments = parser.parse_args(argv)
     arguments.command_line = argv[1:]

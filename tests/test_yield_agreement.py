@@ -279,7 +279,7 @@ def fewer_draws(request, monkeypatch):
         monkeypatch.setattr(study, "MODEL_DRAWS", 20_000)
 
 
-def rendered(with_runs=True, failed=()):
+def rendered(with_runs=True, failed=(), saved_in=None):
     forty = forty_samples()
     sets = study.limit_sets(base(), forty)
     basis = {
@@ -316,6 +316,11 @@ def rendered(with_runs=True, failed=()):
         "independent_samples": independent,
         "reasons": {5001 + index: "loop: ngspice: singular matrix" for index in failed},
     }
+    if saved_in is not None:
+        runs["reasons"] = {str(seed): reason for seed, reason in runs["reasons"].items()}
+        (saved_in / "study.json").write_text(json.dumps({"basis": basis, "seeds": seeds, "results": runs}))
+        study.render(saved_in, LIMITS, saved_in / "page.md")
+        return (saved_in / "page.md").read_text()
     runs["comparisons"] = study.compare(sets, tool, independent)
     return study.page(sets, basis, seeds, runs)
 
@@ -338,3 +343,14 @@ def test_page_lists_failed_runs_and_misses():
     text = rendered(failed=range(40))
     assert "40 independent runs failed" in text and "| 5001 | loop: ngspice: singular matrix |" in text
     assert "### Misses" in text and "40 independent runs failed and count as failing samples" in text
+
+
+def test_page_again_from_the_saved_study(tmp_path):
+    again = rendered(failed=(3,), saved_in=tmp_path)
+    assert again == rendered(failed=(3,)) + "\n"
+    assert "| 5004 | loop: ngspice: singular matrix |" in again
+
+
+def test_page_from_a_missing_study_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="cannot read the saved study"):
+        study.render(tmp_path, LIMITS, tmp_path / "page.md")

@@ -463,6 +463,10 @@ def page(sets, basis, seeds, runs=None):
         f"| independent, {len(runs['independent_samples'])} seeds | `{runs['independent_command']}` | {runs['commit']} | {runs['independent_finished']} | "
         f"{runs['independent_cpu'] / 60:.0f} min |",
         "",
+        "`geometrysizer yield300` makes both tool runs through the evaluation behind `geometrysizer evaluate`, with "
+        "the options that the commands in the table name, and starts the independent runner as a process of its "
+        "own. The CPU time counts every ngspice and post-script process of a run.",
+        "",
     ]
     lines += sets_section(sets, basis)
     lines += comparison_section(runs)
@@ -600,30 +604,33 @@ def tool_run(sizes, runs, limits, jobs, count, progress):
 
 def study(sizes, runs=RUNS, limits=evaluate.LIMITS, jobs=1, page_path=PAGE, sets_only=False, progress=None):
     runs = Path(runs)
-    rows = {row.name: row for row in crossings.read_rows(limits, tuple(dict.fromkeys(row for _, row in evaluate.FIGURES)))}
-    base = spec_limits(rows)
+    base = base_limits(limits)
     if not INDEPENDENT.is_file():
         raise StudyError(f"no {INDEPENDENT}")
 
     # the tool's own 40-seed run sets the tightened limits
     forty, forty_samples, forty_cpu = tool_run(sizes, runs / "tool40", limits, jobs, None, progress)
     sets = limit_sets(base, forty_samples)
-    basis = {
-        "count": len(forty_samples),
-        "seeds": f"{forty.plan.seeds[0]} to {forty.plan.seeds[-1]}",
-        "command": f"geometrysizer evaluate {sizes} --jobs {jobs} --runs {runs / 'tool40'}",
-        "commit": commit(),
-        "finished": now(),
-        "cpu": forty_cpu,
-        "columns": {figure: [sample[figure] for sample in forty_samples] for figure in FIGURES},
+    saved = {
+        "basis": {
+            "count": len(forty_samples),
+            "seeds": f"{forty.plan.seeds[0]} to {forty.plan.seeds[-1]}",
+            "command": f"geometrysizer evaluate {sizes} --jobs {jobs} --runs {runs / 'tool40'}",
+            "commit": commit(),
+            "finished": now(),
+            "cpu": forty_cpu,
+            "columns": {figure: [sample[figure] for sample in forty_samples] for figure in FIGURES},
+        },
+        "seeds": {
+            "tool": f"{evaluate.FIRST_SEED} to {evaluate.FIRST_SEED + COUNT - 1}",
+            "independent": f"{INDEPENDENT_FIRST_SEED} to {INDEPENDENT_FIRST_SEED + COUNT - 1}",
+        },
+        "results": None,
     }
     sets_path = runs / "sets.toml"
     write_sets(sets, sets_path)
-    seed_text = {
-        "tool": f"{evaluate.FIRST_SEED} to {evaluate.FIRST_SEED + COUNT - 1}",
-        "independent": f"{INDEPENDENT_FIRST_SEED} to {INDEPENDENT_FIRST_SEED + COUNT - 1}",
-    }
-    Path(page_path).write_text(page(sets, basis, seed_text) + "\n")
+    (runs / "study.json").write_text(json.dumps(saved, indent=1) + "\n")
+    Path(page_path).write_text(page(sets, saved["basis"], saved["seeds"]) + "\n")
     if sets_only:
         return sets, None
 
@@ -641,7 +648,7 @@ def study(sizes, runs=RUNS, limits=evaluate.LIMITS, jobs=1, page_path=PAGE, sets
     )
     check_counts(sets, independent, counts)
 
-    results = {
+    saved["results"] = {
         "sizes": sizes,
         "cells": fingerprint(cells),
         "committed": (
@@ -660,39 +667,55 @@ def study(sizes, runs=RUNS, limits=evaluate.LIMITS, jobs=1, page_path=PAGE, sets
         ),
         "independent_finished": now(),
         "independent_cpu": independent_cpu,
+        "tool_seeds": list(evaluation.plan.seeds),
         "tool_samples": tool_samples,
+        "independent_seeds": seeds,
         "independent_samples": independent,
-        "reasons": reasons,
+        "reasons": {str(seed): reason for seed, reason in reasons.items()},
     }
-    results["comparisons"] = compare(sets, tool_samples, independent)
-    Path(page_path).write_text(page(sets, basis, seed_text, results) + "\n")
-    (runs / "study.json").write_text(
-        json.dumps(
-            {
-                "sets": [{"name": s.name, "limits": s.limits} for s in sets],
-                "tool_seeds": list(evaluation.plan.seeds),
-                "tool": tool_samples,
-                "independent_seeds": seeds,
-                "independent": independent,
-            },
-            indent=1,
-        )
-        + "\n"
-    )
+    (runs / "study.json").write_text(json.dumps(saved, indent=1) + "\n")
+    return render(runs, limits, page_path)
+
+
+def base_limits(limits):
+    rows = {row.name: row for row in crossings.read_rows(limits, tuple(dict.fromkeys(row for _, row in evaluate.FIGURES)))}
+    return spec_limits(rows)
+
+
+def render(runs=RUNS, limits=evaluate.LIMITS, page_path=PAGE):
+    """The page again from the figures that a study saved in its run folder, without a run."""
+    path = Path(runs) / "study.json"
+    try:
+        saved = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise StudyError(f"{path}: cannot read the saved study ({error})") from None
+    basis = saved["basis"]
+    forty = [dict(zip(basis["columns"], values)) for values in zip(*basis["columns"].values())]
+    sets = limit_sets(base_limits(limits), forty)
+    results = saved["results"]
+    if results is None:
+        Path(page_path).write_text(page(sets, basis, saved["seeds"]) + "\n")
+        return sets, None
+    results["reasons"] = {int(seed): reason for seed, reason in results["reasons"].items()}
+    results["comparisons"] = compare(sets, results["tool_samples"], results["independent_samples"])
+    Path(page_path).write_text(page(sets, basis, saved["seeds"], results) + "\n")
     return sets, results
 
 
 def main(arguments):
     try:
-        sets, results = study(
-            arguments.sizes,
-            arguments.runs,
-            arguments.limits,
-            arguments.jobs,
-            arguments.page,
-            arguments.sets_only,
-            evaluate.progress_line,
-        )
+        if arguments.page_only:
+            sets, results = render(arguments.runs, arguments.limits, arguments.page)
+        else:
+            sets, results = study(
+                arguments.sizes,
+                arguments.runs,
+                arguments.limits,
+                arguments.jobs,
+                arguments.page,
+                arguments.sets_only,
+                evaluate.progress_line,
+            )
     except (StudyError, evaluate.EvaluateError, crossings.CrossingsError, kit.KitError, spice.SpiceError) as error:
         print(f"geometrysizer: {error}", file=sys.stderr)
         return 2
