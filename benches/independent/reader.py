@@ -1,8 +1,4 @@
-"""Figures of one mismatch sample from the files that closed.sp and loop.sp wrote.
-
-This reader is written apart from the tool and the bench posts and imports neither, so that the
-independent Monte Carlo run checks them rather than repeats them.
-"""
+"""Figures of one mismatch sample from the files that closed.sp and loop.sp wrote, read without the tool's code."""
 
 import math
 from pathlib import Path

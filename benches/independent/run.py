@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Plain ngspice Monte Carlo of the yield row: one process per deck and seed, the kit's own mismatch section.
-
-Every sample runs benches/closed.sp and benches/loop.sp, each in a process of its own with
-.option seed, under the header in header.sp. The figures are read by reader.py. A sample whose
-run fails or whose figures cannot be read is written down as failed, with its reason, and fails
-every set of limits.
-
-    python3 benches/independent/run.py --seeds 5001:5300 --runs build/runs/independent --jobs 3
-"""
+"""Plain ngspice Monte Carlo of the yield row, one process per deck and seed under the kit's own mismatch section."""
 
 import argparse
 import hashlib

@@ -113,7 +113,7 @@ def limit_sets(base, samples):
     correlated with it, each to 0.84 sigma.
     """
     columns = {figure: [sample[figure] for sample in samples] for figure in FIGURES}
-    margins = {figure: evaluate.normalised_margin(columns[figure], _row(figure, base)) for figure in FIGURES}
+    margins = {figure: evaluate.normalised_margin(columns[figure], limit_row(figure, base)) for figure in FIGURES}
     first = min(FIGURES, key=lambda figure: margins[figure])
     second = min(
         (figure for figure in FIGURES if figure != first),
@@ -132,7 +132,7 @@ def limit_sets(base, samples):
     ]
 
 
-def _row(figure, base):
+def limit_row(figure, base):
     low, high = base[figure]
     return crossings.Row(figure, "yield", figure, low, high)
 
@@ -608,6 +608,9 @@ def study(sizes, runs=RUNS, limits=evaluate.LIMITS, jobs=1, page_path=PAGE, sets
     if not INDEPENDENT.is_file():
         raise StudyError(f"no {INDEPENDENT}")
 
+    # the commit is read before this study writes its page, which is a tracked file
+    revision = commit()
+
     # the tool's own 40-seed run sets the tightened limits
     forty, forty_samples, forty_cpu = tool_run(sizes, runs / "tool40", limits, jobs, None, progress)
     sets = limit_sets(base, forty_samples)
@@ -616,7 +619,7 @@ def study(sizes, runs=RUNS, limits=evaluate.LIMITS, jobs=1, page_path=PAGE, sets
             "count": len(forty_samples),
             "seeds": f"{forty.plan.seeds[0]} to {forty.plan.seeds[-1]}",
             "command": f"geometrysizer evaluate {sizes} --jobs {jobs} --runs {runs / 'tool40'}",
-            "commit": commit(),
+            "commit": revision,
             "finished": now(),
             "cpu": forty_cpu,
             "columns": {figure: [sample[figure] for sample in forty_samples] for figure in FIGURES},
@@ -657,7 +660,7 @@ def study(sizes, runs=RUNS, limits=evaluate.LIMITS, jobs=1, page_path=PAGE, sets
             else "which differ from the committed `cells/`"
         ),
         "forty": len(forty_samples),
-        "commit": commit(),
+        "commit": revision,
         "tool_command": f"geometrysizer evaluate {sizes} --samples {COUNT} --jobs {jobs} --runs {runs / 'tool300'}",
         "tool_finished": tool_finished,
         "tool_cpu": tool_cpu,
