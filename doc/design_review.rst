@@ -114,8 +114,12 @@ the work that builds it.
        failures). ``-k scatters_less`` shows that over 400 draws the estimate
        scatters less than a 40-sample count, and ``-k forty_samples`` that
        two 40-sample counts at 0.5 differ by more than 10 points in a third
-       of draws and two 300-sample counts almost never. Open: ``make
-       yield300`` on the chosen sizing, in the yield-agreement step.
+       of draws and two 300-sample counts almost never. ``make yield300``
+       on the first sizing (Yield agreement at 300 samples) compares the
+       tool's 300 samples with an independent run of 300 at the
+       specification's limits and at limits tightened to yields near 50 and
+       80 percent, and every comparison agrees. Open: the same run on the
+       sizing that the search chooses, which waits for the search.
    * - 4
      - CI time does not close on 2 cores
      - The plan's 35 minutes on 8 cores become about two hours on 2 cores,
@@ -464,9 +468,20 @@ the work that builds it.
      - Both sides simulate the same circuit. The predicted yield is the
        tool's pass count with a multivariate normal estimate beside it, and
        the least margin is the search's objective only.
-     - The 40-sample comparison at the specification's limits (Yield
-       estimate, section Comparison with signoff at the first sizing).
-       Open: ``make yield300`` and its report.
+     - ``make yield300`` and its report (Yield agreement at 300 samples),
+       on the first sizing at 6369b23: the tool's pass count and a
+       multivariate normal estimate on seeds 1001 to 1300 against plain
+       ngspice with ``.lib ... tt_mm`` on seeds 5001 to 5300, both on the
+       same netlist files with the layout allowance off on both. At the
+       specification's limits both read 300 of 300. With gain_g13_db
+       tightened to its 40-seed mean the tool reads 146, the model 47.6
+       percent and the independent run 135 (3.7 points apart), at 0.84
+       sigma 221, 75.1 percent and 220, and at the hand point 175, 60.4
+       percent and 175. The 40-sample comparison at the specification's
+       limits (Yield estimate, section Comparison with signoff at the first
+       sizing). ``tests/test_yield_agreement.py`` and
+       ``tests/test_independent.py`` cover the comparison and the
+       independent reader.
    * - 30
      - The offset split and the search's areas were taken before ``mult``
      - A kit instance with ``m=N`` and no ``mult`` has the mismatch of one
