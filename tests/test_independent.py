@@ -110,6 +110,18 @@ def test_unstable_loop_reads_negative():
     assert reader.phase_margin(FREQUENCIES, loop_gain) < 0
 
 
+@pytest.mark.parametrize("dip_at", [3.5, 9.5], ids=["first_crossing", "last_crossing"])
+def test_least_margin_of_several_crossings(dip_at):
+    # the level crosses unity at 10^3.5, 10^5.5, 10^7.5 and 10^9.5 Hz, and a dip of 20 deg in
+    # the phase sits on one of them
+    x = numpy.log10(FREQUENCIES)
+    level = 10 * numpy.sin(numpy.pi * (x - 3.5) / 2)
+    phase = -120 * (1 - numpy.exp(-5 * (x - 3))) - 20 * numpy.exp(-((x - dip_at) ** 2) / 0.01)
+    loop_gain = 10 ** (level / 20) * numpy.exp(1j * numpy.radians(phase))
+    expected = 180 - 120 * (1 - math.exp(-5 * (dip_at - 3))) - 20
+    assert reader.phase_margin(FREQUENCIES, loop_gain) == pytest.approx(expected, abs=0.05)
+
+
 def test_loop_without_crossover_fails():
     with pytest.raises(reader.ReadError, match="never crosses unity"):
         reader.phase_margin(FREQUENCIES, two_pole(0.5, 1e6, 1e8))
@@ -163,20 +175,38 @@ def test_bad_file_fails(tmp_path, name, edit, message):
         reader.sample_figures(tmp_path / "closed", tmp_path / "loop")
 
 
-@pytest.mark.parametrize("vcm, idd, message", [(0.65, 0.9e-3, "from VDD/2"), (0.54, 0.2e-3, "supply current")])
-def test_block_off_its_working_point_fails(tmp_path, vcm, idd, message):
-    write_sample(tmp_path / "closed", tmp_path / "loop")
+@pytest.mark.parametrize(
+    "vcm, idd, message",
+    [
+        (0.6401, 0.9e-3, "from VDD/2"),
+        (0.4399, 0.9e-3, "from VDD/2"),
+        (0.6399, 0.9e-3, None),
+        (0.54, 0.2999e-3, "supply current"),
+        (0.54, 0.3001e-3, None),
+    ],
+)
+def test_working_point_edges(tmp_path, vcm, idd, message):
+    write_sample(tmp_path / "closed", tmp_path / "loop", vcm=vcm)
     write_point(tmp_path / "closed" / "closed_g13_op.txt", vcm=vcm, idd=idd)
+    if message is None:
+        assert reader.sample_figures(tmp_path / "closed", tmp_path / "loop")
+        return
     with pytest.raises(reader.ReadError, match=message):
         reader.sample_figures(tmp_path / "closed", tmp_path / "loop")
 
 
-@pytest.mark.parametrize("apart", [2e-6, -2e-6])
+@pytest.mark.parametrize("apart", [1.1e-6, -1.1e-6])
 def test_runs_of_different_draws_fail(tmp_path, apart):
     write_sample(tmp_path / "closed", tmp_path / "loop")
     write_point(tmp_path / "loop" / "loop_g4_op.txt", vcm=0.54 + apart)
     with pytest.raises(reader.ReadError, match="different mismatch"):
         reader.sample_figures(tmp_path / "closed", tmp_path / "loop")
+
+
+def test_runs_of_one_draw_pass(tmp_path):
+    write_sample(tmp_path / "closed", tmp_path / "loop")
+    write_point(tmp_path / "loop" / "loop_g4_op.txt", vcm=0.54 + 0.9e-6)
+    assert reader.sample_figures(tmp_path / "closed", tmp_path / "loop")
 
 
 # limits and passes
