@@ -240,6 +240,17 @@ def test_plan_from_limits():
     assert found.seeds == tuple(range(1001, 1041)) and found.minimum == 0.95
 
 
+def test_plan_of_another_count():
+    found = evaluate.plan(LIMITS, count=300)
+    assert found.seeds == tuple(range(1001, 1301)) and found.corner.vdd == 1.08
+
+
+@pytest.mark.parametrize("count", [1, "300", True])
+def test_plan_refuses_a_count_it_cannot_run(count):
+    with pytest.raises(evaluate.EvaluateError, match="a run of"):
+        evaluate.plan(LIMITS, count=count)
+
+
 def without_row(tmp_path, name):
     text = LIMITS.read_text()
     start = text.index(f'[[spec]]\nname = "{name}"')

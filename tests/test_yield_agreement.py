@@ -354,3 +354,10 @@ def test_page_again_from_the_saved_study(tmp_path):
 def test_page_from_a_missing_study_fails(tmp_path):
     with pytest.raises(study.StudyError, match="cannot read the saved study"):
         study.render(tmp_path, LIMITS, tmp_path / "page.md")
+
+
+def test_command_without_a_saved_study_fails(tmp_path, capsys):
+    from geometrysizer.__main__ import main
+
+    assert main(["yield300", "design/sizes.json", "--page-only", "--runs", str(tmp_path), "--page", str(tmp_path / "page.md")]) == 2
+    assert "cannot read the saved study" in capsys.readouterr().err
