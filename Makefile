@@ -51,7 +51,7 @@ crossings: venv
 evaluate: venv
 	$(PY) -m geometrysizer evaluate $(SIZES) --jobs $(JOBS) --runs build/runs/evaluate
 
-# the predicted yield against a plain ngspice Monte Carlo, 300 seeds a side, with doc/yield300.md; outside CI
+# the predicted yield against a plain ngspice Monte Carlo, 300 seeds a side, with doc/yield300.md, outside CI
 yield300: venv
 	$(PY) -m geometrysizer yield300 $(SIZES) --jobs $(JOBS) --runs build/runs/yield300 --page doc/yield300.md
 

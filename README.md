@@ -45,7 +45,7 @@ The sizing tool composes each corner of the limits file from the kit's `libs.tec
 | `make check-layout` | the layout check of the drawn cells (guard ring and its contact gaps, dummies at every row end, drawn sizes, centroids, metal over resistor bodies) on the GDS of `make layout`, with the report `doc/layout_check.md` |
 | `make crossings` | the closed, supply and loop benches at the five corners and at the range crossings, with their table |
 | `make evaluate` | the yield estimate at 1.08 V from 40 mismatch samples on the tool's own seeds (seeds 1001 to 1040), the corner figures at 1.2 V and the offset-rule and pm_cm constraints, as `geometrysizer evaluate design/sizes.json` prints them |
-| `make yield300` | the tool's yield prediction on 300 samples (seeds 1001 to 1300) against a plain ngspice Monte Carlo on 300 others (seeds 5001 to 5300), at the specification's limits and at tightened ones, with the report `doc/yield300.md`; outside CI, about three CPU-hours |
+| `make yield300` | the tool's yield prediction on 300 samples (seeds 1001 to 1300) against a plain ngspice Monte Carlo on 300 others (seeds 5001 to 5300), at the specification's limits and at tightened ones, with the report `doc/yield300.md`, outside CI (about three CPU-hours) |
 
 `JOBS` sets the number of ngspice processes (default: the number of cores).
 
