@@ -13,7 +13,7 @@ LAYOUT_REPORT ?= doc/layout_check.md
 PYTHON_EXE ?= python3
 TOOL := $(wildcard geometrysizer/*.py)
 
-.PHONY: signoff test venv netlists cells layout check-layout lock clean tables check-tables fixture performance design design-check crossings evaluate degeneration hd3-samples crossings-mismatch gain-change
+.PHONY: signoff test venv netlists cells layout check-layout lock clean tables check-tables fixture performance design design-check crossings evaluate degeneration hd3-samples crossings-mismatch gain-change yield300
 
 signoff: netlists layout design-check
 	signoff run signoff/line_driver.toml
@@ -71,6 +71,10 @@ degeneration: venv
 # HD3 of gain 13.04 on 40 mismatch samples at sf_cold on the tool's seeds, outside CI
 hd3-samples: venv
 	$(PY) -m geometrysizer hd3-samples --jobs $(JOBS) --runs build/runs/hd3_samples --report build/hd3_samples.md
+
+# the predicted yield against a plain ngspice Monte Carlo, 300 seeds a side, with doc/yield300.md, outside CI
+yield300: venv
+	$(PY) -m geometrysizer yield300 $(SIZES) --jobs $(JOBS) --runs build/runs/yield300 --page doc/yield300.md
 
 layout: venv
 	$(PY) -m geometrysizer check-sizes --sizes $(SIZES)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import crossings, design, evaluate, gain_change, gmid, hd3_samples, kit, netlist, offset_split, performance, sizes, spice
 from .studies import degeneration
+from .studies import yield_agreement
 
 LIMITS = "signoff/line_driver.limits.toml"
 
@@ -161,6 +162,7 @@ def main(argv=None):
     estimate.add_argument("--trial", action="store_true", help="the loop bench and the samples on the trial decks")
     add_leaf_options(estimate)
 
+    estimate.add_argument("--samples", type=int, help="samples in place of the yield row's count")
     compare = commands.add_parser("degeneration", help="the input stage with and without its degeneration capacitor")
     compare.add_argument("sizes", help="sizes file of the form with the capacitor")
     compare.add_argument("--limits", default=LIMITS, help="limits file whose corners and rows are used")
@@ -183,6 +185,15 @@ def main(argv=None):
     mismatch.add_argument("--first-seed", type=int, default=hd3_samples.FIRST_SEED, help="seed of the first sample")
     mismatch.add_argument("--count", type=int, default=hd3_samples.COUNT, help="number of samples")
     mismatch.add_argument("--report", help="write the table here")
+
+    agreement = commands.add_parser("yield300", help="the predicted yield against a plain ngspice Monte Carlo, 300 seeds a side")
+    agreement.add_argument("sizes", help="sizes file whose netlists are run")
+    agreement.add_argument("--limits", default=LIMITS, help="limits file whose yield row and rows are used")
+    agreement.add_argument("--runs", default=str(yield_agreement.RUNS), help="folder of the ngspice run folders")
+    agreement.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
+    agreement.add_argument("--page", default=str(yield_agreement.PAGE), help="write the report page here")
+    agreement.add_argument("--sets-only", action="store_true", help="stop once the limit sets are written")
+    agreement.add_argument("--page-only", action="store_true", help="write the page again from the figures saved in --runs")
 
     arguments = parser.parse_args(argv)
     arguments.command_line = argv[1:]
@@ -211,6 +222,8 @@ def main(argv=None):
             return offset_split.main(arguments)
         elif arguments.command == "hd3-samples":
             return hd3_samples.main(arguments)
+        elif arguments.command == "yield300":
+            return yield_agreement.main(arguments)
         elif arguments.command == "fixture":
             return fixture(arguments)
         elif arguments.command == "performance":

@@ -197,8 +197,11 @@ def binomial_interval(passed, count, z=1.96):
 
 # plan
 
-def plan(limits=LIMITS, first_seed=FIRST_SEED):
-    """The yield row's corner, supply and count from the limits file, with the tool's seeds."""
+def plan(limits=LIMITS, first_seed=FIRST_SEED, count=None):
+    """The yield row's corner, supply and count from the limits file, with the tool's seeds.
+
+    count replaces the row's sample count, for a run longer than the row's own.
+    """
     data = kit.read_limits(limits)
     specs = data.get("spec")
     found = [spec for spec in specs if isinstance(spec, dict) and spec.get("name") == YIELD_ROW] if isinstance(specs, list) else []
@@ -206,9 +209,9 @@ def plan(limits=LIMITS, first_seed=FIRST_SEED):
         raise EvaluateError(f"{limits}: row {YIELD_ROW} is given {len(found)} times, expected once")
     row = found[0]
 
-    count = row.get("samples")
-    if isinstance(count, bool) or not isinstance(count, int) or count < 2:
-        raise EvaluateError(f"{limits}: row {YIELD_ROW}: samples = {count!r}, expected a whole number of at least 2")
+    row_count = row.get("samples")
+    if isinstance(row_count, bool) or not isinstance(row_count, int) or row_count < 2:
+        raise EvaluateError(f"{limits}: row {YIELD_ROW}: samples = {row_count!r}, expected a whole number of at least 2")
     names = row.get("corners")
     if not isinstance(names, list) or len(names) != 1:
         raise EvaluateError(f"{limits}: row {YIELD_ROW}: corners = {names!r}, expected one corner")
@@ -224,6 +227,10 @@ def plan(limits=LIMITS, first_seed=FIRST_SEED):
     if isinstance(vdd, bool) or not isinstance(vdd, (int, float)):
         raise EvaluateError(f"{limits}: row {YIELD_ROW}: vdd = {vdd!r} is not a number")
     corner = kit.Corner(f"{corner.name}_{vdd:g}v", corner.process, corner.temp, float(vdd), corner.res, corner.cap)
+    if count is None:
+        count = row_count
+    elif isinstance(count, bool) or not isinstance(count, int) or count < 2:
+        raise EvaluateError(f"a run of {count!r} samples; give a whole number of at least 2")
     return Plan(corner, tuple(range(first_seed, first_seed + count)), float(minimum))
 
 
@@ -443,10 +450,10 @@ def pm_cm_everywhere(results, row, spreads):
 # the whole evaluation
 
 def evaluate(
-    sizes_path, runs=RUNS, limits=LIMITS, jobs=1, first_seed=FIRST_SEED, block=BLOCK, progress=None,
+    sizes_path, runs=RUNS, limits=LIMITS, jobs=1, first_seed=FIRST_SEED, block=BLOCK, progress=None, count=None,
     schematic=False, with_allowance=True, trial=False,
 ):
-    sampling = plan(limits, first_seed)
+    sampling = plan(limits, first_seed, count)
     sample_rows = {row.name: row for row in crossings.read_rows(limits, tuple(dict.fromkeys(row for _, row in FIGURES)))}
     corner_rows = crossings.read_rows(limits, CORNER_ROWS)
     corners = [kit.find_corner(kit.corners_from_limits(limits), name) for name in CORNERS]
@@ -607,9 +614,10 @@ def main(arguments):
             arguments.first_seed,
             arguments.block,
             progress_line,
-            arguments.schematic,
-            not arguments.without_allowance,
-            arguments.trial,
+            count=arguments.samples,
+            schematic=arguments.schematic,
+            with_allowance=not arguments.without_allowance,
+            trial=arguments.trial,
         )
     except (EvaluateError, crossings.CrossingsError, kit.KitError, spice.SpiceError, leaves.LeavesError) as error:
         print(f"geometrysizer: {error}", file=sys.stderr)

@@ -51,6 +51,7 @@ The sizing tool composes each corner of the limits file from the kit's `libs.tec
 | `make gain-change` | the gain_change bench at tt, sf_cold and fs_hot against the design's gain-change target, with its table in `build/gain_change.md`; outside CI |
 | `make evaluate` | the yield estimate at 1.08 V from 40 mismatch samples on the tool's own seeds (seeds 1001 to 1040), the corner figures at 1.2 V and the offset-rule and pm_cm constraints, as `geometrysizer evaluate design/sizes.json` prints them |
 | `make hd3-samples` | HD3 of gain 13.04 on 40 mismatch samples at sf_cold (seeds 1001 to 1040), with the output NMOS current of each sample, into `build/hd3_samples.md`, outside CI |
+| `make yield300` | the tool's yield prediction on 300 samples (seeds 1001 to 1300) against a plain ngspice Monte Carlo on 300 others (seeds 5001 to 5300), at the specification's limits and at tightened ones, with the report `doc/yield300.md`, outside CI (about three CPU-hours) |
 
 `JOBS` sets the number of ngspice processes (default: the number of cores).
 

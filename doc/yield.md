@@ -36,7 +36,7 @@ Both runs used the committed netlists of the first sizing, as the schematic, at 
 | `geometrysizer evaluate design/sizes.json --jobs 3 --runs build/runs/evaluate` (`make evaluate JOBS=3`), finished 2026-12-22 03:16 UTC | 1001 to 1040 | 40 of 40 | 0.912 to 1.000 |
 | `signoff run signoff/line_driver.toml -v -j 4`, item yield/schematic, finished 2026-12-22 03:20 UTC | 1 to 40 | 40 of 40 (mean 1) | 0.912 to 1.000 |
 
-The two counts are the same, so the difference lies inside the binomial interval and there is no miss. At the specification's limits every sample passes on both sides, so the agreement shows only that neither side counts a failure the other does not see. The agreement at tightened limits, where the yield lies between 30 and 80 percent, needs 300 samples a side and is not part of this page.
+The two counts are the same, so the difference lies inside the binomial interval and there is no miss. At the specification's limits every sample passes on both sides, so the agreement shows only that neither side counts a failure the other does not see. The agreement at tightened limits, where the yield lies between 30 and 80 percent, needs 300 samples a side and is the subject of the page Yield agreement at 300 samples (`make yield300`).
 
 The tool's figures on its own seeds:
 
