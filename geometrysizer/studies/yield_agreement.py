@@ -452,8 +452,8 @@ def page(sets, basis, seeds, runs=None):
 
     lines += [
         f"Both sides simulated the same files, the netlists that the tool wrote from `{runs['sizes']}` "
-        f"(sha256 of the five cells {runs['cells']}, {runs['committed']}). Both sides simulate every leaf from its schematic with no layout "
-        "allowance, because the independent side has no extraction of its own. The independent side shares no code with the tool: its header, runner and reader are "
+        f"(sha256 of the five cells {runs['cells']}, {runs['committed']}). Both sides simulate every leaf from its schematic, so the layout "
+        "allowance is off on both sides, because the independent side has no extraction of its own. The independent side shares no code with the tool: its header, runner and reader are "
         "in `benches/independent/`, and it uses only the bench decks.",
         "",
         "| Run | Command | Commit | Finished (UTC) | CPU |",
