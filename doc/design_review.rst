@@ -777,6 +777,79 @@ the netlists of commit 20d2673, before the mend.
        target. Open: signoff does not run the bench, because it does not fit
        the CI budget.
 
+Review of the steered tail
+--------------------------
+
+The mend of row G1 changes the architecture, so one reviewer with only the
+specification, the plan and the statement of the change hunted faults in it,
+on copies of the netlists of commit ec80e6c (the steered tail before its
+always-on gate device) and of its parent 20d2673. The loop, gain_change and
+operating-point runs were ngspice runs on those copies, outside the project's
+tools. The extracted leaves were those of input_pairs and feedback_array from
+an earlier build, which reproduce the 45.02 deg of finding 37 on the parent.
+The reviewer did not run the yield, HD3, offset, noise or PSRR benches,
+signoff or the crossing study. Nothing was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 8 26 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - pm_g4 at fs_hot falls under 45 deg with the drawn leaves extracted
+     - Loop bench at fs_hot with the extracted input_pairs and
+       feedback_array: 44.29 deg on the change against 45.02 deg on the
+       parent (47.41 against 48.16 deg on the schematic). The idle native
+       pass device leaks 124 nA at fs, 125 C, 1.32 V, which pulls the idle
+       pair's common source node from 0.942 to 0.826 V and adds about
+       16 fF at each amplifier input.
+     - serious
+     - Proposed: hold the idle pair's common source node near its old level
+       with a small current that exceeds the pass leakage. Not in main.
+     - Open. The degeneration study at commit 4cfa359 reads 43.91 deg at
+       fs_hot with the leaves extracted and the allowance (Degeneration
+       study page), so the miss is listed under
+       ``geometrysizer:study:crossings``, as the same row missed at 44.63 deg
+       before the change.
+   * - R2
+     - pm_g4 at fs, 125 C, 1.32 V misses on 14 of 40 mismatch samples
+     - Gain-4 loop, seeds 9601 to 9640, schematic: 43.56 to 46.93 deg,
+       mean 45.43, sigma 0.88, 14 under 45 deg, against 3 of 40 on the
+       parent (mean 45.86, sigma 0.79).
+     - serious
+     - The fix of R1.
+     - Open: ``make crossings-mismatch`` on the fixed circuit.
+   * - R3
+     - gmin stepping fails at sf_cold, and the tool's runner refuses the
+       gain_change bench there
+     - gain_change deck at sf_cold and at sf, -40 C, 1.08 V: gmin stepping
+       fails and source stepping prints "singular matrix" on gate_n, which
+       the runner treats as an error. The figures behind the refusal meet
+       the target (44.7 and 31.6 mV at sf_cold).
+     - moderate
+     - The tail's gate takes vb_tail through the always-on tail_filter
+       device (commit fb5d151), after which gmin stepping reaches the
+       operating point again.
+     - ``tests/test_operating_point.py`` (ss and sf, -40 C, 1.08 V, both
+       gains) passes again, and ``make gain-change`` at fb5d151 gave
+       figures at sf_cold (44.8 and 31.5 mV, 19 and 21 ns). The reviewer's
+       case was not run again on fb5d151 at sf, -40 C, 1.08 V.
+   * - R4
+     - No gain-change figure at ss, -40 C, 1.08 V
+     - Every transient of the deck starts from a 25 uA point with the output
+       common mode at 0.623 V and falls within 1 us to outputs at 1.07 V,
+       held to 9 us. The parent runs the same deck there.
+     - moderate
+     - The same root as R3, so the same device.
+     - Open: the gain_change bench at ss, -40 C, 1.08 V on the current
+       circuit. The crossing study's startup run there (7.37 us at fb5d151)
+       reaches the working point from a ramp.
+
 Finding 4
 ---------
 
