@@ -1214,7 +1214,11 @@ The post script refuses the figures of a gain in the following cases:
   fully-on nfet_g5v0d10v5 negative thermal noise, which lowers the total
   without any error from ngspice. The feedback switches here are
   nfet_03v3_nvt devices, and no source read negative at any corner of the
-  run below.
+  run below. On the steered tail (``signoff run signoff/line_driver.toml -v
+  -j 4`` at commit 4677b14) the idle native pass device of gain 13.04
+  (xpass13_1 and its fingers), whose gate sits at vss, reads negative noise
+  at ff_cold, so the bench refuses gain 13.04 there and the noise row is
+  not measured at that corner. The other four corners gave figures.
 - The block is not at its working point.
 
 On the sign-off run given in section Offset, at the five corners:
