@@ -1215,10 +1215,12 @@ The post script refuses the figures of a gain in the following cases:
   without any error from ngspice. The feedback switches here are
   nfet_03v3_nvt devices, and no source read negative at any corner of the
   run below. On the steered tail (``signoff run signoff/line_driver.toml -v
-  -j 4`` at commit 4677b14) the idle native pass device of gain 13.04
-  (xpass13_1 and its fingers), whose gate sits at vss, reads negative noise
-  at ff_cold, so the bench refuses gain 13.04 there and the noise row is
-  not measured at that corner. The other four corners gave figures.
+  -j 4`` at commit 4677b14) the native pass devices of the tail (xpass4
+  and xpass13, in the gain where each is on) read negative noise at
+  ff_cold and sf_cold, the trap of a fully-on device that the kit shows for
+  nfet_g5v0d10v5, so the bench refuses both gains there and the noise row
+  is measured at tt, ss_hot and fs_hot only (1200.7, 1383.2 and
+  1672.4 uVrms in gain 13.04).
 - The block is not at its working point.
 
 On the sign-off run given in section Offset, at the five corners:
