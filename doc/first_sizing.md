@@ -297,7 +297,7 @@ The extracted netlist lists the pair's fingers in another order than the schemat
 The design review of this sizing ran mismatch samples and a Tian probe outside the project's benches, on netlists without `mult` and junction areas. Its findings that this sizing does not fix are open, and doc/design_review.rst lists each with its cover. Where the project has its own figure it is given here, and a figure from the review's runs says so.
 
 - The offset rule of the geometrysizer architecture (section Headroom) fails. `geometrysizer evaluate design/sizes.json` (seeds 1001 to 1040, tt, 1.08 V) reads a 3-sigma output offset of 90.8 mV in gain 13.04 and 34.0 mV in gain 4, so the output stage needs 240.8 uA a side at sf_cold and has 192.3 uA. The tool's own rule in the table above counts only the pair and reads a spare of 54 uA. The project has no HD3 bench yet. In the review's runs, on the netlists before `mult` and junction areas, HD3 in gain 13.04 on 40 mismatch samples at sf_cold read -46.0 dBc at worst, and the same seeds on later netlists, still without `mult`, read -44.6 dBc on one sample, past the -45 dBc row.
-- With the drawn leaves extracted, on the circuit before the steered tail, pm_g4 misses at fs_hot (44.63 deg) and at fs, 125 C, 1.32 V (42.21 deg), where all 40 mismatch samples miss (section Corners and crossings with the drawn leaves).
+- With the drawn leaves extracted, pm_g4 still fails at fs_hot on the present circuit (43.9 deg, Degeneration study at 4cfa359). The crossing runs with the leaves extracted were made before the steered tail: there pm_g4 missed at fs_hot (44.63 deg) and at fs, 125 C, 1.32 V (42.21 deg), where all 40 mismatch samples missed (section Corners and crossings with the drawn leaves).
 - At sf, -40 C, 1.08 V the bandwidth of gain 4 is 29.79 MHz on the schematic without mismatch after the steered tail (29.76 MHz before it, crossing study above), under the 30 MHz row, and 31.45 MHz with the drawn leaves extracted. The junction areas took it from 30.82 MHz, because their capacitance now loads the amplifier's nodes. In the review's runs on netlists without junction areas, 16 of 40 mismatch samples lay under 30 MHz there. The yield row is judged at tt only, but the range requirement is not met at this setting.
 - The output common mode strays under mismatch. On signoff's 40 samples of the yield bench (seeds 1 to 40, tt, 1.08 V, `signoff sim ... yield`) it lies 11 and 13 mV above VDD/2 on average with a sigma of 23 and 22 mV in the two gains, and 4 and 3 samples lie more than 50 mV from VDD/2.
 - gain_g13 has a sigma of 0.073 dB on the tool's seeds (1001 to 1040) and 0.103 dB on signoff's seeds (1 to 40) from the small Rin units. Its upper limit gives the yield row's least normalised margin, 4.64 and 3.30 (Yield estimate).
