@@ -2,7 +2,7 @@
 
 A programmable-gain line driver for SKY130 (sky130A), with the Python tool that sizes it. The driver is a fully differential inverting amplifier with two gains, 4 and 13.04, selected by the CMOS input `gain_hi`. It runs from 1.2 V (1.08 to 1.32 V, -40 to 125 C) and drives 1 kOhm differential with 1 pF on each output. It is the CMOS form of the BiCMOS driver in 'Power-saving integrated line drivers for broadband home networks' (sections 5.2 and 5.3).
 
-The amplifier has two stages with Miller compensation. Two native NMOS input pairs, one for each gain, feed a folded cascode. Each pair has a tail source on each side and a degeneration resistor between its sources, bridged by a split MIM capacitor. The second stage is a class-AB push-pull stage. The class-AB drive reaches the PMOS output devices through Cab, so it acts only above 1/(2 pi Rab Cab), about 410 kHz. That figure is a hand calculation from the sizes file with the kit's nominal values at 27 C, in which Rab is about 194 kOhm (33.92 um of 0.35 um xhigh poly at 2 kOhm a square) and Cab about 2.0 pF (31.47 um a side at 2 fF/um2). Below that frequency, and at DC, the PMOS devices carry a fixed current, and the linear output range can be smaller than the 0.6 Vpp of the HD3 rows. A common-mode loop holds the outputs at VDD/2, and the block carries its own constant-gm bias generator with a start-up circuit and its own VDD/2 reference, so it needs no external bias.
+The amplifier has two stages with Miller compensation. Two native NMOS input pairs, one for each gain, feed a folded cascode. Each pair has a tail source on each side and a degeneration resistor between its sources, bridged by a split MIM capacitor. The second stage is a class-AB push-pull stage. The class-AB drive reaches the PMOS output devices through Cab, so it acts only above 1/(2 pi Rab Cab), about 410 kHz. By hand from the sizes file and the kit's nominal models, Rab is about 194 kOhm (33.92 um of 0.35 um xhigh poly) and Cab about 2.0 pF (31.47 um a side). Below that frequency, and at DC, the PMOS devices carry a fixed current, and the linear output range can be smaller than the 0.6 Vpp of the HD3 rows. A common-mode loop holds the outputs at VDD/2, and the block carries its own constant-gm bias generator with a start-up circuit and its own VDD/2 reference, so it needs no external bias.
 
 The block is built from two cells so that the loop bench can break the loop between them: `amp_core` (the amplifier) and `gain_network` (input and feedback resistors, feedback switches and the common-mode sense resistors). `line_driver` joins one of each. The matched structures are cells of their own: `input_pairs` holds both native pairs and `feedback_array` holds every resistor of the gain network, each as a common-centroid array with dummies at the row ends inside a substrate guard ring.
 
